@@ -1,0 +1,47 @@
+* zinshm gain bench, RF 57 to 66 GHz, IF 2 GHz
+.include network.spice
+.include testbench.spice
+.include ../cells/zinshm.spice
+
+* tones, as available power from 50 ohm
+.param frf=60e9 flo=29e9 prf=-30 plo=5
+.csparam frf={frf}
+.csparam flo={flo}
+.csparam prf={prf}
+.csparam plo={plo}
+Vrf rf_src 0 dc 0 sin(0 {sqrt(0.4*10**(prf/10))} {frf})
+Vlo lo_src 0 dc 0 sin(0 {sqrt(0.4*10**(plo/10))} {flo})
+
+.control
+save v(ifl_p) v(ifl_n)
+* Run LO 27.5 and 30.5 GHz for 6 ns, because only 2 ns windows hold whole periods of every tone.
+
+alterparam frf = 57e9
+alterparam flo = 27.5e9
+reset
+tran 0.25p 6n 0 0.25p
+write gain57.raw v(ifl_p) v(ifl_n)
+echo "gain57.raw frf=$&frf flo=$&flo prf=$&prf plo=$&plo" > records.txt
+
+alterparam frf = 60e9
+alterparam flo = 29e9
+reset
+tran 0.25p 4n 0 0.25p
+write gain60.raw v(ifl_p) v(ifl_n)
+echo "gain60.raw frf=$&frf flo=$&flo prf=$&prf plo=$&plo" >> records.txt
+
+alterparam frf = 63e9
+alterparam flo = 30.5e9
+reset
+tran 0.25p 6n 0 0.25p
+write gain63.raw v(ifl_p) v(ifl_n)
+echo "gain63.raw frf=$&frf flo=$&flo prf=$&prf plo=$&plo" >> records.txt
+
+alterparam frf = 66e9
+alterparam flo = 32e9
+reset
+tran 0.25p 4n 0 0.25p
+write gain66.raw v(ifl_p) v(ifl_n)
+echo "gain66.raw frf=$&frf flo=$&flo prf=$&prf plo=$&plo" >> records.txt
+.endc
+.end

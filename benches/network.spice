@@ -1,0 +1,56 @@
+* zinshm bench networks
+
+* RF input: balun, series line, shunt coil
+* Every coil has Q = 10 at the band centre (61.5 GHz) as a series resistance. The balun's primary is
+* small on purpose, because its magnetizing inductance tunes out the pins' capacitance.
+.subckt rf_network src rf_p rf_n gnd
+Lpri src pri 91.2p
+Rpri pri gnd 3.52
+Lsec sec_p sec_mid 139p
+Rsec sec_mid sec_n 5.37
+Kbal Lpri Lsec 0.8
+Cline1 sec_p gnd 1.3f
+Lline1 sec_p line_p 6.5p
+Rline1 line_p rf_p 0.25
+Cline2 rf_p gnd 1.3f
+Cline3 sec_n gnd 1.3f
+Lline2 sec_n line_n 6.5p
+Rline2 line_n rf_n 0.25
+Cline4 rf_n gnd 1.3f
+Lshunt rf_p shunt_mid 1.5n
+Rshunt shunt_mid rf_n 58.0
+.ends rf_network
+
+* LO input: balun, series line, shunt coil
+* Q = 10 at 29.75 GHz. The core ends the LO in 200 ohm, so the balun steps 50 ohm up to that.
+.subckt lo_network src lo_p lo_n gnd
+Lpri src pri 300p
+Rpri pri gnd 5.61
+Lsec sec_p sec_mid 1.2n
+Rsec sec_mid sec_n 22.4
+Kbal Lpri Lsec 0.8
+Cline1 sec_p gnd 9.3f
+Lline1 sec_p line_p 46.7p
+Rline1 line_p lo_p 0.87
+Cline2 lo_p gnd 9.3f
+Cline3 sec_n gnd 9.3f
+Lline2 sec_n line_n 46.7p
+Rline2 line_n lo_n 0.87
+Cline4 lo_n gnd 9.3f
+Lshunt lo_p shunt_mid 2n
+Rshunt shunt_mid lo_n 37.4
+.ends lo_network
+
+* IF loads, 50 ohm a side through DC blocks
+.subckt if_load if_p if_n ifl_p ifl_n gnd
+Cblock1 if_p ifl_p 10p
+Rload1 ifl_p gnd 50
+Cblock2 if_n ifl_n 10p
+Rload2 ifl_n gnd 50
+.ends if_load
+
+* reference current, 100 uA from vcc
+.subckt iref_source vcc iref
+Iref vcc iref dc 100u
+Rref vcc iref 1meg
+.ends iref_source

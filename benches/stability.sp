@@ -1,0 +1,100 @@
+* zinshm stability bench, port reflections from 1 to 200 GHz
+.include network.spice
+.include ../cells/zinshm.spice
+
+* Four copies of the mixer share the supply. In each copy one port is cut from its bench network and
+* fed by AC current probes instead, so its reflection is the core's own. The other ports keep their
+* networks, terminated in 50 ohm.
+Vvcc vcc 0 {vdd}
+
+* copy at the RF port
+Xref1 vcc iref1 iref_source
+Rlo1 lo_src1 0 50
+Xlonet1 lo_src1 lo_p1 lo_n1 0 lo_network
+Xdut1 vcc 0 iref1 lo_p1 lo_n1 rf_p1 rf_n1 if_p1 if_n1 zinshm
+Xload1 if_p1 if_n1 ifl_p1 ifl_n1 0 if_load
+Irf_p 0 rf_p1 dc 0 ac 1
+Irf_n 0 rf_n1 dc 0 ac 1
+
+* copy at the LO port
+Xref2 vcc iref2 iref_source
+Rrf2 rf_src2 0 50
+Xrfnet2 rf_src2 rf_p2 rf_n2 0 rf_network
+Xdut2 vcc 0 iref2 lo_p2 lo_n2 rf_p2 rf_n2 if_p2 if_n2 zinshm
+Xload2 if_p2 if_n2 ifl_p2 ifl_n2 0 if_load
+Ilo_p 0 lo_p2 dc 0 ac 1
+Ilo_n 0 lo_n2 dc 0 ac 1
+
+* copy at IF pin p, pin n loaded
+Xref3 vcc iref3 iref_source
+Rrf3 rf_src3 0 50
+Xrfnet3 rf_src3 rf_p3 rf_n3 0 rf_network
+Rlo3 lo_src3 0 50
+Xlonet3 lo_src3 lo_p3 lo_n3 0 lo_network
+Xdut3 vcc 0 iref3 lo_p3 lo_n3 rf_p3 rf_n3 if_p3 if_n3 zinshm
+Cblock3 if_n3 ifl_n3 10p
+Rload3 ifl_n3 0 50
+Iif_p 0 if_p3 dc 0 ac 1
+
+* copy at IF pin n, pin p loaded
+Xref4 vcc iref4 iref_source
+Rrf4 rf_src4 0 50
+Xrfnet4 rf_src4 rf_p4 rf_n4 0 rf_network
+Rlo4 lo_src4 0 50
+Xlonet4 lo_src4 lo_p4 lo_n4 0 lo_network
+Xdut4 vcc 0 iref4 lo_p4 lo_n4 rf_p4 rf_n4 if_p4 if_n4 zinshm
+Cblock4 if_p4 ifl_p4 10p
+Rload4 ifl_p4 0 50
+Iif_n 0 if_n4 dc 0 ac 0
+
+.control
+* differential drive at RF and LO, IF pin p
+alter irf_n ac = -1
+alter ilo_n ac = -1
+ac dec 40 1e9 200e9
+let z = v(rf_p1) - v(rf_n1)
+let gamma_rf_diff = mag((z - 100)/(z + 100))
+let z = v(lo_p2) - v(lo_n2)
+let gamma_lo_diff = mag((z - 100)/(z + 100))
+let z = v(if_p3)
+let gamma_if_p = mag((z - 50)/(z + 50))
+
+* common-mode drive at RF and LO, IF pin n
+alter irf_n ac = 1
+alter ilo_n ac = 1
+alter iif_p ac = 0
+alter iif_n ac = 1
+ac dec 40 1e9 200e9
+let z = (v(rf_p1) + v(rf_n1))/4
+let gamma_rf_cm = mag((z - 25)/(z + 25))
+let z = (v(lo_p2) + v(lo_n2))/4
+let gamma_lo_cm = mag((z - 25)/(z + 25))
+let z = v(if_n4)
+let gamma_if_n = mag((z - 50)/(z + 50))
+
+* every port and mode in dB, and the worst
+let gamma_rf_diff_db = 20*log10(vecmax(ac1.gamma_rf_diff))
+let gamma_lo_diff_db = 20*log10(vecmax(ac1.gamma_lo_diff))
+let gamma_if_p_db = 20*log10(vecmax(ac1.gamma_if_p))
+let gamma_rf_cm_db = 20*log10(vecmax(gamma_rf_cm))
+let gamma_lo_cm_db = 20*log10(vecmax(gamma_lo_cm))
+let gamma_if_n_db = 20*log10(vecmax(gamma_if_n))
+let gamma_max_db = gamma_rf_diff_db
+if gamma_lo_diff_db > gamma_max_db
+  let gamma_max_db = gamma_lo_diff_db
+end
+if gamma_if_p_db > gamma_max_db
+  let gamma_max_db = gamma_if_p_db
+end
+if gamma_rf_cm_db > gamma_max_db
+  let gamma_max_db = gamma_rf_cm_db
+end
+if gamma_lo_cm_db > gamma_max_db
+  let gamma_max_db = gamma_lo_cm_db
+end
+if gamma_if_n_db > gamma_max_db
+  let gamma_max_db = gamma_if_n_db
+end
+print gamma_rf_diff_db gamma_lo_diff_db gamma_if_p_db gamma_rf_cm_db gamma_lo_cm_db gamma_if_n_db gamma_max_db
+.endc
+.end

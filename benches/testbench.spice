@@ -1,0 +1,19 @@
+* zinshm testbench circuit
+
+* supply and reference
+Vvcc vcc 0 {vdd}
+Xref vcc iref iref_source
+
+* RF network with current probes at the pins
+Rrf rf_src rf_in 50
+Xrfnet rf_in rf_np rf_nn 0 rf_network
+Vrfp rf_np rf_p 0
+Vrfn rf_nn rf_n 0
+
+* LO network
+Rlo lo_src lo_in 50
+Xlonet lo_in lo_p lo_n 0 lo_network
+
+* mixer and IF loads
+Xdut vcc 0 iref lo_p lo_n rf_p rf_n if_p if_n zinshm
+Xload if_p if_n ifl_p ifl_n 0 if_load

@@ -1,0 +1,18 @@
+* zinshm LO doubler
+
+.subckt zinshm_doubler lo_p lo_n x nbias lo_bias gnd
+
+* push-push pair
+XQ1 x lo_p e gnd npn13G2 Nx=8   ; 2 mA average, pulse peaks stay under ikf
+XQ2 x lo_n e gnd npn13G2 Nx=8   ; mirror of XQ1
+
+* tail sink and bypass
+XM1 e nbias gnd gnd sg13_lv_nmos w=400u l=1u ng=80 as=77.5p ad=76p ps=441u pd=430.4u m=1   ; 40 x reference, 4 mA
+XC1 e gnd cap_cmim w=36u l=36u m=1   ; 2 pF, holds e through the 2fLO pulses
+
+* LO termination, centre-tapped
+XR1 lo_p lo_bias gnd rppd w=2u l=0.5u b=0 m=1   ; 100 ohm, half of the 200 ohm differential load
+XR2 lo_n lo_bias gnd rppd w=2u l=0.5u b=0 m=1   ; mirror of XR1
+XC2 lo_bias gnd cap_cmim w=20u l=20u m=1   ; 0.6 pF, common-mode ground at the tap
+
+.ends zinshm_doubler
