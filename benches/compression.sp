@@ -21,8 +21,8 @@ foreach power -40 -24 -20 -18 -16 -14 -12 -10 -8
   alterparam prf = $power
   reset
   tran 0.25p 4n 0 0.25p
-  write comp$power.raw v(ifl_p) v(ifl_n)
-  echo "comp$power.raw frf=$&frf flo=$&flo prf=$&prf plo=$&plo" >> records.txt
+  write comp{$power}.raw v(ifl_p) v(ifl_n)
+  echo "comp{$power}.raw frf=$&frf flo=$&flo prf=$&prf plo=$&plo" >> records.txt
 end
 .endc
 .end

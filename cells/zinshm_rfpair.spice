@@ -16,9 +16,17 @@ XR6 en x gnd rppd w=20u l=0.5u b=0 m=1
 XR7 en x gnd rppd w=20u l=0.5u b=0 m=1
 XR8 en x gnd rppd w=20u l=0.5u b=0 m=1
 
+* cross-coupled neutralization
+* Each capacitor feeds the opposite collector back to the base, which cancels most of the Miller
+* current through the pair's own base-collector capacitance at RF.
+XC4 c_n rf_p cap_cmim w=2.2u l=2.2u m=1   ; 7.6 fF, just under the base-collector capacitance
+XC5 c_p rf_n cap_cmim w=2.2u l=2.2u m=1   ; mirror of XC4
+
 * collector loads
 XR9 vcc c_p gnd rppd w=4u l=3.2u b=0 m=1    ; 225 ohm, 0.45 V drop at 2 mA
 XR10 vcc c_n gnd rppd w=4u l=3.2u b=0 m=1   ; mirror of XR9
+XC6 c_p vcc cap_cmim w=5.1u l=5.1u m=1   ; 40 fF, shunts the 2fLO pulses, IF pole near 12 GHz
+XC7 c_n vcc cap_cmim w=5.1u l=5.1u m=1   ; mirror of XC6
 
 * base bias and common-mode damping
 XR11 rf_p rf_bias gnd rppd w=1u l=3.62u b=0 m=1   ; 1 kohm, small differential loss

@@ -13,7 +13,9 @@ import tones
 
 IF_LOAD = 100.0
 KEYS = ("frf", "flo", "prf", "plo")
-BENCHES = ("mix", "gain", "compression", "ifresp", "leakage")
+BENCHES = ("mix", "gain", "compression", "ifresp", "leakage", "noise")
+BOLTZMANN = 1.380649e-23
+RF_SOURCE = 50.0
 
 
 class MeasureError(Exception):
@@ -203,15 +205,45 @@ def if_response(records, gains):
     return figures
 
 
-def figures_for(bench, folder, settle):
+def spectrum_value(folder, name, vector):
+    raw = rawfile.read(os.path.join(folder, name), scale="frequency")
+    values = raw.column(vector)
+    if len(values) != 1:
+        raise MeasureError(f"{name}: {vector} holds {len(values)} points, one is expected")
+    return raw.data[0, 0], values[0]
+
+
+def noise_estimate(folder, record, settle, kelvin):
+    """SSB noise figure from the average-bias noise densities and the conversion gain."""
+    gain = 10 ** (conversion_gain(record, settle) / 10)
+    f_if, onoise = spectrum_value(folder, "noise_if.raw", "onoise_spectrum")
+    f_rf, inoise = spectrum_value(folder, "noise_rf.raw", "inoise_spectrum")
+    if abs(f_if - (record["frf"] - 2 * record["flo"])) > 1 or abs(f_rf - record["frf"]) > 1:
+        raise MeasureError(f"noise taken at {f_if / 1e9:g} and {f_rf / 1e9:g} GHz, not at the record's IF and RF")
+
+    # Noise reaching the IF load directly, plus the RF and image bands converted with the same gain.
+    thermal = BOLTZMANN * kelvin
+    direct = onoise ** 2 / IF_LOAD
+    factor_rf = inoise ** 2 / (4 * thermal * RF_SOURCE)
+    factor = direct / (gain * thermal) + 2 * factor_rf
+    return {"nf_ssb_db": 10 * math.log10(factor), "nf_rf_db": 10 * math.log10(factor_rf),
+            "if_noise_dbm_hz": 10 * math.log10(direct / 1e-3)}
+
+
+def figures_for(bench, folder, settle, kelvin=None):
     records = read_records(folder)
-    if bench in ("mix", "leakage") and len(records) != 1:
+    if bench in ("mix", "leakage", "noise") and len(records) != 1:
         raise MeasureError(f"{bench} takes one record, not {len(records)}")
 
     if bench == "leakage":
         power = leakage_power(records[0], settle)
         lo2_dbm = 10 * math.log10(power / 1e-3)
         return {"lo2_rel_db": lo2_dbm - records[0]["plo"], "lo2_dbm": lo2_dbm}
+
+    if bench == "noise":
+        if kelvin is None:
+            raise MeasureError("noise needs the temperature: give --temp or set SIGNOFF_TEMP")
+        return noise_estimate(folder, records[0], settle, kelvin)
 
     gains = [conversion_gain(record, settle) for record in records]
     if bench == "mix":
@@ -228,13 +260,15 @@ def main(arguments):
     parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--settle", type=float, default=2e-9)
+    parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"), help="Celsius, for noise")
     options = parser.parse_args(arguments)
     if options.folder is None:
         raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
     if not options.settle >= 0:
         raise MeasureError(f"--settle {options.settle:g} is not a time")
 
-    for name, value in figures_for(options.bench, options.folder, options.settle).items():
+    kelvin = None if options.temp is None else float(options.temp) + 273.15
+    for name, value in figures_for(options.bench, options.folder, options.settle, kelvin).items():
         print(f"{name} = {value:.4f}")
 
 

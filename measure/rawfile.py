@@ -34,7 +34,7 @@ class Raw:
         return self.column(f"i({source})", f"{source}#branch")
 
 
-def read(path):
+def read(path, scale="time"):
     try:
         with open(path, "rb") as handle:
             content = handle.read()
@@ -51,7 +51,7 @@ def read(path):
 
     names, points, flags = parse_header(path, header)
     if "complex" in flags:
-        raise RawError(f"{path}: complex data is not supported, a transient is expected")
+        raise RawError(f"{path}: complex data is not supported, real vectors are expected")
     if "real" not in flags or "unpadded" in flags:
         raise RawError(f"{path}: garbled header, flags '{' '.join(flags)}'")
 
@@ -60,9 +60,9 @@ def read(path):
     else:
         data = ascii_values(path, body, points, len(names))
 
-    # check values and time axis
-    if names[0] != "time":
-        raise RawError(f"{path}: first vector is {names[0]}, not time")
+    # check values and scale
+    if names[0] != scale:
+        raise RawError(f"{path}: first vector is {names[0]}, not {scale}")
     bad = np.argwhere(~np.isfinite(data))
     if len(bad):
         point, column = bad[0]
@@ -70,7 +70,7 @@ def read(path):
     steps = np.diff(data[:, 0])
     if np.any(steps <= 0):
         point = int(np.argmax(steps <= 0)) + 1
-        raise RawError(f"{path}: time does not increase at point {point} (t = {data[point, 0]:.6g} s)")
+        raise RawError(f"{path}: {scale} does not increase at point {point} ({scale} {data[point, 0]:.6g})")
 
     return Raw(path, names, data)
 

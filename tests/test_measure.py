@@ -63,7 +63,7 @@ def write_raw(path, vectors, ascii=False):
     lines = ["Title: synthetic record", "Plotname: Transient Analysis", "Flags: real",
              f"No. Variables: {len(names)}", f"No. Points: {len(data)}", "Variables:"]
     for index, name in enumerate(names):
-        kind = "time" if index == 0 else "current" if "#" in name or name.startswith("i(") else "voltage"
+        kind = name if index == 0 else "current" if "#" in name or name.startswith("i(") else "voltage"
         lines.append(f"\t{index}\t{name}\t{kind}")
 
     with open(path, "wb") as handle:
@@ -485,6 +485,45 @@ class LeakageTest(MeasureCase):
         """the same record with the current sign reversed fails"""
         self.leakage_case(sign=-1.0)
         self.fails("leakage", "not positive", "lo29.raw")
+
+
+class NoiseTest(MeasureCase):
+    BOLTZMANN = 1.380649e-23
+
+    def noise_case(self, f_if=2e9, f_rf=60e9):
+        """Gain 3 dB, RF noise factor 4 and direct IF noise 5 kT G at 300 K, so F = 5 + 2 x 4 = 13."""
+        record = self.mixer_case("mix.raw", 60e9, 29e9, -30, 3.0)
+        write_records(self.folder, [record])
+        thermal = self.BOLTZMANN * 300.0
+        gain = 10 ** 0.3
+        write_raw(os.path.join(self.folder, "noise_if.raw"),
+                  {"frequency": np.array([f_if]), "onoise_spectrum": np.array([math.sqrt(100 * 5 * gain * thermal)])})
+        write_raw(os.path.join(self.folder, "noise_rf.raw"),
+                  {"frequency": np.array([f_rf]), "inoise_spectrum": np.array([math.sqrt(4 * 4 * thermal * 50)])})
+
+    def test_known_noise(self):
+        """known densities and gain give the SSB noise figure within 0.05 dB"""
+        self.noise_case()
+        figures = self.figures("noise", "--temp", "26.85")
+        expected = 10 * math.log10(13)
+        self.report(f"nf_ssb_db {figures['nf_ssb_db']:.4f} against {expected:.4f}, nf_rf_db {figures['nf_rf_db']:.4f} against 6.0206")
+        self.assertAlmostEqual(figures["nf_ssb_db"], expected, delta=0.05)
+        self.assertAlmostEqual(figures["nf_rf_db"], 10 * math.log10(4), delta=0.01)
+
+    def test_bad_noise_inputs(self):
+        """noise at the wrong frequency, a missing file or no temperature fails"""
+        self.noise_case(f_rf=58e9)
+        self.fails("noise", "not at the record", options=("--temp", "26.85"))
+        self.noise_case()
+        os.remove(os.path.join(self.folder, "noise_if.raw"))
+        self.fails("noise", "noise_if.raw", options=("--temp", "26.85"))
+        self.noise_case()
+        environment = os.environ.pop("SIGNOFF_TEMP", None)
+        try:
+            self.fails("noise", "temperature")
+        finally:
+            if environment is not None:
+                os.environ["SIGNOFF_TEMP"] = environment
 
 
 class NgspiceTest(MeasureCase):

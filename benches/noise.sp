@@ -1,0 +1,28 @@
+* zinshm noise estimate, RF 60 GHz, IF 2 GHz
+.include network.spice
+.include testbench.spice
+.include ../cells/zinshm.spice
+
+* tones, as available power from 50 ohm
+.param frf=60e9 flo=29e9 prf=-30 plo=5
+.csparam frf={frf}
+.csparam flo={flo}
+.csparam prf={prf}
+.csparam plo={plo}
+Vrf rf_src 0 dc 0 ac 1 sin(0 {sqrt(0.4*10**(prf/10))} {frf})
+Vlo lo_src 0 dc 0 sin(0 {sqrt(0.4*10**(plo/10))} {flo})
+
+* The conversion gain comes from a transient. The noise densities come from .noise at the operating
+* point, where the tail sink holds the RF pair at its average bias with the LO off.
+.control
+noise v(ifl_p, ifl_n) vrf lin 1 2e9 2e9
+write noise_if.raw onoise_spectrum
+noise v(ifl_p, ifl_n) vrf lin 1 60e9 60e9
+write noise_rf.raw inoise_spectrum
+
+save v(ifl_p) v(ifl_n)
+tran 0.25p 4n 0 0.25p
+write noise_mix.raw v(ifl_p) v(ifl_n)
+echo "noise_mix.raw frf=$&frf flo=$&flo prf=$&prf plo=$&plo" > records.txt
+.endc
+.end

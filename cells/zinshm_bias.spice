@@ -1,0 +1,65 @@
+* zinshm bias network
+
+.subckt zinshm_bias vcc gnd iref nbias cas_g rf_bias lo_bias
+
+* reference diode
+* A subcircuit cannot give one net two port names, so iref reaches the diode through a small rppd.
+XRIN iref nbias gnd rppd w=4u l=1u b=0 m=1                                                         ; 8 mV at 100 uA
+XMREF nbias nbias gnd gnd sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u m=1     ; 5 um fingers, the unit of every sink
+XCNB nbias gnd cap_cmim w=30u l=30u m=1                                                            ; 1.4 pF
+
+* cas_g divider, 7 of 20 units
+* The cascode gates hang about 13 pF on this divider, so cas_g takes about 2.5 us to settle from power-up.
+* It is kept apart from half so that cascode gate current and kicks do not reach rf_bias.
+XRC1 vcc cas_divider1 gnd rppd w=1u l=40u b=0 m=1                                                  ; 14 uA
+XRC2 cas_divider1 cas_divider2 gnd rppd w=1u l=40u b=0 m=1                                         ; unit
+XRC3 cas_divider2 cas_divider3 gnd rppd w=1u l=40u b=0 m=1                                         ; unit
+XRC4 cas_divider3 cas_divider4 gnd rppd w=1u l=40u b=0 m=1                                         ; unit
+XRC5 cas_divider4 cas_divider5 gnd rppd w=1u l=40u b=0 m=1                                         ; unit
+XRC6 cas_divider5 cas_divider6 gnd rppd w=1u l=40u b=0 m=1                                         ; unit
+XRC7 cas_divider6 cas_divider7 gnd rppd w=1u l=40u b=0 m=1                                         ; unit
+XRC8 cas_divider7 cas_divider8 gnd rppd w=1u l=40u b=0 m=1                                         ; unit
+XRC9 cas_divider8 cas_divider9 gnd rppd w=1u l=40u b=0 m=1                                         ; unit
+XRC10 cas_divider9 cas_divider10 gnd rppd w=1u l=40u b=0 m=1                                       ; unit
+XRC11 cas_divider10 cas_divider11 gnd rppd w=1u l=40u b=0 m=1                                      ; unit
+XRC12 cas_divider11 cas_divider12 gnd rppd w=1u l=40u b=0 m=1                                      ; unit
+XRC13 cas_divider12 cas_g gnd rppd w=1u l=40u b=0 m=1                                              ; unit
+XRC14 cas_g cas_divider14 gnd rppd w=1u l=40u b=0 m=1                                              ; unit
+XRC15 cas_divider14 cas_divider15 gnd rppd w=1u l=40u b=0 m=1                                      ; unit
+XRC16 cas_divider15 cas_divider16 gnd rppd w=1u l=40u b=0 m=1                                      ; unit
+XRC17 cas_divider16 cas_divider17 gnd rppd w=1u l=40u b=0 m=1                                      ; unit
+XRC18 cas_divider17 cas_divider18 gnd rppd w=1u l=40u b=0 m=1                                      ; unit
+XRC19 cas_divider18 cas_divider19 gnd rppd w=1u l=40u b=0 m=1                                      ; unit
+XRC20 cas_divider19 gnd gnd rppd w=1u l=40u b=0 m=1                                                ; unit
+XCCG cas_g gnd cap_cmim w=30u l=30u m=1                                                            ; 1.4 pF
+
+* rf_bias replica
+* The divider holds half at vcc/2 plus the replica's current times R/2, which makes up for the replica
+* running below the RF pair's current density, so rf_bias sits one RF-pair VBE above vcc/2.
+XRH1 vcc half gnd rppd w=1u l=10.9u b=0 m=1                                                        ; 2.9 kohm, divider top
+XRH2 half gnd gnd rppd w=1u l=10.9u b=0 m=1                                                        ; 2.9 kohm, divider bottom
+XQREP rf_bias rf_bias half gnd npn13G2 Nx=1                                                        ; 40 uA, VBE about 58 mV under the RF pair's
+XRRF vcc rf_bias gnd rppd w=1u l=45.5u b=0 m=1                                                     ; 11.9 kohm, replica current and base current
+XCRG rf_bias gnd cap_cmim w=20u l=20u m=1                                                          ; 0.6 pF
+XCRV rf_bias vcc cap_cmim w=20u l=20u m=1                                                          ; 0.6 pF, rf_bias follows vcc/2 on steps
+
+* lo_bias mirror
+XMLR lo_sink nbias gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u m=1     ; 1 unit, 51 uA
+XMLC lo_cascode cas_g lo_sink gnd sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u m=1 ; holds the sink VDS near the reference
+XRLR lo_gate lo_cascode gnd rppd w=1u l=62u b=0 m=1                                                ; 0.8 V drop holds the cascode under 1.32 V
+XMLM lo_gate lo_gate vcc vcc sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u m=1  ; 2 fingers of 5 um
+XMLO lo_top lo_gate vcc vcc sg13_lv_pmos w=75u l=1u ng=15 as=15p ad=15p ps=86u pd=86u m=1          ; 15 fingers, 7.5 x 51 uA
+
+* lo_bias stack and follower
+XQD1 lo_top lo_top lo_mid gnd npn13G2 Nx=1                                                         ; 389 uA, the density of Nx=8 at 3 mA
+XQD2 lo_mid lo_mid lo_foot gnd npn13G2 Nx=4                                                        ; density of the follower, cancels its VBE
+XRSH lo_foot gnd gnd rppd w=4u l=11.6u b=0 m=1                                                     ; 0.30 V at 389 uA
+XCLT lo_top gnd cap_cmim w=20u l=20u m=1                                                           ; 0.6 pF holds the follower base
+XQF lo_collector lo_top lo_bias gnd npn13G2 Nx=2                                                   ; 205 uA, about 150 ohm out
+XRCF vcc lo_collector gnd rppd w=1u l=13.3u b=0 m=1                                                ; 0.75 V drop holds VCE under 1.5 V
+XRLF lo_bias lo_follower_sink gnd rppd w=1u l=11.5u b=0 m=1                                        ; 0.6 V drop brings the sink VDS near the reference
+XMLF lo_follower_sink nbias gnd gnd sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u m=1 ; 4 units, 205 uA
+XCLB1 lo_bias gnd cap_cmim w=40u l=40u m=1                                                         ; 2.4 pF
+XCLB2 lo_bias gnd cap_cmim w=40u l=40u m=1                                                         ; 2.4 pF
+
+.ends zinshm_bias
