@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading the specification, the plan and the kit's
+model files and working cases by hand. The table keeps each failing case, the fix taken into the
+plan or the design, and the row, test or run that covers it. The last rows are cases from a second
+reading of the plan, taken after the first cut of the circuit existed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 32 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With 10 to 25 ohm of degeneration and the HBT's own emitter resistance counted, the 2fLO term of the pair's transconductance gives too little core gain, and the chain lands below 0 dB at typical.
+     - serious
+     - Gain built from the 2fLO Fourier term of G(t) = 1/(Rtot + 2VT/I(t)). The design uses 2.5 ohm of rppd plus 3.6 ohm of the Nx=8 HBT, a pulsed tail and 225 ohm loads.
+     - function_tt, conversion_gain, ip1db
+   * - With the LO off or starting, a small tail current leaves the RF pair and the doubler sharing the whole supply, so one of them passes 1.5 V at fast_hot.
+     - serious
+     - The doubler emitters share a mirror-fed sg13_lv_nmos sink with a MIM bypass, so the DC levels do not depend on the LO. The supply bench steps the LO from off to 0 dBm to +5 dBm and reads VCE from t = 0.
+     - vce_max, vce_every_corner
+   * - One rppd in series with a follower sink cannot hold the sg13_lv limit at fast_hot and saturation at slow_cold.
+     - serious
+     - Cascoded sinks, with 52 ohm between each emitter and its cascode drain.
+     - lv_mos_voltage
+   * - Summing the two IF pins' powers counts the common-mode step that the LO start leaves on the DC blocks, which biases the compression reference and fails the settle check.
+     - serious
+     - The IF is read from the differential load voltage.
+     - extractor test of an equal common-mode step on both pins, compression and ifresp
+   * - Leakage read at the RF source hides about 1.5 dB of network loss.
+     - serious
+     - The 2LO figure is the differential power flowing out of rf_p and rf_n, from their voltage and current.
+     - lo2_leakage, extractor test of a known power and of a reversed current
+   * - The follower collector-emitter voltage with swing and 2fLO ripple reaches about 1.6 V at slow_cold.
+     - serious
+     - A decoupled 30 ohm collector feed that drops 0.3 V, a 20 fF shunt at each RF-pair collector against the 2fLO ripple, and a supply bench with 100 ps LO envelope ramps. The row is still open at slow_cold (1.57 V).
+     - vce_every_corner, listed open
+   * - The headroom table's levels contradicted its own degeneration and bias law, and followed literally put Qs at 1.52 V at fast_hot.
+     - serious
+     - Node x is held at vcc/2 by the RF base bias (vcc/2 plus one replica VBE), which balances Qr and Qs at every corner.
+     - supply bench figures, vce_max
+   * - In common mode the RF pair is an emitter follower into node x, and its base shows negative conductance that large bias resistors do not damp.
+     - serious
+     - A 60 fF capacitor from each base to a node that 75 ohm returns to the bias tap, seen by the common mode only. The LO pins are damped by their 200 ohm centre-tapped termination.
+     - stability
+   * - Once the core is drawn, a circuit fault patched into the schematic alone changes nothing that is judged.
+     - serious
+     - Each circuit fault patches the schematic, and will patch the layout script alike with a build step that redraws the core.
+     - the fault entries, listed open for the layout
+   * - A response that peaks between the measured IF points is missed.
+     - minor
+     - The IF response bench steps the IF from 1 to 7 GHz in 1 GHz steps.
+     - if_peaking
+   * - Stability and noise at a raised LO-off current need an ideal source.
+     - minor
+     - Resolved by the tail sink, so the operating point carries the full DC currents.
+     - stability, noise
+   * - The kit model's own vce_max is no guard, since ngspice checks it only with a warning option.
+     - minor
+     - VCE is measured from t = 0 over the whole supply run.
+     - vce_max, vce_every_corner
+   * - Half-windows of 1 ns hold no whole number of LO periods at 27.5 and 30.5 GHz, which fails the settle check.
+     - minor
+     - The settle check compares consecutive windows that each hold whole periods of every tone, and those benches run 6 ns.
+     - extractor test of the settle check at LO 27.5 GHz
+   * - The CPU count left out the planted faults and the model bench.
+     - minor
+     - Counted again with each fault rerunning only its row.
+     - CI wall time in each closing note
+   * - The doubler-to-emitter wires may be 30 um long. At about 0.8 pH/um that is 24 pH in series with each RF emitter, which extraction (capacitance only) does not see.
+     - serious
+     - Shown on the mix bench at typical with an inductor added in series with each RF emitter in a copy of the RF pair: 5.95, 5.79, 5.42 and 4.87 dB of conversion gain at 0, 4, 12 and 24 pH. The layout must hold each emitter path, from the emitter through its degeneration to node x, under 5 um (about 4 pH, 0.16 dB), and the binding rows must be run with the calculated series inductance added to the extracted core.
+     - listed open until the core is drawn

@@ -1,0 +1,103 @@
+# zinshm
+
+zinshm is a 2x sub-harmonic down-conversion mixer for the receive path of a 57 to 66 GHz
+short-range radio, built as hard IP on IHP SG13G2. The LO runs at half the carrier (27.5 to 32 GHz
+at +5 dBm) and the IF sits at 2 GHz, with 1 to 7 GHz usable. A push-push HBT doubler at the bottom
+of the stack turns the differential LO into a train of tail-current pulses at 2fLO. The pulses feed
+the emitters of a degenerated RF pair, so the pair's transconductance is switched at 2fLO and its
+collectors carry the IF. The 2fLO current splits equally between the two sides, so 2LO appears only
+in common mode at the RF and IF ports. Two emitter followers, back-matched to 50 ohm, drive the IF
+pins, and a mirror network fed by a 100 uA reference current biases the whole core.
+
+```
+          vcc ──┬──────────┬──────────── Rcf ── follower collectors (decoupled)
+                RL         RL
+   rf_p ──┤Qr1 ─┴── c_p    c_n ──┴─ Qr2├── rf_n     IF buffer: emitter followers with
+               re          re                       cascoded sinks and back-match,
+                └───── x ──┘   (2fLO tail pulses)     c_p, c_n  ->  if_p, if_n
+   lo_p ──┤Qs1 ─┴──────┴── Qs2├── lo_n
+                └── e ──┘  tail sink (mirror) with MIM bypass to gnd
+   iref ──> bias (mirrors, replicas) ──> tail sink, RF and LO base bias, follower sinks
+```
+
+## Results
+
+Figures from `signoff run signoff/zinshm.toml` on the schematic with estimated wire loads, over the
+corners tt, slow_cold, slow_hot and fast_hot, run on 2026-12-21 (signoff 1.6c) on the commit that
+added this table. The core is not drawn yet, so no figure is extracted. Every figure below comes
+from the transistor netlist (schematic), none from a model.
+
+| Row | Limit | Worst | At | Status |
+|---|---|---|---|---|
+| function_tt (conversion gain, RF 60 GHz) | at least 0 dB | 5.15 dB | tt | met |
+| function | at least 0 dB | 1.93 dB | slow_hot | met |
+| conversion_gain, RF 57 to 66 GHz | at least 0 dB | 0.71 dB | slow_hot | met |
+| ip1db | at least -18 dBm | -12.6 dBm | fast_hot | met |
+| if_bandwidth (droop, IF 1 to 7 GHz) | at most 3 dB | 3.89 dB | slow_hot | open |
+| if_peaking | at most 1 dB | 0.32 dB | slow_hot | met |
+| if_return_loss | at most -10 dB | -20.7 dB | slow_hot | met |
+| lo2_leakage, 20 mismatch samples | at most -30 dB | -37.9 dB | tt | met |
+| power | at most 85 mW | 46.2 mW | tt | met |
+| vce_max | at most 1.5 V | 1.34 V | fast_hot | met |
+| stability | at most 0 dB | -0.42 dB | slow_cold | met |
+| model_agreement | at most 1 dB | none | | open, no model yet |
+| vce_every_corner (own row) | at most 1.5 V | 1.59 V | slow_cold | open |
+| lv_mos_voltage (own row) | at most 1.32 V | 1.21 V | fast_hot | met |
+| noise_figure (stretch, an estimate) | at most 16 dB | 23.1 dB | slow_hot | missed |
+| gain_typical (stretch) | at least 3 dB | 4.33 dB | tt | met |
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench takes
+.noise at the operating point, where the tail sink holds the RF pair at its average bias, and
+combines it with the conversion gain of a transient. Every open item, with its reason, is in
+[signoff/pending](signoff/pending).
+
+## Running
+
+You need the tools below on PATH and the IHP SG13G2 PDK under `$PDK_ROOT`.
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off: runs every bench at every corner and holds each figure to its limit |
+| ngspice 45 with the kit's OSDI models | every bench |
+| Python 3 with numpy | the extractors in measure/ |
+| make | the two commands below |
+
+The main job runs the mix bench at typical and prints the conversion gain:
+
+    make mix
+
+The test command runs everything that CI runs: the extractor tests, the whole `signoff run`, and
+the list of open items:
+
+    make test
+
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list, and SIGNOFF FAIL means that something failed
+that is not. `.ci/run` installs what it uses and calls `make test`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one block a file, hand-written SPICE: zinshm_doubler, zinshm_rfpair, zinshm_ifbuf, zinshm_bias, the estimated wire loads, and zinshm.spice that assembles them |
+| benches/ | the ngspice decks that signoff runs (mix, gain, compression, ifresp, leakage, supply, s22, stability, noise), the shared testbench circuit, the bench networks, and block benches for the bias and IF buffer |
+| measure/ | the numpy extractors that turn transient records into figures |
+| tests/ | the extractor tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the copy of the locked limits, the configuration zinshm.toml, and the pending list |
+| doc/ | the design review table and the notes on design failures |
+
+## Bench conditions
+
+The RF and LO baluns, series lines and shunt coils are lumped models with a Q of 10 at their band
+centre (61.5 GHz and 29.75 GHz), in benches/network.spice, outside the IP. Sources and loads are
+50 ohm. The IF loads are 50 ohm per side to ground through 10 pF DC blocks, and the IF power is taken
+from their differential voltage. The reference current is 100 uA from vcc with 1 Mohm in parallel.
+
+| Part | Value |
+|---|---|
+| RF balun | 81.9 pH primary, 119 pH floating secondary, coupling 0.8 |
+| RF series line | 6.5 pH with 1.3 fF at each end, a side |
+| RF shunt coil | 1.47 nH across rf_p and rf_n |
+| LO balun | 300 pH primary, 1.2 nH floating secondary, coupling 0.8 |
+| LO series line | 46.7 pH with 9.3 fF at each end, a side |
+| LO shunt coil | 2 nH across lo_p and lo_n |
