@@ -4,10 +4,10 @@
 * Every coil has Q = 10 at the band centre (61.5 GHz) as a series resistance. The balun's primary is
 * small on purpose, because its magnetizing inductance tunes out the pins' capacitance.
 .subckt rf_network src rf_p rf_n gnd
-Lpri src pri 81.9p
-Rpri pri gnd 3.16
-Lsec sec_p sec_mid 119p
-Rsec sec_mid sec_n 4.6
+Lpri src pri 67.4p
+Rpri pri gnd 2.6
+Lsec sec_p sec_mid 93.6p
+Rsec sec_mid sec_n 3.62
 Kbal Lpri Lsec 0.8
 Cline1 sec_p gnd 1.3f
 Lline1 sec_p line_p 6.5p
@@ -17,8 +17,8 @@ Cline3 sec_n gnd 1.3f
 Lline2 sec_n line_n 6.5p
 Rline2 line_n rf_n 0.25
 Cline4 rf_n gnd 1.3f
-Lshunt rf_p shunt_mid 1.47n
-Rshunt shunt_mid rf_n 56.8
+Lshunt rf_p shunt_mid 1.1n
+Rshunt shunt_mid rf_n 42.5
 .ends rf_network
 
 * LO input: balun, series line, shunt coil

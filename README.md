@@ -80,7 +80,7 @@ that is not. `.ci/run` installs what it uses and calls `make test`.
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: zinshm_doubler, zinshm_rfpair, zinshm_ifbuf, zinshm_bias, the estimated wire loads, and zinshm.spice that assembles them |
-| benches/ | the ngspice decks that signoff runs (mix, gain, compression, ifresp, leakage, supply, s22, stability, noise), the shared testbench circuit, the bench networks, and block benches for the bias and IF buffer |
+| benches/ | the ngspice decks that signoff runs (mix, gain, compression, ifresp, leakage, supply, s22, stability, noise), the shared testbench circuit, the bench networks, and the block benches block_bias and block_ifbuf, which no row uses (run one with `signoff sim signoff/zinshm.toml block_bias --corner tt`) |
 | measure/ | the numpy extractors that turn transient records into figures |
 | tests/ | the extractor tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the copy of the locked limits, the configuration zinshm.toml, and the pending list |
@@ -95,9 +95,9 @@ from their differential voltage. The reference current is 100 uA from vcc with 1
 
 | Part | Value |
 |---|---|
-| RF balun | 81.9 pH primary, 119 pH floating secondary, coupling 0.8 |
+| RF balun | 67.4 pH primary, 93.6 pH floating secondary, coupling 0.8 |
 | RF series line | 6.5 pH with 1.3 fF at each end, a side |
-| RF shunt coil | 1.47 nH across rf_p and rf_n |
+| RF shunt coil | 1.1 nH across rf_p and rf_n |
 | LO balun | 300 pH primary, 1.2 nH floating secondary, coupling 0.8 |
 | LO series line | 46.7 pH with 9.3 fF at each end, a side |
 | LO shunt coil | 2 nH across lo_p and lo_n |
