@@ -25,8 +25,8 @@ XC5 c_p rf_n cap_cmim w=2.2u l=2.2u m=1   ; mirror of XC4
 * collector loads
 XR9 vcc c_p gnd rppd w=4u l=3.2u b=0 m=1    ; 225 ohm, 0.45 V drop at 2 mA
 XR10 vcc c_n gnd rppd w=4u l=3.2u b=0 m=1   ; mirror of XR9
-XC6 c_p vcc cap_cmim w=3.6u l=3.6u m=1   ; 20 fF, shunts RF and 2fLO at the collector, IF pole near 10 GHz
-XC7 c_n vcc cap_cmim w=3.6u l=3.6u m=1   ; mirror of XC6
+XC6 c_p vcc cap_cmim w=2.5u l=2.5u m=1   ; 10 fF, shunts RF and 2fLO at the collector, keeps the IF pole above 10 GHz
+XC7 c_n vcc cap_cmim w=2.5u l=2.5u m=1   ; mirror of XC6
 
 * base bias and common-mode damping
 XR11 rf_p rf_bias gnd rppd w=1u l=3.62u b=0 m=1   ; 1 kohm, small differential loss
