@@ -29,8 +29,15 @@ Gain lost to the Miller current of the RF pair
    The tail pulses left 0.14 V of 2fLO ripple on the collectors. It cost gain, and during the LO
    step of the supply bench it took an IF follower to 1.53 V collector-emitter voltage at typical.
    A shunt capacitor from each collector to vcc takes the ripple and the RF down. At 40 fF it gave
-   6 dB of gain at typical but a 3.5 dB IF droop, so it is 20 fF for now, and the IF bandwidth at
-   the corners stays open.
+   6 dB of gain at typical but a 3.5 dB IF droop. The next entry settles its value.
+
+IF droop at the slow corners
+   With 40 fF, then 20 fF, at each collector, the IF droop reached 4.78 dB, then 3.89 dB, at
+   slow_hot. Two causes added up: the collector pole (225 ohm with the shunt, the neutralization
+   capacitor, the base-collector capacitance and the follower input) and about 1 dB of RF gain tilt
+   between 59 and 65 GHz, since the network had been tuned at typical. The RF network is now tuned
+   for a flat response from 57 to 66 GHz at slow_hot, and the shunt is 10 fF. The droop is 2.67 dB
+   at slow_hot, and the attempts are recorded in runs/if_bandwidth.md.
 
 IF follower input resistance negative
    The cascode sink's drain capacitance, seen through the follower emitter, made the follower input

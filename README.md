@@ -23,28 +23,34 @@ pins, and a mirror network fed by a 100 uA reference current biases the whole co
 ## Results
 
 Figures from `signoff run signoff/zinshm.toml` on the schematic with estimated wire loads, over the
-corners tt, slow_cold, slow_hot and fast_hot, run on 2026-12-21 (signoff 1.6c) on the commit that
-added this table. The core is not drawn yet, so no figure is extracted. Every figure below comes
+corners tt, slow_cold, slow_hot and fast_hot, run on 2026-12-21 with signoff 1.6c on commit
+25433be (the design has not changed since). `.ci/run` on a clean clone of the commit that added
+this table gave the same verdict. The core is not drawn yet, so no figure is extracted. Every figure below comes
 from the transistor netlist (schematic), none from a model.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| function_tt (conversion gain, RF 60 GHz) | at least 0 dB | 5.15 dB | tt | met |
-| function | at least 0 dB | 1.93 dB | slow_hot | met |
-| conversion_gain, RF 57 to 66 GHz | at least 0 dB | 0.71 dB | slow_hot | met |
-| ip1db | at least -18 dBm | -12.6 dBm | fast_hot | met |
-| if_bandwidth (droop, IF 1 to 7 GHz) | at most 3 dB | 3.89 dB | slow_hot | open |
-| if_peaking | at most 1 dB | 0.32 dB | slow_hot | met |
-| if_return_loss | at most -10 dB | -20.7 dB | slow_hot | met |
-| lo2_leakage, 20 mismatch samples | at most -30 dB | -37.9 dB | tt | met |
+| function_tt (conversion gain, RF 60 GHz) | at least 0 dB | 3.96 dB | tt | met |
+| function | at least 0 dB | 1.09 dB | slow_hot | met |
+| conversion_gain, RF 57 to 66 GHz | at least 0 dB | 0.77 dB | slow_hot | met |
+| ip1db | at least -18 dBm | -11.4 dBm | fast_hot | met |
+| if_bandwidth (droop, IF 1 to 7 GHz) | at most 3 dB | 2.67 dB | slow_hot | met |
+| if_peaking | at most 1 dB | 0.10 dB | slow_hot | met |
+| if_return_loss | at most -10 dB | -20.4 dB | slow_hot | met |
+| lo2_leakage, 20 mismatch samples | at most -30 dB | -38.3 dB | tt | met |
 | power | at most 85 mW | 46.2 mW | tt | met |
 | vce_max | at most 1.5 V | 1.34 V | fast_hot | met |
-| stability | at most 0 dB | -0.42 dB | slow_cold | met |
+| stability | at most 0 dB | -0.43 dB | slow_cold | met |
 | model_agreement | at most 1 dB | none | | open, no model yet |
 | vce_every_corner (own row) | at most 1.5 V | 1.59 V | slow_cold | open |
 | lv_mos_voltage (own row) | at most 1.32 V | 1.21 V | fast_hot | met |
-| noise_figure (stretch, an estimate) | at most 16 dB | 23.1 dB | slow_hot | missed |
-| gain_typical (stretch) | at least 3 dB | 4.33 dB | tt | met |
+| noise_figure (stretch, an estimate) | at most 16 dB | 22.7 dB | slow_hot | missed |
+| gain_typical (stretch) | at least 3 dB | 3.56 dB | tt | met |
+
+The lv_mos_voltage row bounds the gate-source, gate-drain, drain-source and gate-bulk voltages of
+every sg13_lv device. It does not bound the drain and source junctions to the bulk, which are
+reverse-biased diodes. The bulk of every NMOS is gnd, and the cascode drains of the IF buffer sit
+up to about 1.6 V above it at fast_hot.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench takes
 .noise at the operating point, where the tail sink holds the RF pair at its average bias, and
