@@ -1,10 +1,11 @@
 * zinshm stability bench, port reflections from 1 to 200 GHz
 .include network.spice
+.include if_ports.spice
 .include ../cells/zinshm.spice
 
-* Four copies of the mixer share the supply. In each copy one port is cut from its bench network and
-* fed by AC current probes instead, so its reflection is the core's own. The other ports keep their
-* networks, terminated in 50 ohm.
+* Copies of the mixer share the supply. In each copy one port is cut from its bench network and fed
+* by AC current probes instead, so its reflection is the core's own. The other ports keep their
+* networks, terminated in 50 ohm. The two IF copies come from if_ports.spice.
 Vvcc vcc 0 {vdd}
 
 * copy at the RF port
@@ -25,30 +26,8 @@ Xload2 if_p2 if_n2 ifl_p2 ifl_n2 0 if_load
 Ilo_p 0 lo_p2 dc 0 ac 1
 Ilo_n 0 lo_n2 dc 0 ac 1
 
-* copy at IF pin p, pin n loaded
-Xref3 vcc iref3 iref_source
-Rrf3 rf_src3 0 50
-Xrfnet3 rf_src3 rf_p3 rf_n3 0 rf_network
-Rlo3 lo_src3 0 50
-Xlonet3 lo_src3 lo_p3 lo_n3 0 lo_network
-Xdut3 vcc 0 iref3 lo_p3 lo_n3 rf_p3 rf_n3 if_p3 if_n3 zinshm
-Cblock3 if_n3 ifl_n3 10p
-Rload3 ifl_n3 0 50
-Iif_p 0 if_p3 dc 0 ac 1
-
-* copy at IF pin n, pin p loaded
-Xref4 vcc iref4 iref_source
-Rrf4 rf_src4 0 50
-Xrfnet4 rf_src4 rf_p4 rf_n4 0 rf_network
-Rlo4 lo_src4 0 50
-Xlonet4 lo_src4 lo_p4 lo_n4 0 lo_network
-Xdut4 vcc 0 iref4 lo_p4 lo_n4 rf_p4 rf_n4 if_p4 if_n4 zinshm
-Cblock4 if_p4 ifl_p4 10p
-Rload4 ifl_p4 0 50
-Iif_n 0 if_n4 dc 0 ac 0
-
 .control
-* differential drive at RF and LO, IF pin p
+* differential drive at RF and LO, both IF pins
 alter irf_n ac = -1
 alter ilo_n ac = -1
 ac dec 40 1e9 200e9
@@ -56,20 +35,18 @@ let z = v(rf_p1) - v(rf_n1)
 let gamma_rf_diff = mag((z - 100)/(z + 100))
 let z = v(lo_p2) - v(lo_n2)
 let gamma_lo_diff = mag((z - 100)/(z + 100))
-let z = v(if_p3)
+let z = v(probe_p)
 let gamma_if_p = mag((z - 50)/(z + 50))
 
-* common-mode drive at RF and LO, IF pin n
+* common-mode drive at RF and LO
 alter irf_n ac = 1
 alter ilo_n ac = 1
-alter iif_p ac = 0
-alter iif_n ac = 1
 ac dec 40 1e9 200e9
 let z = (v(rf_p1) + v(rf_n1))/4
 let gamma_rf_cm = mag((z - 25)/(z + 25))
 let z = (v(lo_p2) + v(lo_n2))/4
 let gamma_lo_cm = mag((z - 25)/(z + 25))
-let z = v(if_n4)
+let z = v(probe_n)
 let gamma_if_n = mag((z - 50)/(z + 50))
 
 * every port and mode in dB, and the worst
