@@ -107,3 +107,8 @@ from their differential voltage. The reference current is 100 uA from vcc with 1
 | LO balun | 300 pH primary, 1.2 nH floating secondary, coupling 0.8 |
 | LO series line | 46.7 pH with 9.3 fF at each end, a side |
 | LO shunt coil | 2 nH across lo_p and lo_n |
+
+The leakage bench is judged on 20 fixed-seed mismatch samples at typical. Run alone at a nominal
+corner, the circuit is exactly symmetric, its differential 2LO sits at the solver's rounding level,
+and the extractor refuses the record as unsettled. To run it by hand, give `signoff sim` the option
+`--samples 20`.
