@@ -40,6 +40,7 @@ The 2LO leakage is the differential power at 2 flo that flows out of the RF pins
 | compression | ip1db_dbm, cg_ref_db | cg_ref_db is the gain at prf -40 dBm. ip1db_dbm is the prf at which the gain first falls 1 dB below it, searched upward from -40 dBm and interpolated linearly in dB between the two records around the crossing |
 | ifresp | droop_db, peaking_db, cg_ifN_db | with g2 the gain at IF 2 GHz, droop_db is the largest g2 - g and peaking_db the largest g - g2 over the records |
 | leakage | lo2_rel_db, lo2_dbm | 2LO power out of the pins, in dBm and relative to plo |
+| noise | nf_ssb_db, nf_rf_db, if_noise_dbm_hz | an estimate of the SSB noise figure, from the mixing record and two .noise results (below) |
 
 Records may come in any order. The compression records must share frf and flo, and the ifresp records must share flo. Two records at the same swept value are an error. So is a missing -40 dBm or IF 2 GHz record, and a compression sweep that never drops by 1 dB.
 
@@ -70,3 +71,19 @@ The tests use unittest and numpy. Run them from the repository root:
     python3 -m unittest discover -s tests -v
 
 They write synthetic records with an uneven time step into a temporary folder and run `figures.py` on them. One test runs ngspice on `tests/cases/measure_sines.sp`, a deck of sine sources into resistors, and reads the raw files that ngspice writes, so ngspice must be on the path.
+
+## Noise estimate
+
+ngspice has no periodic noise analysis, so the noise bench gives an estimate. Besides its mixing
+record, it writes `noise_if.raw` (onoise_spectrum at the IF, across the differential load) and
+`noise_rf.raw` (inoise_spectrum at the RF, referred to the RF source), both from .noise at the
+operating point, where the RF pair sits at its average bias. With G the conversion gain, k T at the
+corner's temperature (`--temp` in Celsius, or `$SIGNOFF_TEMP`), the 50 ohm source and the 100 ohm
+load, the estimate is
+
+    F_rf  = inoise^2 / (4 k T 50)
+    F_ssb = (onoise^2 / 100) / (G k T) + 2 F_rf
+
+The first term is the noise that reaches the IF load directly, and the second counts the RF and
+image bands, each converted with the same gain. Both .noise results must be taken at the record's
+IF and RF frequencies.
