@@ -72,5 +72,5 @@ reading of the plan, taken after the first cut of the circuit existed.
      - CI wall time in each closing note
    * - The doubler-to-emitter wires may be 30 um long. At about 0.8 pH/um that is 24 pH in series with each RF emitter, which extraction (capacitance only) does not see.
      - serious
-     - Shown on the mix bench at typical with an inductor added in series with each RF emitter in a copy of the RF pair: 5.95, 5.79, 5.42 and 4.87 dB of conversion gain at 0, 4, 12 and 24 pH. The layout must hold each emitter path, from the emitter through its degeneration to node x, under 5 um (about 4 pH, 0.16 dB), and the binding rows must be run with the calculated series inductance added to the extracted core.
+     - Shown on the mix bench at typical, on the design of commit fb874e8, with an inductor added in series with each RF emitter in a copy of the RF pair: 5.95, 5.79, 5.42 and 4.87 dB of conversion gain at 0, 4, 12 and 24 pH. The layout must hold each emitter path, from the emitter through its degeneration to node x, under 5 um (about 4 pH, 0.16 dB), and the binding rows must be run with the calculated series inductance added to the extracted core.
      - listed open until the core is drawn
