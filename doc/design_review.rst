@@ -36,7 +36,7 @@ reading of the plan, taken after the first cut of the circuit existed.
      - lo2_leakage, extractor test of a known power and of a reversed current
    * - The follower collector-emitter voltage with swing and 2fLO ripple reaches about 1.6 V at slow_cold.
      - serious
-     - A decoupled 30 ohm collector feed that drops 0.3 V, a 20 fF shunt at each RF-pair collector against the 2fLO ripple, and a supply bench with 100 ps LO envelope ramps. The row is still open at slow_cold (1.57 V).
+     - A decoupled 30 ohm collector feed that drops 0.3 V, a 10 fF shunt at each RF-pair collector against the 2fLO ripple, and a supply bench with 100 ps LO envelope ramps. The row is still open at slow_cold (1.59 V in the signoff run of commit 25433be).
      - vce_every_corner, listed open
    * - The headroom table's levels contradicted its own degeneration and bias law, and followed literally put Qs at 1.52 V at fast_hot.
      - serious

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry gives what failed, why, and what was changed. The runs named are the ones in which the
-failure was seen.
+Each entry gives what failed, why, and what was changed. Unless an entry names a signoff run or
+runs/, its figures come from single runs of the bench it names, at typical, on the design as it
+stood before the fix. Those runs were made outside the project and are not kept.
 
 Common mode of the RF pins negative near 10 GHz
    The stability bench at typical read a common-mode reflection of +0.09 dB at the RF pins, with
