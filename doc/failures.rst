@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry gives what failed, why, and what was changed. Unless an entry names a signoff run or
-runs/, its figures come from single runs of the bench it names, at typical, on the design as it
+runs/, its figures come from single runs of the bench it names, at typical unless it names another
+corner, on the design as it
 stood before the fix. Those runs were made outside the project and are not kept.
 
 Common mode of the RF pins negative near 10 GHz
