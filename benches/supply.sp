@@ -1,13 +1,13 @@
-* zinshm supply bench, LO stepped from off to 0 dBm to +5 dBm, then RF at the top drive
+* zinshm supply bench, LO switched from off to +5 dBm, then RF at the top drive
 .include network.spice
 .include testbench.spice
 .include ../cells/zinshm.spice
 
-* LO at 29 GHz: off to 1 ns, 0 dBm to 2.5 ns, +5 dBm after, with 100 ps ramps
+* LO at 29 GHz: off to 1 ns, then straight to +5 dBm with a 100 ps ramp
 * The envelopes end in a far point because pwl() in a B source extrapolates past its last one.
 .param flo=29e9 frf=60e9
-.param alo0={sqrt(0.4*10**(0/10))} alo5={sqrt(0.4*10**(5/10))} arf={sqrt(0.4*10**(-8/10))}
-Blo lo_src 0 V = pwl(time, 0, 0, 1n, 0, 1.1n, {alo0}, 2.5n, {alo0}, 2.6n, {alo5}, 1, {alo5}) * sin(2*pi*{flo}*time)
+.param alo5={sqrt(0.4*10**(5/10))} arf={sqrt(0.4*10**(-8/10))}
+Blo lo_src 0 V = pwl(time, 0, 0, 1n, 0, 1.1n, {alo5}, 1, {alo5}) * sin(2*pi*{flo}*time)
 Brf rf_src 0 V = pwl(time, 0, 0, 4n, 0, 4.1n, {arf}, 1, {arf}) * sin(2*pi*{frf}*time)
 
 .control

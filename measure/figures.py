@@ -199,7 +199,8 @@ def if_response(records, gains):
     g2 = reference[0]
 
     figures = {"droop_db": max(g2 - gain for gain in by_if.values()),
-               "peaking_db": max(gain - g2 for gain in by_if.values())}
+               "peaking_db": max(gain - g2 for gain in by_if.values()),
+               "cg_min_db": min(by_if.values())}
     for f_if, gain in sorted(by_if.items()):
         figures[f"cg_if{ghz_label(f_if)}_db"] = gain
     return figures

@@ -436,17 +436,29 @@ class WorstTest(MeasureCase):
                 self.assertAlmostEqual(figures[f"cg_{frf / 1e9:g}_db"], gain, delta=0.01)
 
     def test_if_response(self):
-        """droop and peaking against IF 2 GHz, in both orders"""
+        """droop, peaking and lowest gain against IF 2 GHz, in both orders"""
         plan = {1: 4.3, 2: 4.0, 3: 3.9, 4: 4.6, 5: 4.2, 6: 2.9, 7: 3.4}
         lines = [self.mixer_case(f"if{f_if}.raw", 58e9 + f_if * 1e9, 29e9, -30, gain)
                  for f_if, gain in plan.items()]
         for order in self.both_orders(lines):
             figures = self.figures("ifresp")
-            self.report(f"{order}: droop_db {figures['droop_db']:.3f}, peaking_db {figures['peaking_db']:.3f}")
+            self.report(f"{order}: droop_db {figures['droop_db']:.3f}, peaking_db {figures['peaking_db']:.3f}, "
+                        f"cg_min_db {figures['cg_min_db']:.3f}")
             self.assertAlmostEqual(figures["droop_db"], 1.1, delta=0.01)
             self.assertAlmostEqual(figures["peaking_db"], 0.6, delta=0.01)
+            self.assertAlmostEqual(figures["cg_min_db"], 2.9, delta=0.01)
             for f_if, gain in plan.items():
                 self.assertAlmostEqual(figures[f"cg_if{f_if}_db"], gain, delta=0.01)
+
+        # take the lowest gain at the low edge, below zero, in both orders
+        low_edge = {1: -0.8, 2: 1.2, 3: 0.9, 4: 1.0, 5: 0.6, 6: 0.1, 7: -0.3}
+        lines_low = [self.mixer_case(f"if{f_if}.raw", 58e9 + f_if * 1e9, 29e9, -30, gain)
+                     for f_if, gain in low_edge.items()]
+        for order in self.both_orders(lines_low):
+            figures = self.figures("ifresp")
+            self.report(f"low edge, {order}: cg_min_db {figures['cg_min_db']:.3f}")
+            self.assertAlmostEqual(figures["cg_min_db"], -0.8, delta=0.01)
+            self.assertAlmostEqual(figures["droop_db"], 2.0, delta=0.01)
 
         write_records(self.folder, [line for line in lines if not line.startswith("if2.raw")])
         self.fails("ifresp", "IF 2 GHz")

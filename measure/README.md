@@ -38,7 +38,7 @@ The 2LO leakage is the differential power at 2 flo that flows out of the RF pins
 | mix | cg_db | conversion gain of the single record |
 | gain | cg_min_db, cg_NN_db | lowest gain over the records, and the gain at each RF frequency (NN in GHz, 57.5 written 57p5) |
 | compression | ip1db_dbm, cg_ref_db | cg_ref_db is the gain at prf -40 dBm. ip1db_dbm is the prf at which the gain first falls 1 dB below it, searched upward from -40 dBm and interpolated linearly in dB between the two records around the crossing |
-| ifresp | droop_db, peaking_db, cg_ifN_db | with g2 the gain at IF 2 GHz, droop_db is the largest g2 - g and peaking_db the largest g - g2 over the records |
+| ifresp | droop_db, peaking_db, cg_min_db, cg_ifN_db | with g2 the gain at IF 2 GHz, droop_db is the largest g2 - g and peaking_db the largest g - g2 over the records, and cg_min_db is the lowest g |
 | leakage | lo2_rel_db, lo2_dbm | 2LO power out of the pins, in dBm and relative to plo |
 | noise | nf_ssb_db, nf_rf_db, if_noise_dbm_hz | an estimate of the SSB noise figure, from the mixing record and two .noise results (below) |
 
