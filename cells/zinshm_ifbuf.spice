@@ -18,8 +18,8 @@ XQP col b_p e_p gnd npn13G2 Nx=4                ; 5 mA is half the peak-fT curre
 XQN col b_n e_n gnd npn13G2 Nx=4                ; 5 mA is half the peak-fT current, least input capacitance
 
 * match the pins to 50 ohm
-XRMP e_p if_p gnd rppd w=10u l=1u b=0 m=1       ; 33 ohm, adds to the follower's 16 ohm
-XRMN e_n if_n gnd rppd w=10u l=1u b=0 m=1       ; 33 ohm, adds to the follower's 16 ohm
+XRMP e_p if_p gnd rppd w=10u l=0.5u b=0 m=1     ; 20 ohm, with the follower about 35 ohm, S22 near -14 dB, 1 dB more gain than 50 ohm
+XRMN e_n if_n gnd rppd w=10u l=0.5u b=0 m=1     ; mirror of XRMP
 
 * drop the cascode drains
 * Each cascode drain sits 0.26 V below its emitter so that the cascode VDS
