@@ -9,28 +9,29 @@ XMREF nbias nbias gnd gnd sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u
 XCNB nbias gnd cap_cmim w=30u l=30u m=1                                                            ; 1.4 pF
 
 * cas_g divider, 7 of 20 units
-* The cascode gates hang about 13 pF on this divider, so cas_g takes about 2.5 us to settle from power-up.
+* The cascode gates hang about 15 pF on cas_g. The divider is stiff enough (2.5 kohm, about 40 ns) for cas_g to
+* follow a 100 ns supply ramp, because a lagging cas_g puts the whole supply across the cascodes at power-up.
 * It is kept apart from half so that cascode gate current and kicks do not reach rf_bias.
-XRC1 vcc cas_divider1 gnd rppd w=1u l=40u b=0 m=1                                                  ; 14 uA
-XRC2 cas_divider1 cas_divider2 gnd rppd w=1u l=40u b=0 m=1                                         ; unit
-XRC3 cas_divider2 cas_divider3 gnd rppd w=1u l=40u b=0 m=1                                         ; unit
-XRC4 cas_divider3 cas_divider4 gnd rppd w=1u l=40u b=0 m=1                                         ; unit
-XRC5 cas_divider4 cas_divider5 gnd rppd w=1u l=40u b=0 m=1                                         ; unit
-XRC6 cas_divider5 cas_divider6 gnd rppd w=1u l=40u b=0 m=1                                         ; unit
-XRC7 cas_divider6 cas_divider7 gnd rppd w=1u l=40u b=0 m=1                                         ; unit
-XRC8 cas_divider7 cas_divider8 gnd rppd w=1u l=40u b=0 m=1                                         ; unit
-XRC9 cas_divider8 cas_divider9 gnd rppd w=1u l=40u b=0 m=1                                         ; unit
-XRC10 cas_divider9 cas_divider10 gnd rppd w=1u l=40u b=0 m=1                                       ; unit
-XRC11 cas_divider10 cas_divider11 gnd rppd w=1u l=40u b=0 m=1                                      ; unit
-XRC12 cas_divider11 cas_divider12 gnd rppd w=1u l=40u b=0 m=1                                      ; unit
-XRC13 cas_divider12 cas_g gnd rppd w=1u l=40u b=0 m=1                                              ; unit
-XRC14 cas_g cas_divider14 gnd rppd w=1u l=40u b=0 m=1                                              ; unit
-XRC15 cas_divider14 cas_divider15 gnd rppd w=1u l=40u b=0 m=1                                      ; unit
-XRC16 cas_divider15 cas_divider16 gnd rppd w=1u l=40u b=0 m=1                                      ; unit
-XRC17 cas_divider16 cas_divider17 gnd rppd w=1u l=40u b=0 m=1                                      ; unit
-XRC18 cas_divider17 cas_divider18 gnd rppd w=1u l=40u b=0 m=1                                      ; unit
-XRC19 cas_divider18 cas_divider19 gnd rppd w=1u l=40u b=0 m=1                                      ; unit
-XRC20 cas_divider19 gnd gnd rppd w=1u l=40u b=0 m=1                                                ; unit
+XRC1 vcc cas_divider1 gnd rppd w=2u l=4u b=0 m=1                                                   ; 555 ohm, 257 uA at 2.85 V
+XRC2 cas_divider1 cas_divider2 gnd rppd w=2u l=4u b=0 m=1                                          ; unit
+XRC3 cas_divider2 cas_divider3 gnd rppd w=2u l=4u b=0 m=1                                          ; unit
+XRC4 cas_divider3 cas_divider4 gnd rppd w=2u l=4u b=0 m=1                                          ; unit
+XRC5 cas_divider4 cas_divider5 gnd rppd w=2u l=4u b=0 m=1                                          ; unit
+XRC6 cas_divider5 cas_divider6 gnd rppd w=2u l=4u b=0 m=1                                          ; unit
+XRC7 cas_divider6 cas_divider7 gnd rppd w=2u l=4u b=0 m=1                                          ; unit
+XRC8 cas_divider7 cas_divider8 gnd rppd w=2u l=4u b=0 m=1                                          ; unit
+XRC9 cas_divider8 cas_divider9 gnd rppd w=2u l=4u b=0 m=1                                          ; unit
+XRC10 cas_divider9 cas_divider10 gnd rppd w=2u l=4u b=0 m=1                                        ; unit
+XRC11 cas_divider10 cas_divider11 gnd rppd w=2u l=4u b=0 m=1                                       ; unit
+XRC12 cas_divider11 cas_divider12 gnd rppd w=2u l=4u b=0 m=1                                       ; unit
+XRC13 cas_divider12 cas_g gnd rppd w=2u l=4u b=0 m=1                                               ; unit
+XRC14 cas_g cas_divider14 gnd rppd w=2u l=4u b=0 m=1                                               ; unit
+XRC15 cas_divider14 cas_divider15 gnd rppd w=2u l=4u b=0 m=1                                       ; unit
+XRC16 cas_divider15 cas_divider16 gnd rppd w=2u l=4u b=0 m=1                                       ; unit
+XRC17 cas_divider16 cas_divider17 gnd rppd w=2u l=4u b=0 m=1                                       ; unit
+XRC18 cas_divider17 cas_divider18 gnd rppd w=2u l=4u b=0 m=1                                       ; unit
+XRC19 cas_divider18 cas_divider19 gnd rppd w=2u l=4u b=0 m=1                                       ; unit
+XRC20 cas_divider19 gnd gnd rppd w=2u l=4u b=0 m=1                                                 ; unit
 XCCG cas_g gnd cap_cmim w=30u l=30u m=1                                                            ; 1.4 pF
 
 * rf_bias replica
@@ -54,7 +55,9 @@ XMLO lo_top lo_gate vcc vcc sg13_lv_pmos w=75u l=1u ng=15 as=15p ad=15p ps=86u p
 XQD1 lo_top lo_top lo_mid gnd npn13G2 Nx=1                                                         ; 389 uA, the density of Nx=8 at 3 mA
 XQD2 lo_mid lo_mid lo_foot gnd npn13G2 Nx=4                                                        ; density of the follower, cancels its VBE
 XRSH lo_foot gnd gnd rppd w=4u l=11.6u b=0 m=1                                                     ; 0.30 V at 389 uA
-XCLT lo_top gnd cap_cmim w=20u l=20u m=1                                                           ; 0.6 pF holds the follower base
+* XCLT returns to vcc so that lo_top rises with a fast supply ramp before the lo_bias mirror conducts.
+* Otherwise lo_bias stays near 0 V while the follower collector rises with vcc.
+XCLT lo_top vcc cap_cmim w=20u l=20u m=1                                                           ; 0.6 pF holds the follower base
 XQF lo_collector lo_top lo_bias gnd npn13G2 Nx=2                                                   ; 205 uA, about 150 ohm out
 XRCF vcc lo_collector gnd rppd w=1u l=13.3u b=0 m=1                                                ; 0.75 V drop holds VCE under 1.5 V
 XRLF lo_bias lo_follower_sink gnd rppd w=1u l=11.5u b=0 m=1                                        ; 0.6 V drop brings the sink VDS near the reference
