@@ -1,0 +1,87 @@
+* zinshm supply ramp bench, vcc from 0 in 100 ns with the LO and RF off
+.include network.spice
+.include ../cells/zinshm.spice
+
+* testbench circuit with a ramped supply
+* This repeats testbench.spice, because a second source cannot sit across its fixed Vvcc.
+Vvcc vcc 0 pwl(0 0 100n {vdd})
+Xref vcc iref iref_source
+Rrf rf_src rf_in 50
+Xrfnet rf_in rf_np rf_nn 0 rf_network
+Vrfp rf_np rf_p 0
+Vrfn rf_nn rf_n 0
+Rlo lo_src lo_in 50
+Xlonet lo_in lo_p lo_n 0 lo_network
+Xdut vcc 0 iref lo_p lo_n rf_p rf_n if_p if_n zinshm
+Xload if_p if_n ifl_p ifl_n 0 if_load
+
+* LO and RF held at zero
+Vlo lo_src 0 0
+Vrf rf_src 0 0
+
+.control
+define vmos(d, g, s, b) max(max(abs(d - s), abs(g - s)), max(abs(g - d), abs(g - b)))
+save vcc xdut.x xdut.c_p xdut.c_n xdut.nbias xdut.cas_g xdut.rf_bias xdut.lo_bias
++ xdut.xdoubler.e xdut.xrfpair.ep xdut.xrfpair.en
++ xdut.xifbuf.col xdut.xifbuf.e_p xdut.xifbuf.e_n xdut.xifbuf.d_p xdut.xifbuf.d_n xdut.xifbuf.s_p xdut.xifbuf.s_n
++ xdut.xbias.half xdut.xbias.lo_top xdut.xbias.lo_mid xdut.xbias.lo_foot xdut.xbias.lo_collector
++ xdut.xbias.lo_sink xdut.xbias.lo_cascode xdut.xbias.lo_gate xdut.xbias.lo_follower_sink
+echo "running the ramp"
+tran 0.5n 1u 0 2n
+let time_end = time[length(time) - 1]
+if time_end < 0.999u
+  echo "error: transient stopped at $&time_end s"
+  quit 1
+end
+
+* check that the bias has settled
+* Every bias node is within 0.2 mV of its final value by about 0.2 us, so the last 0.2 us must be flat.
+* A failed meas keeps the value it had, so each result starts unset.
+echo "checking that the bias has settled"
+foreach node nbias cas_g rf_bias lo_bias
+  let early = 1e30
+  let late = 1e30
+  meas tran early find v(xdut.$node) at=0.8u
+  meas tran late find v(xdut.$node) at=1u
+  if abs(early) > 1e29 or abs(late) > 1e29
+    echo "error: measurement of $node failed"
+    quit 1
+  end
+  if abs(late - early) > 1m
+    echo "error: $node still moves at the end of the run"
+    quit 1
+  end
+end
+let cas_g_v = 1e30
+meas tran cas_g_v find v(xdut.cas_g) at=1u
+
+* HBT collector-emitter voltages from t = 0
+echo "reading device voltages"
+let vce = vecmax(v(xdut.x) - v(xdut.xdoubler.e))
+let vce = max(vce, vecmax(v(xdut.c_p) - v(xdut.xrfpair.ep)))
+let vce = max(vce, vecmax(v(xdut.c_n) - v(xdut.xrfpair.en)))
+let vce = max(vce, vecmax(v(xdut.xifbuf.col) - v(xdut.xifbuf.e_p)))
+let vce = max(vce, vecmax(v(xdut.xifbuf.col) - v(xdut.xifbuf.e_n)))
+let vce = max(vce, vecmax(v(xdut.rf_bias) - v(xdut.xbias.half)))
+let vce = max(vce, vecmax(v(xdut.xbias.lo_top) - v(xdut.xbias.lo_mid)))
+let vce = max(vce, vecmax(v(xdut.xbias.lo_mid) - v(xdut.xbias.lo_foot)))
+let vce = max(vce, vecmax(v(xdut.xbias.lo_collector) - v(xdut.lo_bias)))
+let vce_max_v = vce
+
+* sg13_lv terminal voltages from t = 0
+let mos = vecmax(vmos(v(xdut.xdoubler.e), v(xdut.nbias), 0, 0))
+let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.d_p), v(xdut.cas_g), v(xdut.xifbuf.s_p), 0)))
+let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.d_n), v(xdut.cas_g), v(xdut.xifbuf.s_n), 0)))
+let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.s_p), v(xdut.nbias), 0, 0)))
+let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.s_n), v(xdut.nbias), 0, 0)))
+let mos = max(mos, vecmax(vmos(v(xdut.nbias), v(xdut.nbias), 0, 0)))
+let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_sink), v(xdut.nbias), 0, 0)))
+let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_cascode), v(xdut.cas_g), v(xdut.xbias.lo_sink), 0)))
+let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_follower_sink), v(xdut.nbias), 0, 0)))
+let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_gate), v(xdut.xbias.lo_gate), v(vcc), v(vcc))))
+let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_top), v(xdut.xbias.lo_gate), v(vcc), v(vcc))))
+let vmos_max_v = mos
+
+print vce_max_v vmos_max_v cas_g_v
+.endc
+.end
