@@ -1,16 +1,18 @@
 * zinshm IF buffer block bench
 .include ../cells/zinshm_ifbuf.spice
 
-.param cas_v=1.0
+.param cas_v={0.37*vdd}
 
 * supply the block
 VCC vcc 0 dc {vdd}
 
-* stand in for the RF pair with its 150 ohm loads and 3 mA per side
-XRLP vcc cp 0 rppd w=10u l=5.5u b=0 m=1
-XRLN vcc cn 0 rppd w=10u l=5.5u b=0 m=1
-ICP cp 0 dc 3m ac 0 sin(3m 0 2e9)
-ICN cn 0 dc 3m ac 0 sin(3m 0 2e9)
+* stand in for the RF pair with its 225 ohm loads, 10 fF shunts and 2 mA per side
+XRLP vcc cp 0 rppd w=4u l=3.2u b=0 m=1
+XRLN vcc cn 0 rppd w=4u l=3.2u b=0 m=1
+XCLP cp vcc cap_cmim w=2.5u l=2.5u m=1
+XCLN cn vcc cap_cmim w=2.5u l=2.5u m=1
+ICP cp 0 dc 2m ac 0 sin(2m 0 2e9)
+ICN cn 0 dc 2m ac 0 sin(2m 0 2e9)
 IRP cp 0 dc 0 ac 0 sin(0 0 58e9)
 IRN cn 0 dc 0 ac 0 sin(0 0 58e9)
 VSP cp c_p dc 0
@@ -46,11 +48,17 @@ echo "block_ifbuf: operating point"
 op
 let ic_p_ma = 1e3*@q.xdut.xqp.qnpn13g2[ic]
 let ic_n_ma = 1e3*@q.xdut.xqn.qnpn13g2[ic]
+let ic_input_ma = 1e3*@q.xdut.xq1p.qnpn13g2[ic]
 let cp_dc_v = v(c_p)
 let col_v = v(xdut.col)
+let input_emitter_v = v(xdut.e1_p)
+let output_base_v = v(xdut.b2_p)
 let emitter_v = v(xdut.e_p)
 let drain_v = v(xdut.d_p)
-print ic_p_ma ic_n_ma cp_dc_v col_v emitter_v drain_v
+let sink_vds_v = v(xdut.s_p)
+let input_drain_v = v(xdut.d1_p)
+let input_sink_vds_v = v(xdut.s1_p)
+print ic_p_ma ic_n_ma ic_input_ma cp_dc_v col_v input_emitter_v output_base_v emitter_v drain_v sink_vds_v input_drain_v input_sink_vds_v
 set ic_p_ma = $&ic_p_ma
 set ic_n_ma = $&ic_n_ma
 set cp_dc = $&cp_dc_v
@@ -127,9 +135,9 @@ set gamma_max_db = $&gamma_max_db
 * so one IF period holds both extremes.
 echo "block_ifbuf: transient with IF swing and 2fLO ripple"
 alter @vpn[acmag] = 0
-alter @icp[sin] = [ 3m $amp_if 2e9 ]
+alter @icp[sin] = [ 2m $amp_if 2e9 ]
 let amp_ifn = -$amp_if
-alter @icn[sin] = [ 3m $&amp_ifn 2e9 ]
+alter @icn[sin] = [ 2m $&amp_ifn 2e9 ]
 alter @irp[sin] = [ 0 $amp_lo 58e9 ]
 alter @irn[sin] = [ 0 $amp_lo 58e9 ]
 tran 0.25p 0.5n 0 0.25p
@@ -138,33 +146,24 @@ let cn_peak_v = vecmax(abs(v(c_n) - $cn_dc))
 print cp_peak_v cn_peak_v
 
 * take the extremes of every HBT VCE
-let vce_p = v(xdut.col) - v(xdut.e_p)
-let vce_n = v(xdut.col) - v(xdut.e_n)
-let high_p = vecmax(vce_p)
-let high_n = vecmax(vce_n)
-let low_p = vecmin(vce_p)
-let low_n = vecmin(vce_n)
-let vce_max_v = (high_p + high_n + abs(high_p - high_n))/2
-let vce_min_v = (low_p + low_n - abs(low_p - low_n))/2
+let vce_max_v = 0
+let vce_min_v = 10
+foreach emitter e_p e_n e1_p e1_n
+  let vce = v(xdut.col) - v(xdut.$emitter)
+  let vce_max_v = max(vce_max_v, vecmax(vce))
+  let vce_min_v = min(vce_min_v, vecmin(vce))
+end
 set vce_max_v = $&vce_max_v
 set vce_min_v = $&vce_min_v
 
 * take the largest gate, drain, source and gate-bulk voltage of every sg13_lv device
-let term1 = vecmax(abs(v(cas_g) - v(xdut.d_p)))
-let term2 = vecmax(abs(v(xdut.d_p) - v(xdut.s_p)))
-let term3 = vecmax(abs(v(cas_g) - v(xdut.s_p)))
-let term4 = vecmax(abs(v(cas_g) - v(xdut.d_n)))
-let term5 = vecmax(abs(v(xdut.d_n) - v(xdut.s_n)))
-let term6 = vecmax(abs(v(cas_g) - v(xdut.s_n)))
-let term7 = vecmax(abs(v(cas_g)))
-let term8 = vecmax(abs(v(nbias) - v(xdut.s_p)))
-let term9 = vecmax(abs(v(nbias) - v(xdut.s_n)))
-let term10 = vecmax(abs(v(xdut.s_p)))
-let term11 = vecmax(abs(v(xdut.s_n)))
-let term12 = vecmax(abs(v(nbias)))
-let mos_max_v = term1
-foreach k 2 3 4 5 6 7 8 9 10 11 12
-  let mos_max_v = (mos_max_v + term$k + abs(mos_max_v - term$k))/2
+define vmos(d, g, s, b) max(max(abs(d - s), abs(g - s)), max(abs(g - d), abs(g - b)))
+let mos_max_v = vecmax(vmos(v(nbias), v(nbias), 0, 0))
+foreach side p n
+  let mos_max_v = max(mos_max_v, vecmax(vmos(v(xdut.d_$side), v(cas_g), v(xdut.s_$side), 0)))
+  let mos_max_v = max(mos_max_v, vecmax(vmos(v(xdut.s_$side), v(nbias), 0, 0)))
+  let mos_max_v = max(mos_max_v, vecmax(vmos(v(xdut.d1_$side), v(cas_g), v(xdut.s1_$side), 0)))
+  let mos_max_v = max(mos_max_v, vecmax(vmos(v(xdut.s1_$side), v(nbias), 0, 0)))
 end
 set mos_max_v = $&mos_max_v
 

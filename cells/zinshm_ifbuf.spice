@@ -2,37 +2,59 @@
 
 .subckt zinshm_ifbuf vcc c_p c_n if_p if_n nbias cas_g gnd
 
-* feed both collectors
-XRCF vcc col gnd rppd w=20u l=2u b=0 m=1        ; 30 ohm, drops 0.3 V at 10 mA
+* feed all four collectors
+* The drop leaves room for c_p and c_n to dip when the LO starts, since col is held by its
+* decoupling and does not follow them.
+XRCF vcc col gnd rppd w=30u l=4.35u b=0 m=1     ; 40 ohm, drops 0.5 V at 13 mA
 XCCF col gnd cap_cmim w=40u l=40u m=1           ; 2.4 pF, holds col quiet at IF and 2fLO
 
-* damp the follower inputs
-* The sink's drain capacitance, seen through the emitter, makes the follower
-* input resistance negative from about 3 to 40 GHz. These stoppers keep the
-* real part of the input impedance positive at every corner.
-XRBP c_p b_p gnd rppd w=2u l=2.5u b=0 m=1       ; 360 ohm, covers -220 ohm at fast_hot
-XRBN c_n b_n gnd rppd w=2u l=2.5u b=0 m=1       ; 360 ohm, covers -220 ohm at fast_hot
+* damp the input followers
+* The input follower drives a high-impedance, capacitive node, which makes its input resistance
+* negative from about 1.5 to 10 GHz. The stopper must cover about -170 ohm at fast_hot.
+XRBP c_p b_p gnd rppd w=1u l=4.35u b=0 m=1      ; 1.2 kohm, costs 0.1 dB at 7 GHz against 5 fF
+XRBN c_n b_n gnd rppd w=1u l=4.35u b=0 m=1      ; mirror of XRBP
 
 * follow c_p and c_n
-XQP col b_p e_p gnd npn13G2 Nx=4                ; 5 mA is half the peak-fT current, least input capacitance
-XQN col b_n e_n gnd npn13G2 Nx=4                ; 5 mA is half the peak-fT current, least input capacitance
+XQ1P col b_p e1_p gnd npn13G2 Nx=2              ; small, about 5 fF at c_p with its stopper
+XQ1N col b_n e1_n gnd npn13G2 Nx=2              ; mirror of XQ1P
+
+* sink 1.5 mA per input follower
+XRD1P e1_p d1_p gnd rppd w=4u l=4.35u b=0 m=1   ; 300 ohm, hides the cascode drain and holds it under 1.32 V
+XRD1N e1_n d1_n gnd rppd w=4u l=4.35u b=0 m=1   ; mirror of XRD1P
+XMC1P d1_p cas_g s1_p gnd sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u m=1   ; small drain, the input follower's load
+XMC1N d1_n cas_g s1_n gnd sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u m=1   ; mirror of XMC1P
+XMS1P s1_p nbias gnd gnd sg13_lv_nmos w=150u l=1u ng=30 as=30p ad=28.5p ps=172u pd=161.4u m=1       ; 15 times the reference
+XMS1N s1_n nbias gnd gnd sg13_lv_nmos w=150u l=1u ng=30 as=30p ad=28.5p ps=172u pd=161.4u m=1       ; 15 times the reference
+
+* shift the output bases up
+* The divider from vcc puts b2 near c_p, so the output followers keep the cascoded sinks' headroom.
+* The capacitor carries the IF past the divider.
+XRUP vcc b2_p gnd rppd w=1u l=22.81u b=0 m=1    ; 6 kohm, 80 uA
+XRUN vcc b2_n gnd rppd w=1u l=22.81u b=0 m=1    ; mirror of XRUP
+XRHP b2_p e1_p gnd rppd w=1u l=36.65u b=0 m=1   ; 9.6 kohm, shifts about 0.75 V
+XRHN b2_n e1_n gnd rppd w=1u l=36.65u b=0 m=1   ; mirror of XRHP
+XCSP b2_p e1_p cap_cmim w=40u l=40u m=1         ; 2.4 pF, 200 times the output follower's input
+XCSN b2_n e1_n cap_cmim w=40u l=40u m=1         ; mirror of XCSP
+
+* drive the pins
+XQP col b2_p e_p gnd npn13G2 Nx=4               ; 5 mA is half the peak-fT current
+XQN col b2_n e_n gnd npn13G2 Nx=4               ; mirror of XQP
 
 * match the pins to 50 ohm
-XRMP e_p if_p gnd rppd w=10u l=0.5u b=0 m=1     ; 20 ohm, with the follower about 35 ohm, S22 near -14 dB, 1 dB more gain than 50 ohm
-XRMN e_n if_n gnd rppd w=10u l=0.5u b=0 m=1     ; mirror of XRMP
+XRMP e_p if_p gnd rppd w=10.25u l=0.5u b=0 m=1  ; 19.5 ohm, S22 -13.3 dB at fast_hot
+XRMN e_n if_n gnd rppd w=10.25u l=0.5u b=0 m=1  ; mirror of XRMP
 
 * drop the cascode drains
-* Each cascode drain sits 0.26 V below its emitter so that the cascode VDS
-* stays below 1.32 V at fast_hot with swing, while the sink stays saturated
-* on the trough at the slow corners.
+* Each drain sits 0.26 V below its emitter, so that the cascode VDS stays below 1.32 V at fast_hot
+* with swing, while the sink stays saturated on the trough at the slow corners.
 XRSP e_p d_p gnd rppd w=10u l=1.73u b=0 m=1     ; 52 ohm, 10 um wide for 5 mA DC
-XRSN e_n d_n gnd rppd w=10u l=1.73u b=0 m=1     ; 52 ohm, 10 um wide for 5 mA DC
+XRSN e_n d_n gnd rppd w=10u l=1.73u b=0 m=1     ; mirror of XRSP
 
-* sink 5 mA per side
-XMCP d_p cas_g s_p gnd sg13_lv_nmos w=500u l=0.5u ng=100 as=96.5p ad=95p ps=548.6u pd=538u m=1  ; wide cascode, its 0.5 V VGS gives the sink the reference's VDS
-XMCN d_n cas_g s_n gnd sg13_lv_nmos w=500u l=0.5u ng=100 as=96.5p ad=95p ps=548.6u pd=538u m=1  ; wide cascode, its 0.5 V VGS gives the sink the reference's VDS
-XMSP s_p nbias gnd gnd sg13_lv_nmos w=500u l=1u ng=100 as=96.5p ad=95p ps=548.6u pd=538u m=1   ; 50 times the 100 uA reference, 5 mA
-XMSN s_n nbias gnd gnd sg13_lv_nmos w=500u l=1u ng=100 as=96.5p ad=95p ps=548.6u pd=538u m=1   ; 50 times the 100 uA reference, 5 mA
+* sink 5 mA per output follower
+XMCP d_p cas_g s_p gnd sg13_lv_nmos w=100u l=0.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u m=1   ; a fifth of the old width, less drain capacitance at the emitter
+XMCN d_n cas_g s_n gnd sg13_lv_nmos w=100u l=0.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u m=1   ; mirror of XMCP
+XMSP s_p nbias gnd gnd sg13_lv_nmos w=500u l=1u ng=100 as=96.5p ad=95p ps=548.6u pd=538u m=1     ; 50 times the reference
+XMSN s_n nbias gnd gnd sg13_lv_nmos w=500u l=1u ng=100 as=96.5p ad=95p ps=548.6u pd=538u m=1     ; 50 times the reference
 XCCG cas_g gnd cap_cmim w=20u l=20u m=1         ; 0.6 pF, local decoupling next to the cascodes
 
 .ends zinshm_ifbuf
