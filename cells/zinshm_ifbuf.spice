@@ -5,24 +5,26 @@
 * feed all four collectors
 * The drop leaves room for c_p and c_n to dip when the LO starts, since col is held by its
 * decoupling and does not follow them.
-XRCF vcc col gnd rppd w=30u l=4.35u b=0 m=1     ; 40 ohm, drops 0.5 V at 13 mA
+XRCF vcc col gnd rppd w=30u l=4.58u b=0 m=1     ; 42 ohm, drops about 0.5 V at 12.5 mA
 XCCF col gnd cap_cmim w=40u l=40u m=1           ; 2.4 pF, holds col quiet at IF and 2fLO
 
 * damp the input followers
 * The input follower drives a high-impedance, capacitive node, which makes its input resistance
 * negative from about 1.5 to 10 GHz. The stopper must cover about -170 ohm at fast_hot.
-XRBP c_p b_p gnd rppd w=1u l=4.35u b=0 m=1      ; 1.2 kohm, costs 0.1 dB at 7 GHz against 5 fF
+XRBP c_p b_p gnd rppd w=1u l=4.35u b=0 m=1      ; 1.2 kohm, covers -170 ohm with margin
 XRBN c_n b_n gnd rppd w=1u l=4.35u b=0 m=1      ; mirror of XRBP
 
 * follow c_p and c_n
-XQ1P col b_p e1_p gnd npn13G2 Nx=2              ; small, about 5 fF at c_p with its stopper
+* A small input follower keeps the load at c_p near 5 fF. An Nx=4 follower alone adds about
+* 14 fF, most of it its own base-collector capacitance.
+XQ1P col b_p e1_p gnd npn13G2 Nx=2              ; 1.3 mA, about 5 fF at c_p with its stopper
 XQ1N col b_n e1_n gnd npn13G2 Nx=2              ; mirror of XQ1P
 
 * sink 1.5 mA per input follower
 XRD1P e1_p d1_p gnd rppd w=4u l=4.35u b=0 m=1   ; 300 ohm, hides the cascode drain and holds it under 1.32 V
 XRD1N e1_n d1_n gnd rppd w=4u l=4.35u b=0 m=1   ; mirror of XRD1P
-XMC1P d1_p cas_g s1_p gnd sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u m=1   ; small drain, the input follower's load
-XMC1N d1_n cas_g s1_n gnd sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u m=1   ; mirror of XMC1P
+XMC1P d1_p cas_g s1_p gnd sg13_lv_nmos w=30u l=0.3u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u m=1   ; small drain, the input follower's load
+XMC1N d1_n cas_g s1_n gnd sg13_lv_nmos w=30u l=0.3u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u m=1   ; mirror of XMC1P
 XMS1P s1_p nbias gnd gnd sg13_lv_nmos w=150u l=1u ng=30 as=30p ad=28.5p ps=172u pd=161.4u m=1       ; 15 times the reference
 XMS1N s1_n nbias gnd gnd sg13_lv_nmos w=150u l=1u ng=30 as=30p ad=28.5p ps=172u pd=161.4u m=1       ; 15 times the reference
 
@@ -51,8 +53,8 @@ XRSP e_p d_p gnd rppd w=10u l=1.73u b=0 m=1     ; 52 ohm, 10 um wide for 5 mA DC
 XRSN e_n d_n gnd rppd w=10u l=1.73u b=0 m=1     ; mirror of XRSP
 
 * sink 5 mA per output follower
-XMCP d_p cas_g s_p gnd sg13_lv_nmos w=100u l=0.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u m=1   ; a fifth of the old width, less drain capacitance at the emitter
-XMCN d_n cas_g s_n gnd sg13_lv_nmos w=100u l=0.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u m=1   ; mirror of XMCP
+XMCP d_p cas_g s_p gnd sg13_lv_nmos w=100u l=0.3u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u m=1   ; 5 mA needs no more, and the emitter sees little drain capacitance
+XMCN d_n cas_g s_n gnd sg13_lv_nmos w=100u l=0.3u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u m=1   ; mirror of XMCP
 XMSP s_p nbias gnd gnd sg13_lv_nmos w=500u l=1u ng=100 as=96.5p ad=95p ps=548.6u pd=538u m=1     ; 50 times the reference
 XMSN s_n nbias gnd gnd sg13_lv_nmos w=500u l=1u ng=100 as=96.5p ad=95p ps=548.6u pd=538u m=1     ; 50 times the reference
 XCCG cas_g gnd cap_cmim w=20u l=20u m=1         ; 0.6 pF, local decoupling next to the cascodes
