@@ -8,9 +8,9 @@ XQ2 x lo_n e gnd npn13G2 Nx=8   ; mirror of XQ1
 
 * tail sink and bypass
 XM1 e nbias gnd gnd sg13_lv_nmos w=400u l=1u ng=80 as=77.5p ad=76p ps=441u pd=430.4u m=1   ; 40 x reference, 4 mA
-* A larger bypass draws its charge through the RF-pair loads when the LO starts and pulls c_p and
-* c_n down by up to 0.8 V. 0.5 pF keeps the gain of 2 pF with a quarter of the dip.
-XC1 e gnd cap_cmim w=18u l=18u m=1   ; 0.5 pF, holds e through the 2fLO pulses
+* The bypass draws its charge through the RF-pair loads when the LO starts, so c_p and c_n dip
+* by its charge times the load. 2 pF dipped them by 0.8 V, and 0.2 pF loses only 0.05 dB of gain.
+XC1 e gnd cap_cmim w=11u l=11u m=1   ; 0.2 pF, holds e through the 2fLO pulses
 
 * LO termination, centre-tapped
 XR1 lo_p lo_bias gnd rppd w=2u l=0.5u b=0 m=1   ; 100 ohm, half of the 200 ohm differential load
