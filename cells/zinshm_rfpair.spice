@@ -19,7 +19,7 @@ XR8 en x gnd rppd w=20u l=0.5u b=0 m=1
 * cross-coupled neutralization
 * Each capacitor feeds the opposite collector back to the base, which cancels most of the Miller
 * current through the pair's own base-collector capacitance at RF.
-XC4 c_n rf_p cap_cmim w=2.45u l=2.45u m=1   ; 9 fF, the best gain in a sweep from 7.6 fF, stable at every corner
+XC4 c_n rf_p cap_cmim w=2.45u l=2.45u m=1   ; 9 fF, the best gain of 5.7, 7.6 and 9 fF, stable at every corner
 XC5 c_p rf_n cap_cmim w=2.45u l=2.45u m=1   ; mirror of XC4
 
 * collector loads

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reading the specification, the plan and the kit's
 model files and working cases by hand. The table keeps each failing case, the fix taken into the
-plan or the design, and the row, test or run that covers it. The last rows are cases from a second
-reading of the plan, taken after the first cut of the circuit existed.
+plan or the design, and the row, test or run that covers it. The row on emitter wiring came from a
+second reading of the plan, taken after the first cut of the circuit existed. The seven rows after it
+came from a review of that first circuit, which ran single benches on the schematic to show each case.
 
 .. list-table::
    :header-rows: 1
@@ -74,3 +75,31 @@ reading of the plan, taken after the first cut of the circuit existed.
      - serious
      - Shown on the mix bench at typical, on the design of commit fb874e8, with an inductor added in series with each RF emitter in a copy of the RF pair: 5.95, 5.79, 5.42 and 4.87 dB of conversion gain at 0, 4, 12 and 24 pH. The layout must hold each emitter path, from the emitter through its degeneration to node x, under 5 um (about 4 pH, 0.16 dB), and the binding rows must be run with the calculated series inductance added to the extracted core.
      - listed open until the core is drawn
+   * - Slow HBTs with fast passives (rppd and MIM at bcs), 2.7 V and 85 C lower the loads to about 204 ohm, and the conversion gain over RF 57 to 66 GHz falls to -0.63 dB (mix bench -0.34 dB) on the schematic.
+     - serious
+     - That crossing is now the locked corner slow_hot_fast_rc. The RF pair went to Nx=6 with 280 ohm loads and 9 fF neutralization, and the IF buffer's back-match to 19.5 ohm. The signoff run of commit 7c33cc5 gave 1.59 dB there (runs/conversion_gain.md).
+     - every row at slow_hot_fast_rc
+   * - At slow_hot the gain fell to -1.58 dB at IF 7 GHz while every row then locked passed, because the gain row is taken at IF 2 GHz and the droop row only relative to it.
+     - serious
+     - A row on the lowest gain over IF 1 to 7 GHz. The collector pole was raised by a smaller RF pair and a two-stage IF buffer that adds about 5 fF at each collector in place of about 16 fF. The signoff run of commit 7c33cc5 gave 1.60 dB at worst (slow_hot_fast_rc).
+     - conversion_gain_if_band
+   * - With the wire loads doubled and 4 pH in each RF emitter, the IF droop at slow_hot rose from 2.67 to 3.28 dB, so the drawn core would fail if_bandwidth.
+     - serious
+     - The droop at slow_hot fell to 1.63 dB on the schematic (signoff run of commit 7c33cc5), leaving 1.4 dB for the drawn collectors.
+     - if_bandwidth and conversion_gain_if_band on the extracted core
+   * - Stepping the LO from off straight to +5 dBm, the 2 pF doubler bypass drew about 0.5 pC through the RF-pair loads, c_p and c_n dipped by 0.8 V, and an IF follower reached 1.54 V at fast_hot and 1.72 V at slow_cold.
+     - serious
+     - The supply bench steps the LO straight to +5 dBm. The bypass is now 0.2 pF (0.05 dB of gain) and the follower collector feed drops 0.5 V. The signoff run of commit 7c33cc5 gave 1.30 V at fast_hot and 1.35 V at slow_cold.
+     - vce_max, vce_every_corner
+   * - The gain still rose 0.25 dB for each dB of LO power at +5 dBm, so the doubler is not saturated there.
+     - minor
+     - No change to the LO drive, because a larger swing at the doubler bases forward-biases their collector junctions at the LO peaks. The gain margin now comes from the RF pair and the IF buffer.
+     - the LO-power sweep, not built yet
+   * - A 100 ns supply ramp at fast_hot left cas_g at 0.72 V at 200 ns, and the IF and lo_bias cascodes saw 1.73 and 1.95 V.
+     - minor
+     - The cas_g divider units went from 10.7 kohm to 555 ohm (0.7 mW), and the lo_top capacitor returns to vcc. A ramp bench reads every device from t = 0.
+     - vce_ramp, lv_mos_voltage_ramp
+   * - The first circuit fault was refused rather than caught, because its unequal IF steps drift past the settle window.
+     - minor
+     - Kept as a listed miss, with a second circuit fault caught by the same row.
+     - the pending list

@@ -72,3 +72,51 @@ The first planted circuit fault is refused, not caught
    and the extractor refuses the record as unsettled. signoff counts a refused record as a crash,
    not a catch, so this fault stays listed as a miss, and a second fault (both loads typed ten
    times too short) is caught by the same row.
+
+Follower VCE when the LO is switched straight on
+   With the LO switched from off to +5 dBm in one 100 ps step, node e rose by about 0.25 V and the
+   2 pF doubler bypass drew about 0.5 pC through the RF-pair loads. c_p and c_n dipped by up to
+   0.8 V while the follower collectors, held by their decoupling, did not, and an IF follower
+   reached 1.54 V at fast_hot and 1.72 V at slow_cold. The bypass is now 0.2 pF, which costs 0.05 dB
+   of gain, and the follower collector feed drops 0.5 V. runs/vce_every_corner.md has the attempts.
+
+Gain at slow HBTs with fast passives and at IF 7 GHz
+   The first cut gave -0.63 dB over RF 57 to 66 GHz at slow_hot_fast_rc and -1.58 dB at IF 7 GHz
+   at slow_hot. Each collector carried about 72 fF against 243 ohm, which put the IF pole near
+   9 GHz, and the 33 ohm back-match with the follower's own 16 ohm lost 6 dB into 50 ohm. The
+   back-match is now 19.5 ohm (S22 -13.3 dB at fast_hot), a two-stage buffer adds about 5 fF at
+   each collector, and the RF pair is Nx=6 with 280 ohm loads. runs/conversion_gain.md has the
+   attempts.
+
+A single follower cannot reach 8 fF
+   With its sink capacitance removed, an Nx=4 follower with an ideal sink and no stopper still put
+   14.4 fF on its base at slow_hot, most of it the HBT's own base-collector capacitance. Nx=2 gave
+   9.6 fF and lost 0.8 dB of gain. A small Nx=2 input follower now drives the Nx=4 output follower
+   through a bypassed level shift.
+
+Input follower negative inside the IF band
+   With a 4 kohm level shift and a 300 to 800 ohm stopper, the input resistance at c_p was -169 ohm
+   at 3.4 GHz at fast_hot, because the input follower drives a high-resistance node loaded by about
+   30 fF. The stopper is now 1.2 kohm, which gives +119 ohm at fast_hot and a buffer droop of
+   0.21 dB at slow_hot.
+
+Level-shift capacitor too small
+   A 0.94 pF bypass across the level shift lost 0.1 dB at 2 GHz against the output follower's input
+   of about 12 fF. It is now 2.4 pF.
+
+Short cascode near triode
+   A 100 um by 0.13 um cascode held its 5 mA sink at 0.219 V drain to source against a 0.200 V
+   saturation voltage at slow_cold, because the short device's threshold is high. Both cascodes now
+   use 0.3 um.
+
+cas_g lagging a fast supply ramp
+   The cas_g divider had about 47 kohm Thevenin resistance against about 15 pF of cascode gates and
+   MIM. On a 100 ns ramp to 3.0 V at fast_hot, cas_g was still at 0.72 V at 200 ns, and the IF
+   cascodes saw 1.73 V and the lo_bias cascode 1.95 V drain to source. The divider units were cut
+   to 555 ohm (2.5 kohm Thevenin) at the same 7/20 ratio, for about 0.7 mW more at typical.
+
+lo_bias held near 0 V during a fast ramp at slow_cold
+   Once cas_g was fast, the lo_bias follower still reached 1.68 V collector to emitter at slow_cold.
+   Its base capacitor returned to gnd, and the lo_bias mirror stays below threshold until vcc is
+   about 1.6 V at -20 C, so lo_top and lo_bias stayed low while the follower collector rose with
+   vcc. The capacitor now returns to vcc, so lo_top rises with the supply.

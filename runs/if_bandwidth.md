@@ -9,6 +9,7 @@ the RF from 59 to 65 GHz. The limit is 3 dB at every corner.
 | 2 | f79f2a9 | shunt cut to 20 fF | 2.72 | 3.62 | 3.89 | 1.83 |
 | 3 | 6f1d281 | RF network tuned flat over 57 to 66 GHz at slow_hot, which removes about 1 dB of RF tilt from the sweep | 1.88 | 2.81 | 3.08 | 1.01 |
 | 4 | 25433be | shunt cut to 10 fF, met | 1.59 | 2.41 | 2.67 | 0.81 |
+| 5 | 7c33cc5 | two-stage IF buffer, RF pair Nx=6 with 280 ohm loads (runs/conversion_gain.md) | 0.57 | 1.40 | 1.63 | 0.32 |
 
 Attempt 4 meets the row with 0.33 dB to spare at slow_hot and costs about 0.6 dB of gain. The IF path itself (RF-pair collector pole, 225 ohm with about 50 fF, and the follower) accounted for
 about 3 dB at slow_hot before attempt 4. Raising the pole with lower loads and more current cost more gain than it
