@@ -1,0 +1,78 @@
+# Crossings
+
+Each block's shortest bench, run once at the crossings of process, supply and temperature that
+the specification's ranges allow and the locked corners leave out. The doubler and the RF pair have
+no bench of their own, so the mix bench stands for them, and the supply bench reads every device's
+voltage with the LO switched on. The crossings are the own corners of runs/crossings.toml, which
+includes signoff/zinshm.toml, and every table below was written by
+
+    tclsh runs/crossings.tcl
+
+which runs `signoff sim runs/crossings.toml BENCH --corner CORNER` for each bench and corner. The
+rows that the bench carries are judged at each crossing as at a locked corner.
+
+| Crossing | Process | Passives | HBT | vcc | Temperature |
+|---|---|---|---|---|---|
+| slow_cold_high | ss | wcs | wcs | 3.0 V | -20 C |
+| fast_hot_low | ff | bcs | bcs | 2.7 V | 85 C |
+| fast_cold_high | ff | bcs | bcs | 3.0 V | -20 C |
+| fast_slow_rc_hot | ff | wcs | bcs | 3.0 V | 85 C |
+| fast_slow_rc_cold | ff | wcs | bcs | 3.0 V | -20 C |
+| slow_fast_rc_cold | ss | bcs | wcs | 2.7 V | -20 C |
+
+## Schematic, commit 7c33cc5
+
+The cells of commit 7c33cc5 with estimated wire loads. Every row that these benches carry was met
+at every crossing, and no block stopped working.
+
+### mix
+
+| Corner | cg_db | Rows |
+|---|---|---|
+| slow_cold_high | 6.373 | function_tt met, function met |
+| fast_hot_low | 6.2517 | function_tt met, function met |
+| fast_cold_high | 8.6194 | function_tt met, function met |
+| fast_slow_rc_hot | 8.7802 | function_tt met, function met |
+| fast_slow_rc_cold | 10.95 | function_tt met, function met |
+| slow_fast_rc_cold | 4.1009 | function_tt met, function met |
+
+### supply
+
+| Corner | pdc_mw | vce_max_v | vmos_max_v | Rows |
+|---|---|---|---|---|
+| slow_cold_high | 55.751 | 1.3299 | 1.05 | power, vce_max, vce_every_corner, lv_mos_voltage met |
+| fast_hot_low | 51.192 | 1.1756 | 0.94521 | power, vce_max, vce_every_corner, lv_mos_voltage met |
+| fast_cold_high | 59.032 | 1.3445 | 1.0842 | power, vce_max, vce_every_corner, lv_mos_voltage met |
+| fast_slow_rc_hot | 58.247 | 1.2461 | 1.1525 | power, vce_max, vce_every_corner, lv_mos_voltage met |
+| fast_slow_rc_cold | 58.731 | 1.3731 | 1.05 | power, vce_max, vce_every_corner, lv_mos_voltage met |
+| slow_fast_rc_cold | 48.581 | 1.3176 | 0.94501 | power, vce_max, vce_every_corner, lv_mos_voltage met |
+
+The mix and supply tables were run with the first version of runs/crossings.tcl, which printed the
+same figures as a list, and are set here as tables.
+
+### block_ifbuf
+
+| Corner | gain_db | droop_db | cin_ff | s22_max_db | rin_min_ohm | vce_max_v | vce_min_v | mos_max_v | Rows |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | -4.99106 | 0.146866 | 5.06629 | -17.4117 | 409.047 | 1.07495 | 0.682904 | 1.11111 | no row |
+| fast_hot_low | -4.45838 | 0.115484 | 4.523 | -13.4044 | 82.2183 | 0.960154 | 0.563405 | 1.00098 | no row |
+| fast_cold_high | -4.2599 | 0.122826 | 4.30577 | -12.4322 | 202.078 | 1.06438 | 0.628417 | 1.11248 | no row |
+| fast_slow_rc_hot | -4.67739 | 0.112156 | 4.54388 | -15.1056 | 287.198 | 0.881654 | 0.536633 | 1.11139 | no row |
+| fast_slow_rc_cold | -4.51036 | 0.110925 | 4.31036 | -14.0819 | 365.65 | 0.993141 | 0.614944 | 1.11174 | no row |
+| slow_fast_rc_cold | -4.78454 | 0.108532 | 5.06232 | -15.3872 | 207.316 | 1.14596 | 0.707658 | 1.00057 | no row |
+
+### block_bias
+
+| Corner | rf_bias_error | lo_bias_error | vce_max | mos_v_max | Rows |
+|---|---|---|---|---|---|
+| slow_cold_high | -0.0351274 | 0.0225306 | 0.980077 | 1.04999 | no row |
+| fast_hot_low | -0.0470688 | -0.0249668 | 0.963825 | 0.944931 | no row |
+| fast_cold_high | -0.0166407 | -0.0176817 | 1.15532 | 1.04992 | no row |
+| fast_slow_rc_hot | -0.0343278 | 0.0513722 | 1.04809 | 1.15264 | no row |
+| fast_slow_rc_cold | -0.0273517 | 0.0443053 | 0.956522 | 1.04991 | no row |
+| slow_fast_rc_cold | -0.0491804 | -0.0511594 | 0.89093 | 0.944996 | no row |
+
+The IF buffer's block bench stands in for the RF pair with its 280 ohm loads, and its S22 is that
+of the buffer alone. The worst block S22, -12.4 dB at fast_cold_high, is 2.4 dB inside the
+specification's -10 dB. The lowest follower input resistance, 82 ohm at fast_hot_low, stays
+positive.
