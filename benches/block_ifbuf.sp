@@ -6,9 +6,9 @@
 * supply the block
 VCC vcc 0 dc {vdd}
 
-* stand in for the RF pair with its 225 ohm loads, 10 fF shunts and 2 mA per side
-XRLP vcc cp 0 rppd w=4u l=3.2u b=0 m=1
-XRLN vcc cn 0 rppd w=4u l=3.2u b=0 m=1
+* stand in for the RF pair with its 280 ohm loads, 10 fF shunts and 2 mA per side
+XRLP vcc cp 0 rppd w=4u l=4.0u b=0 m=1
+XRLN vcc cn 0 rppd w=4u l=4.0u b=0 m=1
 XCLP cp vcc cap_cmim w=2.5u l=2.5u m=1
 XCLN cn vcc cap_cmim w=2.5u l=2.5u m=1
 ICP cp 0 dc 2m ac 0 sin(2m 0 2e9)
