@@ -52,14 +52,16 @@ same figures as a list, and are set here as tables.
 
 ### block_ifbuf
 
+Run after the block bench's stand-in loads went from 225 to 280 ohm (commit after 7c33cc5, same cells).
+
 | Corner | gain_db | droop_db | cin_ff | s22_max_db | rin_min_ohm | vce_max_v | vce_min_v | mos_max_v | Rows |
 |---|---|---|---|---|---|---|---|---|---|
-| slow_cold_high | -4.99106 | 0.146866 | 5.06629 | -17.4117 | 409.047 | 1.07495 | 0.682904 | 1.11111 | no row |
-| fast_hot_low | -4.45838 | 0.115484 | 4.523 | -13.4044 | 82.2183 | 0.960154 | 0.563405 | 1.00098 | no row |
-| fast_cold_high | -4.2599 | 0.122826 | 4.30577 | -12.4322 | 202.078 | 1.06438 | 0.628417 | 1.11248 | no row |
-| fast_slow_rc_hot | -4.67739 | 0.112156 | 4.54388 | -15.1056 | 287.198 | 0.881654 | 0.536633 | 1.11139 | no row |
-| fast_slow_rc_cold | -4.51036 | 0.110925 | 4.31036 | -14.0819 | 365.65 | 0.993141 | 0.614944 | 1.11174 | no row |
-| slow_fast_rc_cold | -4.78454 | 0.108532 | 5.06232 | -15.3872 | 207.316 | 1.14596 | 0.707658 | 1.00057 | no row |
+| slow_cold_high | -4.99393 | 0.151397 | 5.00507 | -17.4346 | 380.409 | 1.11894 | 0.79588 | 1.11113 | no row |
+| fast_hot_low | -4.46276 | 0.114459 | 4.45405 | -13.4167 | 35.8482 | 0.996536 | 0.656784 | 1.00103 | no row |
+| fast_cold_high | -4.26213 | 0.122574 | 4.26454 | -12.444 | 176.827 | 1.10012 | 0.720475 | 1.11251 | no row |
+| fast_slow_rc_hot | -4.68163 | 0.11896 | 4.45129 | -15.1211 | 228.942 | 0.969273 | 0.650717 | 1.11143 | no row |
+| fast_slow_rc_cold | -4.51368 | 0.110901 | 4.26072 | -14.1 | 327.131 | 1.06001 | 0.727655 | 1.11178 | no row |
+| slow_fast_rc_cold | -4.78756 | 0.107981 | 5.0146 | -15.4015 | 183.787 | 1.18183 | 0.799994 | 1.00059 | no row |
 
 ### block_bias
 
@@ -74,5 +76,8 @@ same figures as a list, and are set here as tables.
 
 The IF buffer's block bench stands in for the RF pair with its 280 ohm loads, and its S22 is that
 of the buffer alone. The worst block S22, -12.4 dB at fast_cold_high, is 2.4 dB inside the
-specification's -10 dB. The lowest follower input resistance, 82 ohm at fast_hot_low, stays
+specification's -10 dB. The lowest follower input resistance, 36 ohm at fast_hot_low, stays
 positive.
+Because that input resistance is lowest at fast_hot_low, the whole mixer's stability bench was run
+there once as well (`signoff sim runs/crossings.toml stability --corner fast_hot_low`): -0.36 dB at
+worst, at the RF port in differential mode, and -9.58 dB at the IF pins, so the row holds.
