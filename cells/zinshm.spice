@@ -5,7 +5,4 @@ Xbias vcc gnd iref nbias cas_g rf_bias lo_bias zinshm_bias
 Xdoubler lo_p lo_n x nbias lo_bias gnd zinshm_doubler
 Xrfpair vcc rf_p rf_n c_p c_n x rf_bias gnd zinshm_rfpair
 Xifbuf vcc c_p c_n if_p if_n nbias cas_g gnd zinshm_ifbuf
-
-* wire loads, until the core is drawn
-Xwires rf_p rf_n lo_p lo_n x c_p c_n if_p if_n gnd zinshm_wires
 .ends zinshm

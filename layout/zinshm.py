@@ -1,0 +1,463 @@
+# zinshm core layout
+
+import os
+import pya
+
+OUTPUT = "build/gds/zinshm.gds"
+
+RF_PAIR_EMITTERS = 6
+DOUBLER_EMITTERS = 8
+LOAD_LENGTH = 4.0
+DEGENERATION_LENGTH = 0.5
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0), "NWell": (31, 0),
+}
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell("zinshm")
+pcells = {}
+
+
+# Shapes and instances
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x0, y0, x1, y1, datatype=0):
+    number, _ = LAYERS[layer]
+    x0, y0, x1, y1 = (snap(value) for value in (x0, y0, x1, y1))
+    top.shapes(layout.layer(number, datatype)).insert(
+        pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def cut(via, x, y):
+    x, y = snap(x), snap(y)
+    box(via, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def hwire(layer, x0, x1, y, width=0.5):
+    box(layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def vwire(layer, x, y0, y1, width=0.5):
+    box(layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def place(name, params, x, y, mirror=False):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        cell = layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"no PCell {name}: set KLAYOUT_PATH to the kit's klayout folder")
+        pcells[key] = cell
+    top.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DCplxTrans(1.0, 0, mirror, x, y)))
+    return pcells[key]
+
+
+def stack(bottom, upper, x, y):
+    # Keep 2 x 2 cuts: a single row leaves Metal3 and Metal4 under minimum area
+    place("via_stack", {"b_layer": bottom, "t_layer": upper, "vn_columns": 2, "vn_rows": 2,
+                        "vt1_columns": 1, "vt1_rows": 1, "vt2_columns": 1, "vt2_rows": 1}, x, y)
+
+
+def via_row(via, x0, x1, y, pitch=0.48):
+    count = max(1, int((x1 - x0 - 0.19) / pitch) + 1)
+    start = (x0 + x1) / 2 - (count - 1) * pitch / 2
+    for index in range(count):
+        cut(via, start + index * pitch, y)
+
+
+def via_column(via, x, y0, y1, pitch=0.48):
+    count = max(1, int((y1 - y0 - 0.19) / pitch) + 1)
+    start = (y0 + y1) / 2 - (count - 1) * pitch / 2
+    for index in range(count):
+        cut(via, x, start + index * pitch)
+
+
+def label(name, layer, x, y):
+    number, _ = LAYERS[layer]
+    top.shapes(layout.layer(number, 25)).insert(pya.DText(name, x, y))
+
+
+# HBT
+
+def npn(centre, y, count):
+    """npn13G2 centred on x = centre, emitters on y; returns its terminal boxes."""
+    x = centre - 1.85 * (count - 1) / 2
+    place("npn13G2", {"Nx": count}, x, y)
+    half = 1.85 * (count - 1) / 2
+    return {
+        "C": (centre - half - 0.925, y + 1.02, centre + half + 0.925, y + 1.46),
+        "B": (centre - half - 0.975, y - 1.26, centre + half + 0.975, y - 1.02),
+        "E": (centre - half - 0.925, y - 0.785, centre + half + 0.925, y + 0.77),
+        "outline": (centre - half - 3.35, y - 3.33, centre + half + 3.35, y + 3.78),
+    }
+
+
+def emitter_metal3(terminals, rows=3):
+    """Via2 rows over the emitter strip under a Metal3 cover, the top row left out for rows=2."""
+    x0, y0, x1, y1 = terminals["E"]
+    middle = (y0 + y1) / 2
+    for offset in (-0.45, 0.0, 0.45)[:rows]:
+        via_row("Via2", x0 + 0.1, x1 - 0.1, middle + offset)
+    box("Metal3", x0, y0, x1, y1 if rows == 3 else middle + 0.15)
+
+
+def collector_metal2(terminals):
+    x0, y0, x1, y1 = terminals["C"]
+    via_row("Via1", x0 + 0.1, x1 - 0.1, (y0 + y1) / 2)
+    box("Metal2", x0, y0, x1, y1)
+
+
+# Polysilicon resistor
+
+def rppd(x, y, width, length):
+    """Straight rppd with its body from (x, y) upwards; returns its Metal1 heads."""
+    place("rppd", {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y)
+    return {
+        "A": (x + 0.02, y - 0.43, x + width - 0.02, y - 0.13),
+        "B": (x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43),
+        "outline": (x - 0.2, y - 0.61, x + width + 0.2, y + length + 0.61),
+    }
+
+
+def centre_of(terminal):
+    x0, y0, x1, y1 = terminal[:4]
+    return (x0 + x1) / 2, (y0 + y1) / 2
+
+
+# MIM capacitor
+
+def cmim(x, y, width, length):
+    """cap_cmim with its MIM from (x, y); returns the top and bottom plates."""
+    cell = place("cmim", {"w": f"{width}u", "l": f"{length}u"}, x, y)
+    plate = cell.dbbox_per_layer(layout.layer(126, 0)).moved(x, y)
+    top_plate = (plate.left, plate.bottom, plate.right, plate.top)
+
+    # Widen a small top plate to TopMetal1's minimum width (TM1.a)
+    if plate.width() < 1.64 or plate.height() < 1.64:
+        cx, cy = plate.center().x, plate.center().y
+        half_x, half_y = max(0.82, plate.width() / 2), max(0.82, plate.height() / 2)
+        top_plate = (cx - half_x, cy - half_y, cx + half_x, cy + half_y)
+        box("TopMetal1", *top_plate)
+    return {"top": top_plate, "bottom": (x - 0.6, y - 0.6, x + width + 0.6, y + length + 0.6)}
+
+
+def cmim_top_tap(plates, side, bottom="Metal2", offset=0.0):
+    """TopMetal1 strap from the top plate to a stack 0.9 um outside the Metal5 plate."""
+    bx0, by0, bx1, by1 = plates["bottom"]
+    tx0, ty0, tx1, ty1 = plates["top"]
+    if side in ("left", "right"):
+        cy = (ty0 + ty1) / 2 + offset
+        cx = bx1 + 0.9 if side == "right" else bx0 - 0.9
+        box("TopMetal1", cx, cy - 0.82, (tx0 + tx1) / 2, cy + 0.82)
+    else:
+        cx = (tx0 + tx1) / 2 + offset
+        cy = by1 + 0.9 if side == "up" else by0 - 0.9
+        box("TopMetal1", cx - 0.82, cy, cx + 0.82, (ty0 + ty1) / 2)
+    stack(bottom, "TopMetal1", cx, cy)
+    return cx, cy
+
+
+def cmim_bottom_tap(plates, side, bottom="Metal2", offset=0.0, reach=1.0):
+    """Metal5 tab from the bottom plate to a stack outside it (to TopMetal2 for a supply)."""
+    bx0, by0, bx1, by1 = plates["bottom"]
+    if side in ("left", "right"):
+        cy = (by0 + by1) / 2 + offset
+        cx = bx1 + reach if side == "right" else bx0 - reach
+        box("Metal5", cx, cy - 0.7, bx1 if side == "right" else bx0, cy + 0.7)
+    else:
+        cx = (bx0 + bx1) / 2 + offset
+        cy = by1 + reach if side == "up" else by0 - reach
+        box("Metal5", cx - 0.7, cy, cx + 0.7, by1 if side == "up" else by0)
+    if bottom == "TopMetal2":
+        stack("Metal5", "TopMetal2", cx, cy)
+    else:
+        stack(bottom, "Metal5", cx, cy)
+    return cx, cy
+
+
+# MOS
+
+def mos(kind, x, y, width, length, fingers):
+    """sg13_lv nmos or pmos at (x, y) with gates, sources and drains joined.
+
+    The gate strap (Metal1) runs below the device, the source bar (Metal1)
+    above it and the drain bar (Metal2) across its middle.
+    """
+    place(kind, {"w": f"{width}u", "l": f"{length}u", "ng": fingers}, x, y)
+    finger = round(width / fingers, 3)
+    pitch = length + 0.38
+    strip = lambda index: (x + 0.07 + index * pitch, x + 0.23 + index * pitch)
+    gate = lambda index: (x + 0.34 + index * pitch, x + 0.34 + length + index * pitch)
+
+    # Bridge the gates below the diffusion
+    box("GatPoly", gate(0)[0], y - 0.7, gate(fingers - 1)[1], y - 0.18)
+    for index in range(fingers):
+        middle = sum(gate(index)) / 2
+        box("Cont", middle - 0.08, y - 0.52, middle + 0.08, y - 0.36)
+    gate_strap = (gate(0)[0], y - 0.57, gate(fingers - 1)[1], y - 0.31)
+    box("Metal1", *gate_strap)
+
+    # Join the sources above the device
+    upper = y + finger
+    sources, drains = range(0, fingers + 1, 2), range(1, fingers + 1, 2)
+    for index in sources:
+        box("Metal1", strip(index)[0], upper - 0.1, strip(index)[1], upper + 0.4)
+    source_bar = (strip(sources[0])[0], upper + 0.35, strip(sources[-1])[1], upper + 0.95)
+    box("Metal1", *source_bar)
+
+    # Join the drains in Metal2, widening each strip under its Via1
+    middle = y + finger / 2
+    for index in drains:
+        centre = sum(strip(index)) / 2
+        box("Metal1", centre - 0.145, middle - 0.3, centre + 0.145, middle + 0.3)
+        cut("Via1", centre, middle)
+    drain_bar = (strip(drains[0])[0] - 0.1, middle - 0.3, strip(drains[-1])[1] + 0.1, middle + 0.3)
+    box("Metal2", *drain_bar)
+    return {"G": gate_strap, "S": source_bar, "D": drain_bar,
+            "outline": (x - 0.31, y - 0.7, x + fingers * pitch + 0.61, upper + 0.95)}
+
+
+def ptap(x0, y0, x1, y1):
+    place("ptap1", {"w": f"{round(x1 - x0, 3)}u", "l": f"{round(y1 - y0, 3)}u"}, x0, y0)
+    box("Metal1", x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08)
+
+
+def ntap(x0, y0, x1, y1):
+    # Keep it at least 1 um wide, so that its nBuLay meets NBL.a
+    place("ntap1", {"w": f"{round(x1 - x0, 3)}u", "l": f"{round(y1 - y0, 3)}u"}, x0, y0)
+    box("Metal1", x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08)
+
+
+def sbox(layer, side, x0, y0, x1, y1):
+    """Box given for the n side (x > 0), mirrored to the p side when side is -1."""
+    box(layer, side * x0, y0, side * x1, y1)
+
+
+def tie_load(head, tap):
+    """Metal4 from a load head up to TIE_Y, across and down to a collector tap."""
+    hx, hy = head
+    tx, ty = tap
+    stack("Metal1", "Metal4", hx, hy)
+    vwire("Metal4", hx, hy, TIE_Y + 0.25)
+    hwire("Metal4", hx, tx, TIE_Y)
+    vwire("Metal4", tx, ty, TIE_Y + 0.25)
+
+
+TIE_Y = 3.2
+TOP_EDGE = 25.0
+VCC_STRAP = (16.5, 21.5)
+COL_Y, E1_P_Y, E1_N_Y, RF_BIAS_Y = 22.0, 23.0, 24.0, 20.0
+
+# RF pair
+qr1 = npn(-10.6, 0.0, RF_PAIR_EMITTERS)
+qr2 = npn(10.6, 0.0, RF_PAIR_EMITTERS)
+pair = {-1: qr1, 1: qr2}
+
+# Degenerate each emitter into node x
+bar_rows = {}
+for side in (-1, 1):
+    length = DEGENERATION_LENGTH
+    pitch = length + 1.1
+    x = 0.6 if side > 0 else -20.6
+    first = -3.64 - length - 0.61
+    bodies = [first - pitch * index for index in range(4)]
+    for body in bodies:
+        rppd(x, body, 20, length)
+    rows = [(first + length + 0.13, first + length + 0.43)]
+    rows += [(body - pitch + length + 0.13, body - 0.13) for body in bodies[:-1]]
+    rows.append((bodies[-1] - 0.43, bodies[-1] - 0.13))
+    for y0, y1 in rows:
+        box("Metal1", x + 0.02, y0, x + 19.98, y1)
+        via_row("Via1", x + 0.12, x + 19.88, (y0 + y1) / 2)
+        box("Metal2", x + 0.02, y0, x + 19.98, y1)
+    bar_rows[side] = rows
+
+    # Join the emitter strip to the first row with a Metal3 plate
+    q = pair[side]
+    emitter_metal3(q)
+    box("Metal3", q["E"][0], rows[0][0], q["E"][2], q["E"][1])
+    box("Metal3", x + 0.02, rows[0][0], x + 19.98, rows[0][1] + 0.3)
+    via_row("Via2", x + 0.12, x + 19.88, sum(rows[0]) / 2)
+
+    # Interleave emitter and x fingers in Metal3
+    for index in range(22):
+        centre = side * (0.97 + 0.9 * index)
+        if index % 2 == 0:
+            vwire("Metal3", centre, rows[4][0] - 0.02, rows[0][1])
+            picks = (2, 4)
+        else:
+            vwire("Metal3", centre, rows[4][0] - 0.45 - 1.0, rows[1][1])
+            picks = (1, 3)
+        for row in picks:
+            y = sum(rows[row]) / 2
+            cut("Via2", centre, y)
+
+    # Report the drawn emitter paths
+    near = q["E"][1] - rows[1][1]
+    far = (q["E"][1] - sum(rows[4]) / 2) + (sum(rows[3]) / 2 - sum(rows[4]) / 2)
+    print(f"emitter path {'n' if side > 0 else 'p'}: {near:.2f} um to x through the nearest bar, "
+          f"{far:.2f} um through the farthest")
+
+# LO doubler under node x
+bars_bottom = bodies[-1] - 0.61
+y_doubler = bars_bottom - 0.31 - 3.78 - 0.05
+qd1 = npn(-10.6, y_doubler, DOUBLER_EMITTERS)
+qd2 = npn(10.6, y_doubler, DOUBLER_EMITTERS)
+doubler = {-1: qd1, 1: qd2}
+
+# Node x strap over the doubler collectors
+x_strap = (qd1["C"][1] - 0.04, bar_rows[-1][4][0] - 0.45)
+box("Metal3", -20.58, x_strap[0], 20.58, x_strap[1])
+for side in (-1, 1):
+    q = doubler[side]
+    collector_metal2(q)
+    via_row("Via2", q["C"][0] + 0.1, q["C"][2] - 0.1, (q["C"][1] + q["C"][3]) / 2)
+    emitter_metal3(q, rows=2)
+
+# Pick up the doubler bases for the LO lines
+base_y = (qd1["B"][1] + qd1["B"][3]) / 2
+for side in (-1, 1):
+    sbox("Metal1", side, 1.65, doubler[side]["B"][1], abs(doubler[side]["B"][2 if side < 0 else 0]) + 0.05,
+         doubler[side]["B"][3])
+    stack("Metal1", "Metal4", side * 2.0, base_y)
+
+# Tail sink, split in four
+# LVS merges the parallel parts back into one 400 um device.
+sink_rows = [y_doubler - 3.33 - 1.0 - 7.35, y_doubler - 3.33 - 1.0 - 7.35 - 9.0]
+sinks = []
+for y in sink_rows:
+    for x in (-28.3, 0.4):
+        device = mos("nmos", x, y, 100, 1, 20)
+        sinks.append(device)
+        via_row("Via1", device["G"][0] + 0.1, device["G"][2] - 0.1, y - 0.44)
+        via_row("Via2", device["D"][0] + 0.1, device["D"][2] - 0.1, y + 2.5)
+        ptap(x, y + 6.35, x + 27.9, y + 7.35)
+        box("Metal1", device["S"][0], device["S"][1], device["S"][2], y + 6.43)
+    box("Metal2", -31.75, y - 0.57, 27.96, y - 0.31)
+
+    # Take the sources out to the gnd stacks at both ends
+    box("Metal1", -30.3, y + 5.35, -28.2, y + 7.27)
+    box("Metal1", 28.2, y + 5.35, 30.3, y + 7.27)
+    stack("Metal1", "TopMetal2", -29.6, y + 6.3)
+    stack("Metal1", "TopMetal2", 29.6, y + 6.3)
+vwire("Metal2", -31.5, sink_rows[1] - 0.57, sink_rows[0] - 0.31)
+
+# Node e: doubler emitters, sink drains and the bypass
+e_top = y_doubler - 1.8
+box("Metal3", -28.0, sink_rows[1] + 2.0, 28.0, e_top)
+for side in (-1, 1):
+    sbox("Metal3", side, 3.2, e_top - 0.5, 18.0, centre_of(doubler[side]["E"])[1] + 0.15)
+bypass = cmim(14.0, sink_rows[1] + 1.0, 11, 11)
+cmim_top_tap(bypass, "left", bottom="Metal3")
+cmim_bottom_tap(bypass, "right", bottom="TopMetal2", offset=4.0, reach=4.0)
+
+# LO termination, centre-tapped
+y_termination = sink_rows[1] - 2.8
+lo_terminations = {side: rppd(0.6 if side > 0 else -2.6, y_termination, 2, 0.5) for side in (-1, 1)}
+for side in (-1, 1):
+    stack("Metal1", "Metal4", side * 2.0, centre_of(lo_terminations[side]["B"])[1])
+box("Metal1", -2.58, lo_terminations[1]["A"][1], 2.58, lo_terminations[1]["A"][3])
+lo_bias_y = centre_of(lo_terminations[1]["A"])[1]
+stack("Metal1", "Metal3", 0.0, lo_bias_y)
+
+# LO lines to the bottom edge
+BOTTOM_EDGE = y_termination - 10.0
+GND_STRAP = (BOTTOM_EDGE + 1.5, BOTTOM_EDGE + 7.5)
+for side, name in ((-1, "lo_p"), (1, "lo_n")):
+    vwire("Metal4", side * 2.0, BOTTOM_EDGE, base_y, width=0.8)
+    label(name, "Metal4", side * 2.0, BOTTOM_EDGE + 0.4)
+for x in (-29.6, 29.6):
+    vwire("TopMetal2", x, GND_STRAP[0], sink_rows[0] + 7.3, width=2.0)
+
+# RF bases to the top edge
+for side, name in ((-1, "rf_p"), (1, "rf_n")):
+    q = pair[side]
+    inner = q["B"][2] if side < 0 else q["B"][0]
+    sbox("Metal1", side, abs(inner) + 0.05, q["B"][1], 3.65, q["B"][3])
+    stack("Metal1", "Metal3", side * 4.0, -1.14)
+    vwire("Metal3", side * 4.0, -1.14, TOP_EDGE, width=0.8)
+    label(name, "Metal3", side * 4.0, TOP_EDGE - 0.4)
+
+# Collector lines in Metal1 out to the base stoppers
+for side in (-1, 1):
+    q = pair[side]
+    outer = q["C"][0] if side < 0 else q["C"][2]
+    sbox("Metal1", side, abs(outer) - 0.05, 1.02, 22.38, 1.46)
+    sbox("Metal1", side, 5.25, 1.02, 5.95, 2.51)
+    stack("Metal1", "TopMetal1", side * 5.6, 2.2)
+    stack("Metal1", "TopMetal1", side * 17.6, 1.24)
+C_P_TAP, C_N_TAP = (-17.6, 1.24), (17.6, 1.24)
+
+# Cross-coupled neutralization on the axis
+neutral_n = cmim(-1.225, 2.2 - 1.225, 2.45, 2.45)      # XC4: c_n over rf_p
+box("Metal5", -4.35, 1.5, -1.825, 2.9)
+stack("Metal3", "Metal5", -4.0, 2.2)
+box("TopMetal1", 0.0, 1.38, 6.42, 3.02)
+neutral_p = cmim(-1.225, 6.6 - 1.225, 2.45, 2.45)      # XC5: c_p over rf_n
+box("Metal5", 1.825, 5.9, 4.35, 7.3)
+stack("Metal3", "Metal5", 4.0, 6.6)
+box("TopMetal1", -6.42, 1.38, -4.78, 7.42)
+box("TopMetal1", -6.42, 5.78, 0.0, 7.42)
+
+# Common-mode damping capacitors and their shared bottom plate
+for side in (-1, 1):
+    damping = cmim(5.5 if side > 0 else -11.8, 9.8, 6.3, 6.3)
+    cmim_top_tap(damping, "left" if side > 0 else "right", bottom="Metal3")
+box("Metal5", -4.9, 9.2, 4.9, 10.6)
+box("Metal5", -0.5, 9.2, 0.5, 12.1)
+
+# Base bias resistors and the damping resistor
+damper = rppd(-2.0, 12.3, 4, 0.88)
+stack("Metal1", "Metal5", 0.0, 11.9)
+box("Metal1", -2.98, 13.31, 2.98, 14.67)
+for side in (-1, 1):
+    bias_resistor = rppd(2.0 if side > 0 else -3.0, 14.8, 1, 3.62)
+    sbox("Metal1", side, 2.02, bias_resistor["B"][1], 4.35, bias_resistor["B"][3])
+    stack("Metal1", "Metal3", side * 4.0, centre_of(bias_resistor["B"])[1])
+stack("Metal1", "Metal4", 0.0, 14.0)
+vwire("Metal4", 0.0, 14.0, RF_BIAS_Y + 0.25)
+
+# Loads, shunts and base stoppers beside the pair
+loads, stoppers, shunts = {}, {}, {}
+for side in (-1, 1):
+    loads[side] = rppd(23.4 if side > 0 else -27.4, 1.5, 4, LOAD_LENGTH)
+    stoppers[side] = rppd(21.4 if side > 0 else -22.4, 0.9 - 4.35, 1, 4.35)
+    shunts[side] = cmim(15.75 + 0.6 if side > 0 else -19.45 + 0.6, 4.65 + 0.6, 2.5, 2.5)
+    sbox("TopMetal1", side, 16.78, 0.42, 18.42, 6.5)
+    vcc_tap = cmim_bottom_tap(shunts[side], "up", bottom="TopMetal2", reach=2.2)
+    vwire("TopMetal2", vcc_tap[0], vcc_tap[1], VCC_STRAP[1], width=2.0)
+    head = centre_of(loads[side]["B"])
+    stack("Metal1", "TopMetal2", head[0], head[1])
+    vwire("TopMetal2", head[0], head[1], VCC_STRAP[1], width=2.0)
+
+# Tie the loads to their collectors
+tie_load((-23.9, 1.22), C_P_TAP)
+tie_load((23.9, 1.22), C_N_TAP)      # XR10 to c_n
+
+# Input followers
+followers = {side: npn(side * 32.275, -2.6, 2) for side in (-1, 1)}
+for side in (-1, 1):
+    q = followers[side]
+    sbox("Metal1", side, 21.42, q["B"][1], 30.4, q["B"][3])
+    sbox("Metal1", side, 30.4, q["C"][1], 35.35, q["C"][3])
+    stack("Metal1", "Metal3", side * 35.0, -1.36)
+    vwire("Metal3", side * 35.0, -1.36, COL_Y + 0.25)
+    stack("Metal3", "Metal4", side * 35.0, COL_Y)
+    emitter_metal3(q)
+    emitter_y = E1_P_Y if side < 0 else E1_N_Y
+    vwire("Metal3", side * 31.5, q["E"][1], emitter_y + 0.25)
+    stack("Metal3", "Metal4", side * 31.5, emitter_y)
+
+# Supply straps
+box("TopMetal2", -45, VCC_STRAP[0], 45, VCC_STRAP[1])
+box("TopMetal2", -45, GND_STRAP[0], 45, GND_STRAP[1])
+
+layout.write(OUTPUT)
+print(f"wrote {OUTPUT}")

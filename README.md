@@ -85,7 +85,7 @@ that is not. `.ci/run` installs what it uses and calls `make test`.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: zinshm_doubler, zinshm_rfpair, zinshm_ifbuf, zinshm_bias, the estimated wire loads, and zinshm.spice that assembles them |
+| cells/ | one block a file, hand-written SPICE: zinshm_doubler, zinshm_rfpair, zinshm_ifbuf, zinshm_bias, and zinshm.spice that assembles them (the wire loads come from the extracted layout) |
 | benches/ | the ngspice decks that signoff runs (mix, gain, compression, ifresp, leakage, supply, s22, stability, noise), the shared testbench pieces (testbench.spice, tones.spice, if_ports.spice), the bench networks, and the block benches block_bias and block_ifbuf, which no row uses (run one with `signoff sim signoff/zinshm.toml block_bias --corner tt`) |
 | measure/ | the numpy extractors that turn transient records into figures |
 | tests/ | the extractor tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
