@@ -235,6 +235,28 @@ def ntap(x0, y0, x1, y1):
     box("Metal1", x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08)
 
 
+def sink_column(x, y, count, width, length, fingers, drain_x):
+    """Parallel NMOS parts stacked downwards from row y, each with its own ptap.
+
+    Gates join a Metal2 bus at x - 1.5, drains a Metal3 strap at drain_x, and
+    sources go through the ptap strip to a gnd stack at x - 3.0.
+    """
+    rows = [y - 9.0 * index for index in range(count)]
+    for row in rows:
+        device = mos("nmos", x, row, width, length, fingers)
+        via_row("Via1", device["G"][0] + 0.1, device["G"][2] - 0.1, row - 0.44)
+        box("Metal2", x - 1.75, row - 0.57, device["G"][2], row - 0.31)
+        via_row("Via2", drain_x - 0.7, drain_x + 0.7, row + 2.5)
+        ptap(x, row + 6.35, x + device["outline"][2] - x - 0.61, row + 7.35)
+        box("Metal1", x - 3.35, row + 5.35, device["S"][2], row + 7.27)
+        box("Metal1", device["S"][0], device["S"][1], device["S"][2], row + 6.43)
+        stack("Metal1", "TopMetal2", x - 3.0, row + 6.3)
+    vwire("Metal2", x - 1.5, rows[-1] - 0.57, rows[0] - 0.31)
+    vwire("Metal3", drain_x, rows[-1] + 2.0, rows[0] + 3.0, width=1.6)
+    vwire("TopMetal2", x - 3.0, GND_STRAP[0], rows[0] + 7.3, width=2.0)
+    return rows
+
+
 def sbox(layer, side, x0, y0, x1, y1):
     """Box given for the n side (x > 0), mirrored to the p side when side is -1."""
     box(layer, side * x0, y0, side * x1, y1)
@@ -455,9 +477,149 @@ for side in (-1, 1):
     vwire("Metal3", side * 31.5, q["E"][1], emitter_y + 0.25)
     stack("Metal3", "Metal4", side * 31.5, emitter_y)
 
+
+
+# IF buffer: input follower sinks
+CAS_G_Y, NBIAS_Y = -43.0, -44.5
+RIGHT_EDGE, LEFT_EDGE = 193.0, -197.0
+CAP_ROW = 27.5
+TOP_GND = (CAP_ROW + 42.5, CAP_ROW + 46.5)
+
+
+def input_sink(x0, emitter_y):
+    degeneration = rppd(x0 + 1, 15.0, 4, 4.35)
+    cascode = mos("nmos", x0 + 1, 7.0, 30, 0.3, 6)
+    head = centre_of(degeneration["B"])
+    stack("Metal1", "Metal4", x0 + 3, head[1])
+    vwire("Metal4", x0 + 3, head[1], emitter_y + 0.25)
+
+    # Drop d1 to the cascode drain
+    d1_y = centre_of(degeneration["A"])[1]
+    cut("Via1", x0 + 2.5, d1_y)
+    vwire("Metal2", x0 + 2.5, cascode["D"][1], d1_y + 0.15, width=0.3)
+
+    # Gate to cas_g, source to the sink drains
+    box("Metal1", x0 - 0.85, cascode["G"][1], cascode["G"][2], cascode["G"][3])
+    stack("Metal1", "Metal3", x0 - 0.5, centre_of(cascode["G"])[1])
+    vwire("Metal3", x0 - 0.5, CAS_G_Y - 0.25, centre_of(cascode["G"])[1])
+    box("Metal1", cascode["S"][0], cascode["S"][1], x0 + 7.0, cascode["S"][3])
+    stack("Metal1", "Metal3", x0 + 6.6, centre_of(cascode["S"])[1])
+    rows = sink_column(x0, -2.0, 2, 75, 1, 15, drain_x=x0 + 6.6)
+    vwire("Metal3", x0 + 6.6, rows[0] + 2.5, centre_of(cascode["S"])[1], width=1.6)
+    vwire("Metal2", x0 - 1.5, NBIAS_Y, rows[-1] - 0.3)
+    stack("Metal2", "Metal3", x0 - 1.5, NBIAS_Y)
+
+
+def level_shift(x, emitter_y, b2_y):
+    """XRU from vcc and XRH from e1 meet at b2 at their lower heads."""
+    pull_up = rppd(x, -17.0, 1, 22.81)
+    shift = rppd(x + 2.5, -17.0, 1, 36.65)
+    box("Metal1", x + 0.02, pull_up["A"][1], x + 3.48, pull_up["A"][3])
+    stack("Metal1", "Metal3", x + 1.75, centre_of(pull_up["A"])[1])
+    vwire("Metal3", x + 1.75, centre_of(pull_up["A"])[1], CAP_ROW - 1.5)
+    stack("Metal3", "Metal4", x + 1.75, b2_y)
+    vcc_head = centre_of(pull_up["B"])
+    stack("Metal1", "TopMetal2", vcc_head[0], vcc_head[1])
+    vwire("TopMetal2", vcc_head[0], vcc_head[1], VCC_STRAP[1], width=2.0)
+    top_head = centre_of(shift["B"])
+    stack("Metal1", "Metal4", top_head[0], top_head[1])
+    vwire("Metal4", top_head[0], top_head[1], emitter_y + 0.25)
+    return x + 1.75
+
+
+def output_stage(x0, b2_x, b2_y, if_y, name):
+    follower = npn(x0 + 8, 9.0, 4)
+    backmatch = rppd(x0 + 15.5, 8.5, 10.25, 0.5)
+    drop = rppd(x0 + 3, 2.5, 10, 1.73)
+    cascode = mos("nmos", x0 + 3, -6.0, 100, 0.3, 20)
+    rows = sink_column(x0, -15.5, 4, 125, 1, 25, drain_x=x0 + 18.2)
+    vwire("Metal2", x0 - 1.5, NBIAS_Y, rows[-1] - 0.3)
+    stack("Metal2", "Metal3", x0 - 1.5, NBIAS_Y)
+
+    # Emitter to the drop and back-match resistors
+    box("Metal2", x0 + 11.2, centre_of(drop["B"])[1] - 0.15, x0 + 11.7, follower["E"][3])
+    cut("Via1", x0 + 11.45, centre_of(drop["B"])[1])
+    box("Metal2", x0 + 11.6, 7.95, x0 + 17.0, 8.45)
+    via_row("Via1", x0 + 15.6, x0 + 16.9, centre_of(backmatch["A"])[1])
+
+    # Drop d to the cascode drain, source s to the sink drains
+    cut("Via1", x0 + 5.0, centre_of(drop["A"])[1])
+    vwire("Metal2", x0 + 5.0, cascode["D"][1], drop["A"][3], width=0.3)
+    box("Metal1", cascode["S"][0], cascode["S"][1], x0 + 19.0, cascode["S"][3])
+    stack("Metal1", "Metal3", x0 + 18.2, centre_of(cascode["S"])[1])
+    vwire("Metal3", x0 + 18.2, rows[0] + 2.5, centre_of(cascode["S"])[1], width=1.6)
+
+    # Cascode gate to cas_g
+    box("Metal1", x0 + 0.15, cascode["G"][1], cascode["G"][2], cascode["G"][3])
+    stack("Metal1", "Metal3", x0 + 0.5, centre_of(cascode["G"])[1])
+    vwire("Metal3", x0 + 0.5, CAS_G_Y - 0.25, centre_of(cascode["G"])[1])
+
+    # Collector to col, base to b2
+    box("Metal1", x0 + 0.95, follower["C"][1], follower["C"][0] + 0.05, follower["C"][3])
+    stack("Metal1", "Metal3", x0 + 1.3, 10.24)
+    vwire("Metal3", x0 + 1.3, 10.24, COL_Y + 0.25)
+    stack("Metal3", "Metal4", x0 + 1.3, COL_Y)
+    box("Metal1", x0 + 2.55, follower["B"][1], follower["B"][0] + 0.05, follower["B"][3])
+    stack("Metal1", "Metal4", x0 + 2.9, 7.86)
+    vwire("Metal4", x0 + 2.9, min(b2_y, 7.86) - 0.25, max(b2_y, 7.86) + 0.25)
+    hwire("Metal4", b2_x, x0 + 2.9, b2_y)
+
+    # Back-match to the IF pin
+    pin = (x0 + 24.5, centre_of(backmatch["B"])[1])
+    stack("Metal1", "Metal4", pin[0], pin[1])
+    vwire("Metal4", pin[0], min(if_y, pin[1]) - 0.25, max(if_y, pin[1]) + 0.25)
+    hwire("Metal4", pin[0], RIGHT_EDGE, if_y)
+    label(name, "Metal4", RIGHT_EDGE - 0.5, if_y)
+
+
+input_sink(44.0, E1_P_Y)
+b2_p_x = level_shift(67.0, E1_P_Y, 7.86)
+input_sink(75.0, E1_N_Y)
+b2_n_x = level_shift(98.0, E1_N_Y, 6.0)
+output_stage(106.0, b2_p_x, 7.86, 13.5, "if_p")
+output_stage(146.0, b2_n_x, 6.0, 9.28, "if_n")
+
+# Follower collector feed
+feed = rppd(107.0, 14.0, 30, 4.58)
+stack("Metal1", "Metal3", 110.0, centre_of(feed["A"])[1])
+vwire("Metal3", 110.0, centre_of(feed["A"])[1], COL_Y + 0.25)
+stack("Metal3", "Metal4", 110.0, COL_Y)
+for x in (114.0, 122.0, 130.0):
+    stack("Metal1", "TopMetal2", x, centre_of(feed["B"])[1])
+
+# Channels from the RF-pair side
+hwire("Metal4", -35.25, 150.25, COL_Y)
+hwire("Metal4", -31.75, 70.25, E1_P_Y)
+hwire("Metal4", 31.25, 101.25, E1_N_Y)
+
+# Level-shift and feed capacitors above the IF buffer
+shift_p = cmim(44.0, CAP_ROW, 40, 40)
+cmim_top_tap(shift_p, "down", bottom="Metal3", offset=b2_p_x - 64.0)
+tap = cmim_bottom_tap(shift_p, "down", bottom="Metal3", offset=-4.0)
+vwire("Metal3", tap[0], E1_P_Y, tap[1])
+stack("Metal3", "Metal4", tap[0], E1_P_Y)
+shift_n = cmim(86.0, CAP_ROW, 40, 40)
+cmim_top_tap(shift_n, "down", bottom="Metal3", offset=b2_n_x - 106.0)
+tap = cmim_bottom_tap(shift_n, "down", bottom="Metal3", offset=-14.0)
+vwire("Metal3", tap[0], E1_N_Y, tap[1])
+stack("Metal3", "Metal4", tap[0], E1_N_Y)
+feed_cap = cmim(128.0, CAP_ROW, 40, 40)
+tap = cmim_top_tap(feed_cap, "down", bottom="Metal3", offset=2.0)
+vwire("Metal3", tap[0], COL_Y, tap[1])
+stack("Metal3", "Metal4", tap[0], COL_Y)
+cas_cap = cmim(169.2, CAP_ROW, 20, 20)
+tap = cmim_top_tap(cas_cap, "down", bottom="Metal3", offset=6.8)
+vwire("Metal3", tap[0], CAS_G_Y - 0.25, tap[1])
+box("Metal5", 168.0, CAP_ROW, 169.0, CAP_ROW + 19.0)
+tap = cmim_bottom_tap(feed_cap, "up", bottom="TopMetal2", reach=2.2)
+box("TopMetal2", 127.0, tap[1] - 1.0, RIGHT_EDGE, tap[1] + 3.0)
+vwire("TopMetal2", RIGHT_EDGE - 2.0, GND_STRAP[0], tap[1] + 3.0, width=4.0)
+
 # Supply straps
-box("TopMetal2", -45, VCC_STRAP[0], 45, VCC_STRAP[1])
-box("TopMetal2", -45, GND_STRAP[0], 45, GND_STRAP[1])
+box("TopMetal2", LEFT_EDGE + 6.0, VCC_STRAP[0], RIGHT_EDGE - 6.0, VCC_STRAP[1])
+box("TopMetal2", LEFT_EDGE, GND_STRAP[0], RIGHT_EDGE, GND_STRAP[1])
+label("vcc", "TopMetal2", RIGHT_EDGE - 8.0, sum(VCC_STRAP) / 2)
+label("gnd", "TopMetal2", RIGHT_EDGE - 2.0, sum(GND_STRAP) / 2)
 
 layout.write(OUTPUT)
 print(f"wrote {OUTPUT}")
