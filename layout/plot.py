@@ -24,16 +24,18 @@ for layer in layout.layer_indexes():
         properties.source = f"{info.layer}/{info.datatype}@1"
         properties.dither_pattern = 5
         view.insert_layer(view.end_layers(), properties)
-view.zoom_fit()
 
 # Draw the title into the picture
-box = view.box()
 top = view.cellview(0).cell
+box = top.dbbox()
 title_layer = layout.layer(255, 0)
-top.shapes(title_layer).insert(pya.DText(TITLE, box.left + 2, box.top + 6))
+title = pya.DText(TITLE, box.left + 2, box.top + 8)
+title.size = 6.0
+top.shapes(title_layer).insert(title)
 properties = pya.LayerPropertiesNode()
 properties.source = "255/0@1"
 view.insert_layer(view.end_layers(), properties)
-view.zoom_box(pya.DBox(box.left, box.bottom, box.right, box.top + 12))
+view.set_config("default-text-size", "6")
+view.zoom_box(pya.DBox(box.left - 4, box.bottom - 4, box.right + 4, box.top + 16))
 view.save_image(OUTPUT, 1400, 640)
 print(f"wrote {OUTPUT}")
