@@ -22,7 +22,7 @@ top = layout.create_cell("zinshm")
 pcells = {}
 
 
-# Shapes and instances
+# Draw shapes and place cells
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -84,7 +84,7 @@ def label(name, layer, x, y):
     top.shapes(layout.layer(number, 25)).insert(pya.DText(name, x, y))
 
 
-# HBT
+# Draw an HBT
 
 def npn(centre, y, count):
     """npn13G2 centred on x = centre, emitters on y; returns its terminal boxes."""
@@ -114,7 +114,7 @@ def collector_metal2(terminals):
     box("Metal2", x0, y0, x1, y1)
 
 
-# Polysilicon resistor
+# Draw a polysilicon resistor
 
 def rppd(x, y, width, length):
     """Straight rppd with its body from (x, y) upwards; returns its Metal1 heads."""
@@ -131,7 +131,7 @@ def centre_of(terminal):
     return (x0 + x1) / 2, (y0 + y1) / 2
 
 
-# MIM capacitor
+# Draw a MIM capacitor
 
 def cmim(x, y, width, length):
     """cap_cmim with its MIM from (x, y); returns the top and bottom plates."""
@@ -182,7 +182,7 @@ def cmim_bottom_tap(plates, side, bottom="Metal2", offset=0.0, reach=1.0):
     return cx, cy
 
 
-# MOS
+# Draw a MOS
 
 def mos(kind, x, y, width, length, fingers):
     """sg13_lv nmos or pmos at (x, y) with gates, sources and drains joined.
@@ -277,7 +277,7 @@ TOP_EDGE = 25.0
 VCC_STRAP = (16.5, 21.5)
 COL_Y, E1_P_Y, E1_N_Y, RF_BIAS_Y = 22.0, 23.0, 24.0, 20.0
 
-# RF pair
+# Place the RF pair
 qr1 = npn(-10.6, 0.0, RF_PAIR_EMITTERS)
 qr2 = npn(10.6, 0.0, RF_PAIR_EMITTERS)
 pair = {-1: qr1, 1: qr2}
@@ -327,14 +327,14 @@ for side in (-1, 1):
     print(f"emitter path {'n' if side > 0 else 'p'}: {near:.2f} um to x through the nearest bar, "
           f"{far:.2f} um through the farthest")
 
-# LO doubler under node x
+# Place the LO doubler under node x
 bars_bottom = bodies[-1] - 0.61
 y_doubler = bars_bottom - 0.31 - 3.78 - 0.05
 qd1 = npn(-10.6, y_doubler, DOUBLER_EMITTERS)
 qd2 = npn(10.6, y_doubler, DOUBLER_EMITTERS)
 doubler = {-1: qd1, 1: qd2}
 
-# Node x strap over the doubler collectors
+# Strap node x over the doubler collectors
 x_strap = (qd1["C"][1] - 0.04, bar_rows[-1][4][0] - 0.45)
 box("Metal3", -20.58, x_strap[0], 20.58, x_strap[1])
 for side in (-1, 1):
@@ -350,7 +350,7 @@ for side in (-1, 1):
          doubler[side]["B"][3])
     stack("Metal1", "Metal4", side * 2.0, base_y)
 
-# Tail sink, split in four
+# Split the tail sink in four
 # LVS merges the parallel parts back into one 400 um device.
 sink_rows = [y_doubler - 3.33 - 1.0 - 7.35, y_doubler - 3.33 - 1.0 - 7.35 - 9.0]
 sinks = []
@@ -371,7 +371,7 @@ for y in sink_rows:
     stack("Metal1", "TopMetal2", 29.6, y + 6.3)
 vwire("Metal2", -31.5, sink_rows[1] - 0.57, sink_rows[0] - 0.31)
 
-# Node e: doubler emitters, sink drains and the bypass
+# Join node e and its bypass
 e_top = y_doubler - 1.8
 box("Metal3", -28.0, sink_rows[1] + 2.0, 28.0, e_top)
 for side in (-1, 1):
@@ -380,7 +380,7 @@ bypass = cmim(14.0, sink_rows[1] + 1.0, 11, 11)
 cmim_top_tap(bypass, "left", bottom="Metal3")
 cmim_bottom_tap(bypass, "right", bottom="TopMetal2", offset=4.0, reach=4.0)
 
-# LO termination, centre-tapped
+# Terminate the LO, centre-tapped
 y_termination = sink_rows[1] - 2.8
 lo_terminations = {side: rppd(0.6 if side > 0 else -2.6, y_termination, 2, 0.5) for side in (-1, 1)}
 for side in (-1, 1):
@@ -389,7 +389,7 @@ box("Metal1", -2.58, lo_terminations[1]["A"][1], 2.58, lo_terminations[1]["A"][3
 lo_bias_y = centre_of(lo_terminations[1]["A"])[1]
 stack("Metal1", "Metal3", 0.0, lo_bias_y)
 
-# LO lines to the bottom edge
+# Run the LO lines to the bottom edge
 BOTTOM_EDGE = y_termination - 10.0
 GND_STRAP = (BOTTOM_EDGE + 1.5, BOTTOM_EDGE + 7.5)
 for side, name in ((-1, "lo_p"), (1, "lo_n")):
@@ -398,7 +398,7 @@ for side, name in ((-1, "lo_p"), (1, "lo_n")):
 for x in (-29.6, 29.6):
     vwire("TopMetal2", x, GND_STRAP[0], sink_rows[0] + 7.3, width=2.0)
 
-# RF bases to the top edge
+# Run the RF bases to the top edge
 for side, name in ((-1, "rf_p"), (1, "rf_n")):
     q = pair[side]
     inner = q["B"][2] if side < 0 else q["B"][0]
@@ -407,7 +407,7 @@ for side, name in ((-1, "rf_p"), (1, "rf_n")):
     vwire("Metal3", side * 4.0, -1.14, TOP_EDGE, width=0.8)
     label(name, "Metal3", side * 4.0, TOP_EDGE - 0.4)
 
-# Collector lines in Metal1 out to the base stoppers
+# Run the collectors out to the base stoppers
 for side in (-1, 1):
     q = pair[side]
     outer = q["C"][0] if side < 0 else q["C"][2]
@@ -417,7 +417,7 @@ for side in (-1, 1):
     stack("Metal1", "TopMetal1", side * 17.6, 1.24)
 C_P_TAP, C_N_TAP = (-17.6, 1.24), (17.6, 1.24)
 
-# Cross-coupled neutralization on the axis
+# Cross-couple the neutralization on the axis
 neutral_n = cmim(-1.225, 2.2 - 1.225, 2.45, 2.45)      # XC4: c_n over rf_p
 box("Metal5", -4.35, 1.5, -1.825, 2.9)
 stack("Metal3", "Metal5", -4.0, 2.2)
@@ -428,14 +428,14 @@ stack("Metal3", "Metal5", 4.0, 6.6)
 box("TopMetal1", -6.42, 1.38, -4.78, 7.42)
 box("TopMetal1", -6.42, 5.78, 0.0, 7.42)
 
-# Common-mode damping capacitors and their shared bottom plate
+# Place the common-mode damping capacitors
 for side in (-1, 1):
     damping = cmim(5.5 if side > 0 else -11.8, 9.8, 6.3, 6.3)
     cmim_top_tap(damping, "left" if side > 0 else "right", bottom="Metal3")
 box("Metal5", -4.9, 9.2, 4.9, 10.6)
 box("Metal5", -0.5, 9.2, 0.5, 12.1)
 
-# Base bias resistors and the damping resistor
+# Bias the bases through the damping resistor
 damper = rppd(-2.0, 12.3, 4, 0.88)
 stack("Metal1", "Metal5", 0.0, 11.9)
 box("Metal1", -2.98, 13.31, 2.98, 14.67)
@@ -446,7 +446,7 @@ for side in (-1, 1):
 stack("Metal1", "Metal4", 0.0, 14.0)
 vwire("Metal4", 0.0, 14.0, RF_BIAS_Y + 0.25)
 
-# Loads, shunts and base stoppers beside the pair
+# Place loads, shunts and base stoppers
 loads, stoppers, shunts = {}, {}, {}
 for side in (-1, 1):
     loads[side] = rppd(23.4 if side > 0 else -27.4, 1.5, 4, LOAD_LENGTH)
@@ -461,9 +461,11 @@ for side in (-1, 1):
 
 # Tie the loads to their collectors
 tie_load((-23.9, 1.22), C_P_TAP)
-tie_load((23.9, 1.22), C_N_TAP)      # XR10 to c_n
 
-# Input followers
+# Tie the second load (XR10) to c_n
+tie_load((23.9, 1.22), C_N_TAP)
+
+# Place the input followers
 followers = {side: npn(side * 32.275, -2.6, 2) for side in (-1, 1)}
 for side in (-1, 1):
     q = followers[side]
@@ -479,7 +481,7 @@ for side in (-1, 1):
 
 
 
-# IF buffer: input follower sinks
+# Define the IF buffer stages
 CAS_G_Y, NBIAS_Y = -43.0, -44.5
 RIGHT_EDGE, LEFT_EDGE = 193.0, -197.0
 CAP_ROW = 27.5
@@ -499,7 +501,7 @@ def input_sink(x0, emitter_y):
     cut("Via1", x0 + 2.5, d1_y)
     vwire("Metal2", x0 + 2.5, cascode["D"][1], d1_y + 0.15, width=0.3)
 
-    # Gate to cas_g, source to the sink drains
+    # Tie the gate to cas_g, the source to the sinks
     box("Metal1", x0 - 0.85, cascode["G"][1], cascode["G"][2], cascode["G"][3])
     stack("Metal1", "Metal3", x0 - 0.5, centre_of(cascode["G"])[1])
     vwire("Metal3", x0 - 0.5, CAS_G_Y - 0.25, centre_of(cascode["G"])[1])
@@ -538,25 +540,25 @@ def output_stage(x0, b2_x, b2_y, if_y, name):
     vwire("Metal2", x0 - 1.5, NBIAS_Y, rows[-1] - 0.3)
     stack("Metal2", "Metal3", x0 - 1.5, NBIAS_Y)
 
-    # Emitter to the drop and back-match resistors
+    # Feed the drop and back-match resistors
     box("Metal2", x0 + 11.2, centre_of(drop["B"])[1] - 0.15, x0 + 11.7, follower["E"][3])
     cut("Via1", x0 + 11.45, centre_of(drop["B"])[1])
     box("Metal2", x0 + 11.6, 7.95, x0 + 17.0, 8.45)
     via_row("Via1", x0 + 15.6, x0 + 16.9, centre_of(backmatch["A"])[1])
 
-    # Drop d to the cascode drain, source s to the sink drains
+    # Drop d to the cascode, s to the sinks
     cut("Via1", x0 + 5.0, centre_of(drop["A"])[1])
     vwire("Metal2", x0 + 5.0, cascode["D"][1], drop["A"][3], width=0.3)
     box("Metal1", cascode["S"][0], cascode["S"][1], x0 + 19.0, cascode["S"][3])
     stack("Metal1", "Metal3", x0 + 18.2, centre_of(cascode["S"])[1])
     vwire("Metal3", x0 + 18.2, rows[0] + 2.5, centre_of(cascode["S"])[1], width=1.6)
 
-    # Cascode gate to cas_g
+    # Tie the cascode gate to cas_g
     box("Metal1", x0 + 0.15, cascode["G"][1], cascode["G"][2], cascode["G"][3])
     stack("Metal1", "Metal3", x0 + 0.5, centre_of(cascode["G"])[1])
     vwire("Metal3", x0 + 0.5, CAS_G_Y - 0.25, centre_of(cascode["G"])[1])
 
-    # Collector to col, base to b2
+    # Tie the collector to col, the base to b2
     box("Metal1", x0 + 0.95, follower["C"][1], follower["C"][0] + 0.05, follower["C"][3])
     stack("Metal1", "Metal3", x0 + 1.3, 10.24)
     vwire("Metal3", x0 + 1.3, 10.24, COL_Y + 0.25)
@@ -566,7 +568,7 @@ def output_stage(x0, b2_x, b2_y, if_y, name):
     vwire("Metal4", x0 + 2.9, min(b2_y, 7.86) - 0.25, max(b2_y, 7.86) + 0.25)
     hwire("Metal4", b2_x, x0 + 2.9, b2_y)
 
-    # Back-match to the IF pin
+    # Run the back-match to the IF pin
     pin = (x0 + 24.5, centre_of(backmatch["B"])[1])
     stack("Metal1", "Metal4", pin[0], pin[1])
     vwire("Metal4", pin[0], min(if_y, pin[1]) - 0.25, max(if_y, pin[1]) + 0.25)
@@ -581,7 +583,7 @@ b2_n_x = level_shift(98.0, E1_N_Y, 6.0)
 output_stage(106.0, b2_p_x, 7.86, 13.5, "if_p")
 output_stage(146.0, b2_n_x, 6.0, 9.28, "if_n")
 
-# Follower collector feed
+# Feed the follower collectors
 feed = rppd(107.0, 14.0, 30, 4.58)
 stack("Metal1", "Metal3", 110.0, centre_of(feed["A"])[1])
 vwire("Metal3", 110.0, centre_of(feed["A"])[1], COL_Y + 0.25)
@@ -589,12 +591,12 @@ stack("Metal3", "Metal4", 110.0, COL_Y)
 for x in (114.0, 122.0, 130.0):
     stack("Metal1", "TopMetal2", x, centre_of(feed["B"])[1])
 
-# Channels from the RF-pair side
+# Run the channels from the RF-pair side
 hwire("Metal4", -35.25, 150.25, COL_Y)
 hwire("Metal4", -31.75, 70.25, E1_P_Y)
 hwire("Metal4", 31.25, 101.25, E1_N_Y)
 
-# Level-shift and feed capacitors above the IF buffer
+# Place the IF capacitors above the buffer
 shift_p = cmim(44.0, CAP_ROW, 40, 40)
 cmim_top_tap(shift_p, "down", bottom="Metal3", offset=b2_p_x - 64.0)
 tap = cmim_bottom_tap(shift_p, "down", bottom="Metal3", offset=-4.0)
@@ -617,7 +619,7 @@ tap = cmim_bottom_tap(feed_cap, "up", bottom="TopMetal2", reach=2.2)
 box("TopMetal2", 127.0, tap[1] - 1.0, RIGHT_EDGE, tap[1] + 3.0)
 vwire("TopMetal2", RIGHT_EDGE - 2.0, GND_STRAP[0], tap[1] + 3.0, width=4.0)
 
-# Bias: rf_bias replica and its divider
+# Build the rf_bias replica and divider
 LO_BIAS_Y, LO_BIAS_CAP_Y = -40.5, 24.5
 replica = npn(-50.0, 10.0, 1)
 box("Metal1", -51.8, 8.74, -50.9, 8.98)
@@ -643,7 +645,7 @@ vwire("Metal4", -58.5, 19.28, RF_BIAS_Y + 0.25, width=0.7)
 stack("Metal1", "TopMetal2", -58.5, -26.78)
 vwire("TopMetal2", -58.5, -27.78, VCC_STRAP[0] + 1.0, width=2.0)
 
-# lo_bias follower and its feed
+# Build the lo_bias follower
 follower_lo = npn(-70.0, -5.0, 2)
 lo_feed = rppd(-64.5, -1.0, 1, 13.3)
 box("Metal1", -68.2, -3.98, -63.52, -3.54)
@@ -668,7 +670,7 @@ box("Metal2", -71.75, -32.57, -64.52, -32.31)
 vwire("Metal2", -71.5, NBIAS_Y, -32.31)
 stack("Metal2", "Metal3", -71.5, NBIAS_Y)
 
-# lo_bias diode stack
+# Stack the lo_bias diodes
 diode_top = npn(-80.0, -5.0, 1)
 box("Metal1", -81.8, -6.26, -80.9, -6.02)
 box("Metal1", -81.8, -3.98, -80.9, -3.54)
@@ -691,7 +693,7 @@ box("Metal1", -78.1, -33.83, -76.65, -33.53)
 stack("Metal1", "TopMetal2", -77.0, -33.68)
 vwire("TopMetal2", -77.0, GND_STRAP[0], -32.68, width=2.0)
 
-# lo_bias mirror: PMOS pair in one well
+# Place the PMOS mirror in one well
 mirror_out = mos("pmos", -90.0, 8.0, 75, 1, 15)
 mirror_in = mos("pmos", -95.0, 8.0, 10, 1, 2)
 box("Metal1", -92.3, 7.43, -89.6, 7.69)
@@ -704,7 +706,7 @@ for x in (-88.0, -80.0):
     box("Metal1", x - 0.35, 15.27, x + 0.35, 16.21)
     stack("Metal1", "TopMetal2", x, 15.9)
 
-# Mirror gate resistor and the cascoded sink
+# Add the gate resistor and cascoded sink
 gate_drop = rppd(-99.5, -41.0, 1, 62)
 cut("Via1", -99.0, 21.28)
 vwire("Metal2", -99.0, 7.31, 21.43)
@@ -729,7 +731,7 @@ cut("Via1", -91.16, -37.44)
 vwire("Metal2", -91.2, NBIAS_Y, -37.31)
 stack("Metal2", "Metal3", -91.2, NBIAS_Y)
 
-# Reference diode and iref
+# Place the reference diode and iref
 reference = mos("nmos", -112.0, -37.0, 10, 1, 2)
 vwire("Metal2", -110.47, NBIAS_Y, -34.5, width=0.36)
 cut("Via1", -110.47, -37.44)
@@ -747,7 +749,7 @@ stack("Metal1", "Metal4", -116.0, -34.72)
 hwire("Metal4", LEFT_EDGE, -116.0, -34.72)
 label("iref", "Metal4", LEFT_EDGE + 0.5, -34.72)
 
-# cas_g divider, 20 units in a serpentine
+# Fold the cas_g divider
 units = [-185.0 + 2.9 * index for index in range(20)]
 for x in units:
     rppd(x, -20.0, 2, 4)
@@ -761,7 +763,7 @@ vwire("TopMetal2", units[19] + 1.0, GND_STRAP[0], -14.72, width=2.0)
 stack("Metal1", "Metal3", units[13] - 0.4, -20.28)
 vwire("Metal3", units[13] - 0.4, CAS_G_Y - 0.25, -20.28)
 
-# Bias capacitors, lower row
+# Place the lower bias capacitors
 rf_vcc_cap = cmim(-65.6, CAP_ROW, 20, 20)
 tap = cmim_top_tap(rf_vcc_cap, "down", bottom="Metal3")
 vwire("Metal3", tap[0], RF_BIAS_Y, tap[1])
@@ -777,13 +779,13 @@ for cap, offset in zip(lo_caps, (-3.0, 0.0, 0.0)):
     stack("Metal3", "Metal4", tap[0], LO_BIAS_CAP_Y)
 hwire("Metal4", -181.65, -61.25, LO_BIAS_CAP_Y)
 
-# lo_bias from the doubler termination to its capacitors
+# Carry lo_bias to its capacitors
 vwire("Metal3", 0.0, LO_BIAS_Y - 0.25, lo_bias_y)
 hwire("Metal3", -61.75, 0.25, LO_BIAS_Y)
 vwire("Metal3", -61.5, LO_BIAS_Y - 0.25, LO_BIAS_CAP_Y + 0.25)
 stack("Metal3", "Metal4", -61.5, LO_BIAS_CAP_Y)
 
-# Bias capacitors, upper row, all on gnd
+# Place the upper bias capacitors
 upper = CAP_ROW + 43.5
 rf_gnd_cap = cmim(-65.6, upper, 20, 20)
 tap = cmim_top_tap(rf_gnd_cap, "down", bottom="Metal3")
@@ -803,13 +805,13 @@ tap = cmim_bottom_tap(cas_g_cap, "up", bottom="TopMetal2", reach=2.2)
 box("TopMetal2", LEFT_EDGE, tap[1] - 1.0, tap[0] + 1.0, tap[1] + 3.0)
 vwire("TopMetal2", LEFT_EDGE + 2.0, GND_STRAP[0], tap[1] + 3.0, width=4.0)
 
-# Trunks under the gnd strap
+# Run the trunks under the gnd strap
 hwire("Metal3", -149.85, 186.25, CAS_G_Y)
 hwire("Metal3", -110.72, 144.75, NBIAS_Y)
 vwire("Metal2", -31.5, NBIAS_Y, sink_rows[1] - 0.57)
 stack("Metal2", "Metal3", -31.5, NBIAS_Y)
 
-# Supply straps
+# Draw the supply straps and ports
 box("TopMetal2", LEFT_EDGE + 6.0, VCC_STRAP[0], RIGHT_EDGE - 6.0, VCC_STRAP[1])
 box("TopMetal2", LEFT_EDGE, GND_STRAP[0], RIGHT_EDGE, GND_STRAP[1])
 label("vcc", "TopMetal2", RIGHT_EDGE - 8.0, sum(VCC_STRAP) / 2)
