@@ -1,0 +1,821 @@
+# zinshm core layout
+
+import os
+import pya
+
+OUTPUT = "build/gds/zinshm.gds"
+
+RF_PAIR_EMITTERS = 6
+DOUBLER_EMITTERS = 8
+LOAD_LENGTH = 4.0
+DEGENERATION_LENGTH = 0.5
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0), "NWell": (31, 0),
+}
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell("zinshm")
+pcells = {}
+
+
+# Draw shapes and place cells
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x0, y0, x1, y1, datatype=0):
+    number, _ = LAYERS[layer]
+    x0, y0, x1, y1 = (snap(value) for value in (x0, y0, x1, y1))
+    top.shapes(layout.layer(number, datatype)).insert(
+        pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def cut(via, x, y):
+    x, y = snap(x), snap(y)
+    box(via, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def hwire(layer, x0, x1, y, width=0.5):
+    box(layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def vwire(layer, x, y0, y1, width=0.5):
+    box(layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def place(name, params, x, y, mirror=False):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        cell = layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"no PCell {name}: set KLAYOUT_PATH to the kit's klayout folder")
+        pcells[key] = cell
+    top.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DCplxTrans(1.0, 0, mirror, x, y)))
+    return pcells[key]
+
+
+def stack(bottom, upper, x, y):
+    # Keep 2 x 2 cuts: a single row leaves Metal3 and Metal4 under minimum area
+    place("via_stack", {"b_layer": bottom, "t_layer": upper, "vn_columns": 2, "vn_rows": 2,
+                        "vt1_columns": 1, "vt1_rows": 1, "vt2_columns": 1, "vt2_rows": 1}, x, y)
+
+
+def via_row(via, x0, x1, y, pitch=0.48):
+    count = max(1, int((x1 - x0 - 0.19) / pitch) + 1)
+    start = (x0 + x1) / 2 - (count - 1) * pitch / 2
+    for index in range(count):
+        cut(via, start + index * pitch, y)
+
+
+def via_column(via, x, y0, y1, pitch=0.48):
+    count = max(1, int((y1 - y0 - 0.19) / pitch) + 1)
+    start = (y0 + y1) / 2 - (count - 1) * pitch / 2
+    for index in range(count):
+        cut(via, x, start + index * pitch)
+
+
+def label(name, layer, x, y):
+    number, _ = LAYERS[layer]
+    top.shapes(layout.layer(number, 25)).insert(pya.DText(name, x, y))
+
+
+# Draw an HBT
+
+def npn(centre, y, count):
+    """npn13G2 centred on x = centre, emitters on y; returns its terminal boxes."""
+    x = centre - 1.85 * (count - 1) / 2
+    place("npn13G2", {"Nx": count}, x, y)
+    half = 1.85 * (count - 1) / 2
+    return {
+        "C": (centre - half - 0.925, y + 1.02, centre + half + 0.925, y + 1.46),
+        "B": (centre - half - 0.975, y - 1.26, centre + half + 0.975, y - 1.02),
+        "E": (centre - half - 0.925, y - 0.785, centre + half + 0.925, y + 0.77),
+        "outline": (centre - half - 3.35, y - 3.33, centre + half + 3.35, y + 3.78),
+    }
+
+
+def emitter_metal3(terminals, rows=3):
+    """Via2 rows over the emitter strip under a Metal3 cover, the top row left out for rows=2."""
+    x0, y0, x1, y1 = terminals["E"]
+    middle = (y0 + y1) / 2
+    for offset in (-0.45, 0.0, 0.45)[:rows]:
+        via_row("Via2", x0 + 0.1, x1 - 0.1, middle + offset)
+    box("Metal3", x0, y0, x1, y1 if rows == 3 else middle + 0.15)
+
+
+def collector_metal2(terminals):
+    x0, y0, x1, y1 = terminals["C"]
+    via_row("Via1", x0 + 0.1, x1 - 0.1, (y0 + y1) / 2)
+    box("Metal2", x0, y0, x1, y1)
+
+
+# Draw a polysilicon resistor
+
+def rppd(x, y, width, length):
+    """Straight rppd with its body from (x, y) upwards; returns its Metal1 heads."""
+    place("rppd", {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y)
+    return {
+        "A": (x + 0.02, y - 0.43, x + width - 0.02, y - 0.13),
+        "B": (x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43),
+        "outline": (x - 0.2, y - 0.61, x + width + 0.2, y + length + 0.61),
+    }
+
+
+def centre_of(terminal):
+    x0, y0, x1, y1 = terminal[:4]
+    return (x0 + x1) / 2, (y0 + y1) / 2
+
+
+# Draw a MIM capacitor
+
+def cmim(x, y, width, length):
+    """cap_cmim with its MIM from (x, y); returns the top and bottom plates."""
+    cell = place("cmim", {"w": f"{width}u", "l": f"{length}u"}, x, y)
+    plate = cell.dbbox_per_layer(layout.layer(126, 0)).moved(x, y)
+    top_plate = (plate.left, plate.bottom, plate.right, plate.top)
+
+    # Widen a small top plate to TopMetal1's minimum width (TM1.a)
+    if plate.width() < 1.64 or plate.height() < 1.64:
+        cx, cy = plate.center().x, plate.center().y
+        half_x, half_y = max(0.82, plate.width() / 2), max(0.82, plate.height() / 2)
+        top_plate = (cx - half_x, cy - half_y, cx + half_x, cy + half_y)
+        box("TopMetal1", *top_plate)
+    return {"top": top_plate, "bottom": (x - 0.6, y - 0.6, x + width + 0.6, y + length + 0.6)}
+
+
+def cmim_top_tap(plates, side, bottom="Metal2", offset=0.0):
+    """TopMetal1 strap from the top plate to a stack 0.9 um outside the Metal5 plate."""
+    bx0, by0, bx1, by1 = plates["bottom"]
+    tx0, ty0, tx1, ty1 = plates["top"]
+    if side in ("left", "right"):
+        cy = (ty0 + ty1) / 2 + offset
+        cx = bx1 + 0.9 if side == "right" else bx0 - 0.9
+        box("TopMetal1", cx, cy - 0.82, (tx0 + tx1) / 2, cy + 0.82)
+    else:
+        cx = (tx0 + tx1) / 2 + offset
+        cy = by1 + 0.9 if side == "up" else by0 - 0.9
+        box("TopMetal1", cx - 0.82, cy, cx + 0.82, (ty0 + ty1) / 2)
+    stack(bottom, "TopMetal1", cx, cy)
+    return cx, cy
+
+
+def cmim_bottom_tap(plates, side, bottom="Metal2", offset=0.0, reach=1.0):
+    """Metal5 tab from the bottom plate to a stack outside it (to TopMetal2 for a supply)."""
+    bx0, by0, bx1, by1 = plates["bottom"]
+    if side in ("left", "right"):
+        cy = (by0 + by1) / 2 + offset
+        cx = bx1 + reach if side == "right" else bx0 - reach
+        box("Metal5", cx, cy - 0.7, bx1 if side == "right" else bx0, cy + 0.7)
+    else:
+        cx = (bx0 + bx1) / 2 + offset
+        cy = by1 + reach if side == "up" else by0 - reach
+        box("Metal5", cx - 0.7, cy, cx + 0.7, by1 if side == "up" else by0)
+    if bottom == "TopMetal2":
+        stack("Metal5", "TopMetal2", cx, cy)
+    else:
+        stack(bottom, "Metal5", cx, cy)
+    return cx, cy
+
+
+# Draw a MOS
+
+def mos(kind, x, y, width, length, fingers):
+    """sg13_lv nmos or pmos at (x, y) with gates, sources and drains joined.
+
+    The gate strap (Metal1) runs below the device, the source bar (Metal1)
+    above it and the drain bar (Metal2) across its middle.
+    """
+    place(kind, {"w": f"{width}u", "l": f"{length}u", "ng": fingers}, x, y)
+    finger = round(width / fingers, 3)
+    pitch = length + 0.38
+    strip = lambda index: (x + 0.07 + index * pitch, x + 0.23 + index * pitch)
+    gate = lambda index: (x + 0.34 + index * pitch, x + 0.34 + length + index * pitch)
+
+    # Bridge the gates below the diffusion
+    box("GatPoly", gate(0)[0], y - 0.7, gate(fingers - 1)[1], y - 0.18)
+    for index in range(fingers):
+        middle = sum(gate(index)) / 2
+        box("Cont", middle - 0.08, y - 0.52, middle + 0.08, y - 0.36)
+    gate_strap = (gate(0)[0], y - 0.57, gate(fingers - 1)[1], y - 0.31)
+    box("Metal1", *gate_strap)
+
+    # Join the sources above the device
+    upper = y + finger
+    sources, drains = range(0, fingers + 1, 2), range(1, fingers + 1, 2)
+    for index in sources:
+        box("Metal1", strip(index)[0], upper - 0.1, strip(index)[1], upper + 0.4)
+    source_bar = (strip(sources[0])[0], upper + 0.35, strip(sources[-1])[1], upper + 0.95)
+    box("Metal1", *source_bar)
+
+    # Join the drains in Metal2, widening each strip under its Via1
+    middle = y + finger / 2
+    for index in drains:
+        centre = sum(strip(index)) / 2
+        box("Metal1", centre - 0.145, middle - 0.3, centre + 0.145, middle + 0.3)
+        cut("Via1", centre, middle)
+    drain_bar = (strip(drains[0])[0] - 0.1, middle - 0.3, strip(drains[-1])[1] + 0.1, middle + 0.3)
+    box("Metal2", *drain_bar)
+    return {"G": gate_strap, "S": source_bar, "D": drain_bar,
+            "outline": (x - 0.31, y - 0.7, x + fingers * pitch + 0.61, upper + 0.95)}
+
+
+def ptap(x0, y0, x1, y1):
+    place("ptap1", {"w": f"{round(x1 - x0, 3)}u", "l": f"{round(y1 - y0, 3)}u"}, x0, y0)
+    box("Metal1", x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08)
+
+
+def ntap(x0, y0, x1, y1):
+    # Keep it at least 1 um wide, so that its nBuLay meets NBL.a
+    place("ntap1", {"w": f"{round(x1 - x0, 3)}u", "l": f"{round(y1 - y0, 3)}u"}, x0, y0)
+    box("Metal1", x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08)
+
+
+def sink_column(x, y, count, width, length, fingers, drain_x):
+    """Parallel NMOS parts stacked downwards from row y, each with its own ptap.
+
+    Gates join a Metal2 bus at x - 1.5, drains a Metal3 strap at drain_x, and
+    sources go through the ptap strip to a gnd stack at x - 3.0.
+    """
+    rows = [y - 9.0 * index for index in range(count)]
+    for row in rows:
+        device = mos("nmos", x, row, width, length, fingers)
+        via_row("Via1", device["G"][0] + 0.1, device["G"][2] - 0.1, row - 0.44)
+        box("Metal2", x - 1.75, row - 0.57, device["G"][2], row - 0.31)
+        via_row("Via2", drain_x - 0.7, drain_x + 0.7, row + 2.5)
+        ptap(x, row + 6.35, x + device["outline"][2] - x - 0.61, row + 7.35)
+        box("Metal1", x - 3.35, row + 5.35, device["S"][2], row + 7.27)
+        box("Metal1", device["S"][0], device["S"][1], device["S"][2], row + 6.43)
+        stack("Metal1", "TopMetal2", x - 3.0, row + 6.3)
+    vwire("Metal2", x - 1.5, rows[-1] - 0.57, rows[0] - 0.31)
+    vwire("Metal3", drain_x, rows[-1] + 2.0, rows[0] + 3.0, width=1.6)
+    vwire("TopMetal2", x - 3.0, GND_STRAP[0], rows[0] + 7.3, width=2.0)
+    return rows
+
+
+def sbox(layer, side, x0, y0, x1, y1):
+    """Box given for the n side (x > 0), mirrored to the p side when side is -1."""
+    box(layer, side * x0, y0, side * x1, y1)
+
+
+def tie_load(head, tap):
+    """Metal4 from a load head up to TIE_Y, across and down to a collector tap."""
+    hx, hy = head
+    tx, ty = tap
+    stack("Metal1", "Metal4", hx, hy)
+    vwire("Metal4", hx, hy, TIE_Y + 0.25)
+    hwire("Metal4", hx, tx, TIE_Y)
+    vwire("Metal4", tx, ty, TIE_Y + 0.25)
+
+
+TIE_Y = 3.2
+TOP_EDGE = 25.0
+VCC_STRAP = (16.5, 21.5)
+COL_Y, E1_P_Y, E1_N_Y, RF_BIAS_Y = 22.0, 23.0, 24.0, 20.0
+
+# Place the RF pair
+qr1 = npn(-10.6, 0.0, RF_PAIR_EMITTERS)
+qr2 = npn(10.6, 0.0, RF_PAIR_EMITTERS)
+pair = {-1: qr1, 1: qr2}
+
+# Degenerate each emitter into node x
+bar_rows = {}
+for side in (-1, 1):
+    length = DEGENERATION_LENGTH
+    pitch = length + 1.1
+    x = 0.6 if side > 0 else -20.6
+    first = -3.64 - length - 0.61
+    bodies = [first - pitch * index for index in range(4)]
+    for body in bodies:
+        rppd(x, body, 20, length)
+    rows = [(first + length + 0.13, first + length + 0.43)]
+    rows += [(body - pitch + length + 0.13, body - 0.13) for body in bodies[:-1]]
+    rows.append((bodies[-1] - 0.43, bodies[-1] - 0.13))
+    for y0, y1 in rows:
+        box("Metal1", x + 0.02, y0, x + 19.98, y1)
+        via_row("Via1", x + 0.12, x + 19.88, (y0 + y1) / 2)
+        box("Metal2", x + 0.02, y0, x + 19.98, y1)
+    bar_rows[side] = rows
+
+    # Join the emitter strip to the first row with a Metal3 plate
+    q = pair[side]
+    emitter_metal3(q)
+    box("Metal3", q["E"][0], rows[0][0], q["E"][2], q["E"][1])
+    box("Metal3", x + 0.02, rows[0][0], x + 19.98, rows[0][1] + 0.3)
+    via_row("Via2", x + 0.12, x + 19.88, sum(rows[0]) / 2)
+
+    # Interleave emitter and x fingers in Metal3
+    for index in range(22):
+        centre = side * (0.97 + 0.9 * index)
+        if index % 2 == 0:
+            vwire("Metal3", centre, rows[4][0] - 0.02, rows[0][1])
+            picks = (2, 4)
+        else:
+            vwire("Metal3", centre, rows[4][0] - 0.45 - 1.0, rows[1][1])
+            picks = (1, 3)
+        for row in picks:
+            y = sum(rows[row]) / 2
+            cut("Via2", centre, y)
+
+    # Report the drawn emitter paths
+    near = q["E"][1] - rows[1][1]
+    far = (q["E"][1] - sum(rows[4]) / 2) + (sum(rows[3]) / 2 - sum(rows[4]) / 2)
+    print(f"emitter path {'n' if side > 0 else 'p'}: {near:.2f} um to x through the nearest bar, "
+          f"{far:.2f} um through the farthest")
+
+# Place the LO doubler under node x
+bars_bottom = bodies[-1] - 0.61
+y_doubler = bars_bottom - 0.31 - 3.78 - 0.05
+qd1 = npn(-10.6, y_doubler, DOUBLER_EMITTERS)
+qd2 = npn(10.6, y_doubler, DOUBLER_EMITTERS)
+doubler = {-1: qd1, 1: qd2}
+
+# Strap node x over the doubler collectors
+x_strap = (qd1["C"][1] - 0.04, bar_rows[-1][4][0] - 0.45)
+box("Metal3", -20.58, x_strap[0], 20.58, x_strap[1])
+for side in (-1, 1):
+    q = doubler[side]
+    collector_metal2(q)
+    via_row("Via2", q["C"][0] + 0.1, q["C"][2] - 0.1, (q["C"][1] + q["C"][3]) / 2)
+    emitter_metal3(q, rows=2)
+
+# Pick up the doubler bases for the LO lines
+base_y = (qd1["B"][1] + qd1["B"][3]) / 2
+for side in (-1, 1):
+    sbox("Metal1", side, 1.65, doubler[side]["B"][1], abs(doubler[side]["B"][2 if side < 0 else 0]) + 0.05,
+         doubler[side]["B"][3])
+    stack("Metal1", "Metal4", side * 2.0, base_y)
+
+# Split the tail sink in four
+# LVS merges the parallel parts back into one 400 um device.
+sink_rows = [y_doubler - 3.33 - 1.0 - 7.35, y_doubler - 3.33 - 1.0 - 7.35 - 9.0]
+sinks = []
+for y in sink_rows:
+    for x in (-28.3, 0.4):
+        device = mos("nmos", x, y, 100, 1, 20)
+        sinks.append(device)
+        via_row("Via1", device["G"][0] + 0.1, device["G"][2] - 0.1, y - 0.44)
+        via_row("Via2", device["D"][0] + 0.1, device["D"][2] - 0.1, y + 2.5)
+        ptap(x, y + 6.35, x + 27.9, y + 7.35)
+        box("Metal1", device["S"][0], device["S"][1], device["S"][2], y + 6.43)
+    box("Metal2", -31.75, y - 0.57, 27.96, y - 0.31)
+
+    # Take the sources out to the gnd stacks at both ends
+    box("Metal1", -30.3, y + 5.35, -28.2, y + 7.27)
+    box("Metal1", 28.2, y + 5.35, 30.3, y + 7.27)
+    stack("Metal1", "TopMetal2", -29.6, y + 6.3)
+    stack("Metal1", "TopMetal2", 29.6, y + 6.3)
+vwire("Metal2", -31.5, sink_rows[1] - 0.57, sink_rows[0] - 0.31)
+
+# Join node e and its bypass
+e_top = y_doubler - 1.8
+box("Metal3", -28.0, sink_rows[1] + 2.0, 28.0, e_top)
+for side in (-1, 1):
+    sbox("Metal3", side, 3.2, e_top - 0.5, 18.0, centre_of(doubler[side]["E"])[1] + 0.15)
+bypass = cmim(14.0, sink_rows[1] + 1.0, 11, 11)
+cmim_top_tap(bypass, "left", bottom="Metal3")
+cmim_bottom_tap(bypass, "right", bottom="TopMetal2", offset=4.0, reach=4.0)
+
+# Terminate the LO, centre-tapped
+y_termination = sink_rows[1] - 2.8
+lo_terminations = {side: rppd(0.6 if side > 0 else -2.6, y_termination, 2, 0.5) for side in (-1, 1)}
+for side in (-1, 1):
+    stack("Metal1", "Metal4", side * 2.0, centre_of(lo_terminations[side]["B"])[1])
+box("Metal1", -2.58, lo_terminations[1]["A"][1], 2.58, lo_terminations[1]["A"][3])
+lo_bias_y = centre_of(lo_terminations[1]["A"])[1]
+stack("Metal1", "Metal3", 0.0, lo_bias_y)
+
+# Run the LO lines to the bottom edge
+BOTTOM_EDGE = y_termination - 10.0
+GND_STRAP = (BOTTOM_EDGE + 1.5, BOTTOM_EDGE + 7.5)
+for side, name in ((-1, "lo_p"), (1, "lo_n")):
+    vwire("Metal4", side * 2.0, BOTTOM_EDGE, base_y, width=0.8)
+    label(name, "Metal4", side * 2.0, BOTTOM_EDGE + 0.4)
+for x in (-29.6, 29.6):
+    vwire("TopMetal2", x, GND_STRAP[0], sink_rows[0] + 7.3, width=2.0)
+
+# Run the RF bases to the top edge
+for side, name in ((-1, "rf_p"), (1, "rf_n")):
+    q = pair[side]
+    inner = q["B"][2] if side < 0 else q["B"][0]
+    sbox("Metal1", side, abs(inner) + 0.05, q["B"][1], 3.65, q["B"][3])
+    stack("Metal1", "Metal3", side * 4.0, -1.14)
+    vwire("Metal3", side * 4.0, -1.14, TOP_EDGE, width=0.8)
+    label(name, "Metal3", side * 4.0, TOP_EDGE - 0.4)
+
+# Run the collectors out to the base stoppers
+for side in (-1, 1):
+    q = pair[side]
+    outer = q["C"][0] if side < 0 else q["C"][2]
+    sbox("Metal1", side, abs(outer) - 0.05, 1.02, 22.38, 1.46)
+    sbox("Metal1", side, 5.25, 1.02, 5.95, 2.51)
+    stack("Metal1", "TopMetal1", side * 5.6, 2.2)
+    stack("Metal1", "TopMetal1", side * 17.6, 1.24)
+C_P_TAP, C_N_TAP = (-17.6, 1.24), (17.6, 1.24)
+
+# Cross-couple the neutralization on the axis
+neutral_n = cmim(-1.225, 2.2 - 1.225, 2.45, 2.45)      # XC4: c_n over rf_p
+box("Metal5", -4.35, 1.5, -1.825, 2.9)
+stack("Metal3", "Metal5", -4.0, 2.2)
+box("TopMetal1", 0.0, 1.38, 6.42, 3.02)
+neutral_p = cmim(-1.225, 6.6 - 1.225, 2.45, 2.45)      # XC5: c_p over rf_n
+box("Metal5", 1.825, 5.9, 4.35, 7.3)
+stack("Metal3", "Metal5", 4.0, 6.6)
+box("TopMetal1", -6.42, 1.38, -4.78, 7.42)
+box("TopMetal1", -6.42, 5.78, 0.0, 7.42)
+
+# Place the common-mode damping capacitors
+for side in (-1, 1):
+    damping = cmim(5.5 if side > 0 else -11.8, 9.8, 6.3, 6.3)
+    cmim_top_tap(damping, "left" if side > 0 else "right", bottom="Metal3")
+box("Metal5", -4.9, 9.2, 4.9, 10.6)
+box("Metal5", -0.5, 9.2, 0.5, 12.1)
+
+# Bias the bases through the damping resistor
+damper = rppd(-2.0, 12.3, 4, 0.88)
+stack("Metal1", "Metal5", 0.0, 11.9)
+box("Metal1", -2.98, 13.31, 2.98, 14.67)
+for side in (-1, 1):
+    bias_resistor = rppd(2.0 if side > 0 else -3.0, 14.8, 1, 3.62)
+    sbox("Metal1", side, 2.02, bias_resistor["B"][1], 4.35, bias_resistor["B"][3])
+    stack("Metal1", "Metal3", side * 4.0, centre_of(bias_resistor["B"])[1])
+stack("Metal1", "Metal4", 0.0, 14.0)
+vwire("Metal4", 0.0, 14.0, RF_BIAS_Y + 0.25)
+
+# Place loads, shunts and base stoppers
+loads, stoppers, shunts = {}, {}, {}
+for side in (-1, 1):
+    loads[side] = rppd(23.4 if side > 0 else -27.4, 1.5, 4, LOAD_LENGTH)
+    stoppers[side] = rppd(21.4 if side > 0 else -22.4, 0.9 - 4.35, 1, 4.35)
+    shunts[side] = cmim(15.75 + 0.6 if side > 0 else -19.45 + 0.6, 4.65 + 0.6, 2.5, 2.5)
+    sbox("TopMetal1", side, 16.78, 0.42, 18.42, 6.5)
+    vcc_tap = cmim_bottom_tap(shunts[side], "up", bottom="TopMetal2", reach=2.2)
+    vwire("TopMetal2", vcc_tap[0], vcc_tap[1], VCC_STRAP[1], width=2.0)
+    head = centre_of(loads[side]["B"])
+    stack("Metal1", "TopMetal2", head[0], head[1])
+    vwire("TopMetal2", head[0], head[1], VCC_STRAP[1], width=2.0)
+
+# Tie the loads to their collectors
+tie_load((-23.9, 1.22), C_P_TAP)
+
+# Tie the second load (XR10) to c_n
+tie_load((23.9, 1.22), C_N_TAP)
+
+# Place the input followers
+followers = {side: npn(side * 32.275, -2.6, 2) for side in (-1, 1)}
+for side in (-1, 1):
+    q = followers[side]
+    sbox("Metal1", side, 21.42, q["B"][1], 30.4, q["B"][3])
+    sbox("Metal1", side, 30.4, q["C"][1], 35.35, q["C"][3])
+    stack("Metal1", "Metal3", side * 35.0, -1.36)
+    vwire("Metal3", side * 35.0, -1.36, COL_Y + 0.25)
+    stack("Metal3", "Metal4", side * 35.0, COL_Y)
+    emitter_metal3(q)
+    emitter_y = E1_P_Y if side < 0 else E1_N_Y
+    vwire("Metal3", side * 31.5, q["E"][1], emitter_y + 0.25)
+    stack("Metal3", "Metal4", side * 31.5, emitter_y)
+
+
+
+# Define the IF buffer stages
+CAS_G_Y, NBIAS_Y = -43.0, -44.5
+RIGHT_EDGE, LEFT_EDGE = 193.0, -197.0
+CAP_ROW = 27.5
+TOP_GND = (CAP_ROW + 42.5, CAP_ROW + 46.5)
+
+
+def input_sink(x0, emitter_y):
+    degeneration = rppd(x0 + 1, 15.0, 4, 4.35)
+    cascode = mos("nmos", x0 + 1, 7.0, 30, 0.3, 6)
+    head = centre_of(degeneration["B"])
+    stack("Metal1", "Metal3", x0 + 3, head[1])
+    vwire("Metal3", x0 + 3, head[1], emitter_y)
+    stack("Metal3", "Metal4", x0 + 3, emitter_y)
+
+    # Drop d1 to the cascode drain
+    d1_y = centre_of(degeneration["A"])[1]
+    cut("Via1", x0 + 2.5, d1_y)
+    vwire("Metal2", x0 + 2.5, cascode["D"][1], d1_y + 0.15, width=0.3)
+
+    # Tie the gate to cas_g, the source to the sinks
+    box("Metal1", x0 - 0.85, cascode["G"][1], cascode["G"][2], cascode["G"][3])
+    stack("Metal1", "Metal3", x0 - 0.5, centre_of(cascode["G"])[1])
+    vwire("Metal3", x0 - 0.5, CAS_G_Y - 0.25, centre_of(cascode["G"])[1])
+    box("Metal1", cascode["S"][0], cascode["S"][1], x0 + 7.0, cascode["S"][3])
+    stack("Metal1", "Metal3", x0 + 6.6, centre_of(cascode["S"])[1])
+    rows = sink_column(x0, -2.0, 2, 75, 1, 15, drain_x=x0 + 6.6)
+    vwire("Metal3", x0 + 6.6, rows[0] + 2.5, centre_of(cascode["S"])[1], width=1.6)
+    vwire("Metal2", x0 - 1.5, NBIAS_Y, rows[-1] - 0.3)
+    stack("Metal2", "Metal3", x0 - 1.5, NBIAS_Y)
+
+
+def level_shift(x, emitter_y, b2_y):
+    """XRU from vcc and XRH from e1 meet at b2 at their lower heads."""
+    pull_up = rppd(x, -17.0, 1, 22.81)
+    shift = rppd(x + 2.5, -17.0, 1, 36.65)
+    box("Metal1", x + 0.02, pull_up["A"][1], x + 3.48, pull_up["A"][3])
+    stack("Metal1", "Metal3", x + 1.75, centre_of(pull_up["A"])[1])
+    vwire("Metal3", x + 1.75, centre_of(pull_up["A"])[1], CAP_ROW - 1.5)
+    stack("Metal3", "Metal4", x + 1.75, b2_y)
+    vcc_head = centre_of(pull_up["B"])
+    stack("Metal1", "TopMetal2", vcc_head[0], vcc_head[1])
+    vwire("TopMetal2", vcc_head[0], vcc_head[1], VCC_STRAP[1], width=2.0)
+    top_head = centre_of(shift["B"])
+    stack("Metal1", "Metal3", top_head[0], top_head[1])
+    vwire("Metal3", top_head[0], top_head[1], emitter_y)
+    stack("Metal3", "Metal4", top_head[0], emitter_y)
+    return x + 1.75
+
+
+def output_stage(x0, b2_x, b2_y, if_y, name):
+    follower = npn(x0 + 8, 9.0, 4)
+    backmatch = rppd(x0 + 15.5, 8.5, 10.25, 0.5)
+    drop = rppd(x0 + 3, 2.5, 10, 1.73)
+    cascode = mos("nmos", x0 + 3, -6.0, 100, 0.3, 20)
+    rows = sink_column(x0, -15.5, 4, 125, 1, 25, drain_x=x0 + 18.2)
+    vwire("Metal2", x0 - 1.5, NBIAS_Y, rows[-1] - 0.3)
+    stack("Metal2", "Metal3", x0 - 1.5, NBIAS_Y)
+
+    # Feed the drop and back-match resistors
+    box("Metal2", x0 + 11.2, centre_of(drop["B"])[1] - 0.15, x0 + 11.7, follower["E"][3])
+    cut("Via1", x0 + 11.45, centre_of(drop["B"])[1])
+    box("Metal2", x0 + 11.6, 7.95, x0 + 17.0, 8.45)
+    via_row("Via1", x0 + 15.6, x0 + 16.9, centre_of(backmatch["A"])[1])
+
+    # Drop d to the cascode, s to the sinks
+    cut("Via1", x0 + 5.0, centre_of(drop["A"])[1])
+    vwire("Metal2", x0 + 5.0, cascode["D"][1], drop["A"][3], width=0.3)
+    box("Metal1", cascode["S"][0], cascode["S"][1], x0 + 19.0, cascode["S"][3])
+    stack("Metal1", "Metal3", x0 + 18.2, centre_of(cascode["S"])[1])
+    vwire("Metal3", x0 + 18.2, rows[0] + 2.5, centre_of(cascode["S"])[1], width=1.6)
+
+    # Tie the cascode gate to cas_g
+    box("Metal1", x0 + 0.15, cascode["G"][1], cascode["G"][2], cascode["G"][3])
+    stack("Metal1", "Metal3", x0 + 0.5, centre_of(cascode["G"])[1])
+    vwire("Metal3", x0 + 0.5, CAS_G_Y - 0.25, centre_of(cascode["G"])[1])
+
+    # Tie the collector to col, the base to b2
+    box("Metal1", x0 + 0.95, follower["C"][1], follower["C"][0] + 0.05, follower["C"][3])
+    stack("Metal1", "Metal3", x0 + 1.3, 10.24)
+    vwire("Metal3", x0 + 1.3, 10.24, COL_Y + 0.25)
+    stack("Metal3", "Metal4", x0 + 1.3, COL_Y)
+    box("Metal1", x0 + 2.55, follower["B"][1], follower["B"][0] + 0.05, follower["B"][3])
+    stack("Metal1", "Metal4", x0 + 2.9, 7.86)
+    vwire("Metal4", x0 + 2.9, min(b2_y, 7.86) - 0.25, max(b2_y, 7.86) + 0.25)
+    hwire("Metal4", b2_x, x0 + 2.9, b2_y)
+
+    # Run the back-match to the IF pin
+    pin = (x0 + 24.5, centre_of(backmatch["B"])[1])
+    stack("Metal1", "Metal4", pin[0], pin[1])
+    vwire("Metal4", pin[0], min(if_y, pin[1]) - 0.25, max(if_y, pin[1]) + 0.25)
+    hwire("Metal4", pin[0], RIGHT_EDGE, if_y)
+    label(name, "Metal4", RIGHT_EDGE - 0.5, if_y)
+
+
+input_sink(44.0, E1_P_Y)
+b2_p_x = level_shift(67.0, E1_P_Y, 7.86)
+input_sink(75.0, E1_N_Y)
+b2_n_x = level_shift(98.0, E1_N_Y, 6.0)
+output_stage(106.0, b2_p_x, 7.86, 13.5, "if_p")
+output_stage(146.0, b2_n_x, 6.0, 9.28, "if_n")
+
+# Feed the follower collectors
+feed = rppd(107.0, 14.0, 30, 4.58)
+stack("Metal1", "Metal3", 110.0, centre_of(feed["A"])[1])
+vwire("Metal3", 110.0, centre_of(feed["A"])[1], COL_Y + 0.25)
+stack("Metal3", "Metal4", 110.0, COL_Y)
+for x in (114.0, 122.0, 130.0):
+    stack("Metal1", "TopMetal2", x, centre_of(feed["B"])[1])
+
+# Run the channels from the RF-pair side
+hwire("Metal4", -35.25, 150.25, COL_Y)
+hwire("Metal4", -31.75, 70.25, E1_P_Y)
+hwire("Metal4", 31.25, 101.25, E1_N_Y)
+
+# Place the IF capacitors above the buffer
+shift_p = cmim(44.0, CAP_ROW, 40, 40)
+cmim_top_tap(shift_p, "down", bottom="Metal3", offset=b2_p_x - 64.0)
+tap = cmim_bottom_tap(shift_p, "down", bottom="Metal3", offset=-4.0)
+vwire("Metal3", tap[0], E1_P_Y, tap[1])
+stack("Metal3", "Metal4", tap[0], E1_P_Y)
+shift_n = cmim(86.0, CAP_ROW, 40, 40)
+cmim_top_tap(shift_n, "down", bottom="Metal3", offset=b2_n_x - 106.0)
+tap = cmim_bottom_tap(shift_n, "down", bottom="Metal3", offset=-14.0)
+vwire("Metal3", tap[0], E1_N_Y, tap[1])
+stack("Metal3", "Metal4", tap[0], E1_N_Y)
+feed_cap = cmim(128.0, CAP_ROW, 40, 40)
+tap = cmim_top_tap(feed_cap, "down", bottom="Metal3", offset=2.0)
+vwire("Metal3", tap[0], COL_Y, tap[1])
+stack("Metal3", "Metal4", tap[0], COL_Y)
+cas_cap = cmim(169.2, CAP_ROW, 20, 20)
+tap = cmim_top_tap(cas_cap, "down", bottom="Metal3", offset=6.8)
+vwire("Metal3", tap[0], CAS_G_Y - 0.25, tap[1])
+box("Metal5", 168.0, CAP_ROW, 169.0, CAP_ROW + 19.0)
+tap = cmim_bottom_tap(feed_cap, "up", bottom="TopMetal2", reach=2.2)
+box("TopMetal2", 127.0, tap[1] - 1.0, RIGHT_EDGE, tap[1] + 3.0)
+vwire("TopMetal2", RIGHT_EDGE - 2.0, GND_STRAP[0], tap[1] + 3.0, width=4.0)
+
+# Build the rf_bias replica and divider
+LO_BIAS_Y, LO_BIAS_CAP_Y = -40.5, 24.5
+replica = npn(-50.0, 10.0, 1)
+box("Metal1", -51.8, 8.74, -50.9, 8.98)
+box("Metal1", -51.8, 11.02, -50.9, 11.46)
+box("Metal1", -51.8, 8.74, -51.4, 12.81)
+stack("Metal1", "Metal4", -51.6, 12.5)
+vwire("Metal4", -51.6, 12.5, RF_BIAS_Y + 0.25)
+hwire("Metal4", -72.25, 0.25, RF_BIAS_Y)
+box("Metal2", -55.75, 9.5, -50.9, 10.0)
+vwire("Metal2", -55.5, -0.55, 10.0)
+upper_half = rppd(-56.0, 0.5, 1, 10.9)
+lower_half = rppd(-56.0, -12.0, 1, 10.9)
+box("Metal1", -55.98, -0.97, -55.02, 0.37)
+cut("Via1", -55.5, -0.3)
+stack("Metal1", "TopMetal2", -55.5, 11.68)
+box("TopMetal2", -58.5, 10.68, -55.5, 12.68)
+box("Metal1", -55.98, -12.43, -52.15, -12.13)
+stack("Metal1", "TopMetal2", -52.5, -12.28)
+vwire("TopMetal2", -52.5, GND_STRAP[0], -11.28, width=2.0)
+replica_feed = rppd(-59.0, -26.5, 1, 45.5)
+stack("Metal1", "Metal4", -58.5, 19.28)
+vwire("Metal4", -58.5, 19.28, RF_BIAS_Y + 0.25, width=0.7)
+stack("Metal1", "TopMetal2", -58.5, -26.78)
+vwire("TopMetal2", -58.5, -27.78, VCC_STRAP[0] + 1.0, width=2.0)
+
+# Build the lo_bias follower
+follower_lo = npn(-70.0, -5.0, 2)
+lo_feed = rppd(-64.5, -1.0, 1, 13.3)
+box("Metal1", -68.2, -3.98, -63.52, -3.54)
+box("Metal1", -64.48, -3.98, -63.52, -1.13)
+stack("Metal1", "TopMetal2", -64.0, 12.58)
+vwire("TopMetal2", -64.0, 11.58, VCC_STRAP[0] + 1.0, width=2.0)
+box("Metal2", -68.2, -5.785, -61.15, -5.3)
+stack("Metal2", "Metal3", -61.5, -5.54)
+lo_drop = rppd(-62.0, -20.0, 1, 11.5)
+stack("Metal1", "Metal3", -61.5, -8.22)
+cut("Via1", -61.5, -20.28)
+vwire("Metal2", -61.5, -29.8, -20.13)
+hwire("Metal2", -65.6, -61.25, -29.5)
+lo_sink_follower = mos("nmos", -70.0, -32.0, 20, 1, 4)
+ptap(-70.0, -25.65, -64.2, -24.65)
+box("Metal1", -69.93, -26.65, -64.25, -25.57)
+box("Metal1", -73.35, -26.65, -69.9, -24.73)
+stack("Metal1", "TopMetal2", -73.0, -25.6)
+vwire("TopMetal2", -73.0, GND_STRAP[0], -24.6, width=2.0)
+via_row("Via1", -69.56, -64.62, -32.44)
+box("Metal2", -71.75, -32.57, -64.52, -32.31)
+vwire("Metal2", -71.5, NBIAS_Y, -32.31)
+stack("Metal2", "Metal3", -71.5, NBIAS_Y)
+
+# Stack the lo_bias diodes
+diode_top = npn(-80.0, -5.0, 1)
+box("Metal1", -81.8, -6.26, -80.9, -6.02)
+box("Metal1", -81.8, -3.98, -80.9, -3.54)
+box("Metal1", -81.8, -6.26, -81.4, -3.54)
+box("Metal1", -79.1, -6.26, -71.85, -6.02)
+box("Metal1", -79.1, -3.98, -77.45, -3.54)
+stack("Metal1", "Metal3", -77.8, -3.76)
+vwire("Metal3", -77.8, -3.76, CAP_ROW - 1.5)
+stack("Metal2", "Metal3", -77.8, 10.5)
+diode_bottom = npn(-80.0, -17.0, 4)
+box("Metal1", -84.6, -18.26, -83.7, -18.02)
+box("Metal1", -84.6, -15.98, -83.65, -15.54)
+box("Metal1", -84.6, -18.26, -84.2, -15.54)
+vwire("Metal2", -80.0, -15.98, -5.0)
+cut("Via1", -80.0, -15.76)
+foot = rppd(-82.0, -33.4, 4, 11.6)
+vwire("Metal2", -80.75, -21.67, -17.0)
+cut("Via1", -80.75, -21.52)
+box("Metal1", -78.1, -33.83, -76.65, -33.53)
+stack("Metal1", "TopMetal2", -77.0, -33.68)
+vwire("TopMetal2", -77.0, GND_STRAP[0], -32.68, width=2.0)
+
+# Place the PMOS mirror in one well
+mirror_out = mos("pmos", -90.0, 8.0, 75, 1, 15)
+mirror_in = mos("pmos", -95.0, 8.0, 10, 1, 2)
+box("Metal1", -92.3, 7.43, -89.6, 7.69)
+vwire("Metal2", -93.47, 7.31, 10.8, width=0.36)
+cut("Via1", -93.47, 7.56)
+box("Metal1", -94.93, 13.35, -70.45, 15.27)
+ntap(-94.0, 14.35, -71.0, 15.35)
+box("NWell", -96.5, 6.6, -67.5, 16.7)
+for x in (-88.0, -80.0):
+    box("Metal1", x - 0.35, 15.27, x + 0.35, 16.21)
+    stack("Metal1", "TopMetal2", x, 15.9)
+
+# Add the gate resistor and cascoded sink
+gate_drop = rppd(-99.5, -41.0, 1, 62)
+cut("Via1", -99.0, 21.28)
+vwire("Metal2", -99.0, 7.31, 21.43)
+hwire("Metal2", -99.25, -93.29, 7.56)
+lo_cascode = mos("nmos", -96.0, -37.0, 5, 0.5, 1)
+lo_sink = mos("nmos", -92.0, -37.0, 5, 1, 1)
+box("Metal1", -97.2, -37.57, -95.16, -37.31)
+stack("Metal1", "Metal3", -96.9, -37.44)
+vwire("Metal3", -96.9, CAS_G_Y - 0.25, -37.44)
+vwire("Metal2", -94.97, -41.28 - 0.25, -34.5, width=0.36)
+hwire("Metal2", -99.25, -94.97, -41.28)
+cut("Via1", -99.0, -41.28)
+box("Metal1", -95.93, -31.65, -93.0, -31.05)
+cut("Via1", -93.3, -31.35)
+box("Metal2", -93.55, -34.8, -90.29, -31.1)
+ptap(-92.5, -30.65, -89.5, -29.65)
+box("Metal1", -91.93, -31.65, -91.77, -30.57)
+stack("Metal1", "TopMetal2", -90.3, -30.15)
+vwire("TopMetal2", -90.3, GND_STRAP[0], -29.15, width=2.0)
+box("Metal2", -91.66, -37.57, -90.66, -37.31)
+cut("Via1", -91.16, -37.44)
+vwire("Metal2", -91.2, NBIAS_Y, -37.31)
+stack("Metal2", "Metal3", -91.2, NBIAS_Y)
+
+# Place the reference diode and iref
+reference = mos("nmos", -112.0, -37.0, 10, 1, 2)
+vwire("Metal2", -110.47, NBIAS_Y, -34.5, width=0.36)
+cut("Via1", -110.47, -37.44)
+stack("Metal2", "Metal3", -110.47, NBIAS_Y)
+ptap(-112.0, -30.65, -108.9, -29.65)
+box("Metal1", -111.93, -31.65, -109.01, -30.57)
+box("Metal1", -113.85, -30.65, -111.9, -29.73)
+stack("Metal1", "TopMetal2", -113.5, -30.15)
+vwire("TopMetal2", -113.5, GND_STRAP[0], -29.15, width=2.0)
+input_resistor = rppd(-118.0, -36.0, 4, 1)
+cut("Via1", -116.0, -36.28)
+hwire("Metal2", -116.25, -103.75, -36.28)
+stack("Metal2", "Metal3", -104.0, -36.28)
+stack("Metal1", "Metal4", -116.0, -34.72)
+hwire("Metal4", LEFT_EDGE, -116.0, -34.72)
+label("iref", "Metal4", LEFT_EDGE + 0.5, -34.72)
+
+# Fold the cas_g divider
+units = [-185.0 + 2.9 * index for index in range(20)]
+for x in units:
+    rppd(x, -20.0, 2, 4)
+for junction in range(1, 20):
+    y0, y1 = (-20.43, -20.13) if junction % 2 else (-15.87, -15.57)
+    box("Metal1", units[junction - 1] + 0.02, y0, units[junction] + 1.98, y1)
+stack("Metal1", "TopMetal2", units[0] + 1.0, -15.72)
+vwire("TopMetal2", units[0] + 1.0, -16.72, VCC_STRAP[0] + 1.0, width=2.0)
+stack("Metal1", "TopMetal2", units[19] + 1.0, -15.72)
+vwire("TopMetal2", units[19] + 1.0, GND_STRAP[0], -14.72, width=2.0)
+stack("Metal1", "Metal3", units[13] - 0.4, -20.28)
+vwire("Metal3", units[13] - 0.4, CAS_G_Y - 0.25, -20.28)
+
+# Place the lower bias capacitors
+rf_vcc_cap = cmim(-65.6, CAP_ROW, 20, 20)
+tap = cmim_top_tap(rf_vcc_cap, "down", bottom="Metal3")
+vwire("Metal3", tap[0], RF_BIAS_Y, tap[1])
+stack("Metal3", "Metal4", tap[0], RF_BIAS_Y)
+top_cap = cmim(-86.8, CAP_ROW, 20, 20)
+cmim_top_tap(top_cap, "down", bottom="Metal3", offset=-1.0)
+tap = cmim_bottom_tap(rf_vcc_cap, "down", bottom="TopMetal2", offset=-5.0, reach=2.0)
+vwire("TopMetal2", tap[0], VCC_STRAP[1] - 1.0, tap[1], width=2.0)
+lo_caps = [cmim(-129.0, CAP_ROW, 40, 40), cmim(-170.2, CAP_ROW, 40, 40), cmim(-191.4, CAP_ROW, 20, 20)]
+for cap, offset in zip(lo_caps, (-3.0, 0.0, 0.0)):
+    tap = cmim_top_tap(cap, "down", bottom="Metal3", offset=offset)
+    vwire("Metal3", tap[0], LO_BIAS_CAP_Y, tap[1])
+    stack("Metal3", "Metal4", tap[0], LO_BIAS_CAP_Y)
+hwire("Metal4", -181.65, -61.25, LO_BIAS_CAP_Y)
+
+# Carry lo_bias to its capacitors
+vwire("Metal3", 0.0, LO_BIAS_Y - 0.25, lo_bias_y)
+hwire("Metal3", -61.75, 0.25, LO_BIAS_Y)
+vwire("Metal3", -61.5, LO_BIAS_Y - 0.25, LO_BIAS_CAP_Y + 0.25)
+stack("Metal3", "Metal4", -61.5, LO_BIAS_CAP_Y)
+
+# Place the upper bias capacitors
+upper = CAP_ROW + 43.5
+rf_gnd_cap = cmim(-65.6, upper, 20, 20)
+tap = cmim_top_tap(rf_gnd_cap, "down", bottom="Metal3")
+vwire("Metal3", tap[0], CAP_ROW - 1.5, tap[1])
+rf_pair_cap = cmim(-86.8, upper, 20, 20)
+tap = cmim_top_tap(rf_pair_cap, "down", bottom="Metal3", offset=6.8)
+vwire("Metal3", tap[0], RF_BIAS_Y, tap[1])
+stack("Metal3", "Metal4", tap[0], RF_BIAS_Y)
+nbias_cap = cmim(-118.0, upper, 30, 30)
+tap = cmim_top_tap(nbias_cap, "down", bottom="Metal3", offset=-1.0)
+vwire("Metal3", tap[0], -36.28, tap[1])
+cas_g_cap = cmim(-149.2, upper, 30, 30)
+tap = cmim_top_tap(cas_g_cap, "down", bottom="Metal3", offset=-5.8)
+vwire("Metal3", tap[0], CAS_G_Y - 0.25, tap[1])
+box("Metal5", -128.0, CAP_ROW + 40.0, -110.0, upper)
+tap = cmim_bottom_tap(cas_g_cap, "up", bottom="TopMetal2", reach=2.2)
+box("TopMetal2", LEFT_EDGE, tap[1] - 1.0, tap[0] + 1.0, tap[1] + 3.0)
+vwire("TopMetal2", LEFT_EDGE + 2.0, GND_STRAP[0], tap[1] + 3.0, width=4.0)
+
+# Run the trunks under the gnd strap
+hwire("Metal3", -149.85, 186.25, CAS_G_Y)
+hwire("Metal3", -110.72, 144.75, NBIAS_Y)
+vwire("Metal2", -31.5, NBIAS_Y, sink_rows[1] - 0.57)
+stack("Metal2", "Metal3", -31.5, NBIAS_Y)
+
+# Draw the supply straps and ports
+box("TopMetal2", LEFT_EDGE + 6.0, VCC_STRAP[0], RIGHT_EDGE - 6.0, VCC_STRAP[1])
+box("TopMetal2", LEFT_EDGE, GND_STRAP[0], RIGHT_EDGE, GND_STRAP[1])
+label("vcc", "TopMetal2", RIGHT_EDGE - 8.0, sum(VCC_STRAP) / 2)
+label("gnd", "TopMetal2", RIGHT_EDGE - 2.0, sum(GND_STRAP) / 2)
+
+layout.write(OUTPUT)
+print(f"wrote {OUTPUT}")
