@@ -24,6 +24,7 @@ define vmos(d, g, s, b) max(max(abs(d - s), abs(g - s)), max(abs(g - d), abs(g -
 save vcc xdut.x xdut.c_p xdut.c_n xdut.nbias xdut.cas_g xdut.rf_bias xdut.lo_bias
 + xdut.xdoubler.e xdut.xrfpair.ep xdut.xrfpair.en
 + xdut.xifbuf.col xdut.xifbuf.e_p xdut.xifbuf.e_n xdut.xifbuf.d_p xdut.xifbuf.d_n xdut.xifbuf.s_p xdut.xifbuf.s_n
++ xdut.xifbuf.e1_p xdut.xifbuf.e1_n xdut.xifbuf.d1_p xdut.xifbuf.d1_n xdut.xifbuf.s1_p xdut.xifbuf.s1_n
 + xdut.xbias.half xdut.xbias.lo_top xdut.xbias.lo_mid xdut.xbias.lo_foot xdut.xbias.lo_collector
 + xdut.xbias.lo_sink xdut.xbias.lo_cascode xdut.xbias.lo_gate xdut.xbias.lo_follower_sink
 echo "running the ramp"
@@ -62,6 +63,8 @@ let vce = max(vce, vecmax(v(xdut.c_p) - v(xdut.xrfpair.ep)))
 let vce = max(vce, vecmax(v(xdut.c_n) - v(xdut.xrfpair.en)))
 let vce = max(vce, vecmax(v(xdut.xifbuf.col) - v(xdut.xifbuf.e_p)))
 let vce = max(vce, vecmax(v(xdut.xifbuf.col) - v(xdut.xifbuf.e_n)))
+let vce = max(vce, vecmax(v(xdut.xifbuf.col) - v(xdut.xifbuf.e1_p)))
+let vce = max(vce, vecmax(v(xdut.xifbuf.col) - v(xdut.xifbuf.e1_n)))
 let vce = max(vce, vecmax(v(xdut.rf_bias) - v(xdut.xbias.half)))
 let vce = max(vce, vecmax(v(xdut.xbias.lo_top) - v(xdut.xbias.lo_mid)))
 let vce = max(vce, vecmax(v(xdut.xbias.lo_mid) - v(xdut.xbias.lo_foot)))
@@ -74,6 +77,10 @@ let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.d_p), v(xdut.cas_g), v(xdut.xifbuf.
 let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.d_n), v(xdut.cas_g), v(xdut.xifbuf.s_n), 0)))
 let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.s_p), v(xdut.nbias), 0, 0)))
 let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.s_n), v(xdut.nbias), 0, 0)))
+let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.d1_p), v(xdut.cas_g), v(xdut.xifbuf.s1_p), 0)))
+let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.d1_n), v(xdut.cas_g), v(xdut.xifbuf.s1_n), 0)))
+let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.s1_p), v(xdut.nbias), 0, 0)))
+let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.s1_n), v(xdut.nbias), 0, 0)))
 let mos = max(mos, vecmax(vmos(v(xdut.nbias), v(xdut.nbias), 0, 0)))
 let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_sink), v(xdut.nbias), 0, 0)))
 let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_cascode), v(xdut.cas_g), v(xdut.xbias.lo_sink), 0)))
