@@ -23,8 +23,8 @@ XC4 c_n rf_p cap_cmim w=2.45u l=2.45u m=1   ; 9 fF, the best gain of 5.7, 7.6 an
 XC5 c_p rf_n cap_cmim w=2.45u l=2.45u m=1   ; mirror of XC4
 
 * collector loads
-XR9 vcc c_p gnd rppd w=4u l=4.0u b=0 m=1    ; 280 ohm, 0.56 V drop at 2 mA
-XR10 vcc c_n gnd rppd w=4u l=4.0u b=0 m=1   ; mirror of XR9
+XR9 vcc c_p gnd rppd w=4u l=4.3u b=0 m=1    ; 300 ohm, 0.6 V drop at 2 mA
+XR10 vcc c_n gnd rppd w=4u l=4.3u b=0 m=1   ; mirror of XR9
 XC6 c_p vcc cap_cmim w=2.5u l=2.5u m=1   ; 10 fF, shunts RF and 2fLO at the collector, keeps the IF pole above 10 GHz
 XC7 c_n vcc cap_cmim w=2.5u l=2.5u m=1   ; mirror of XC6
 
