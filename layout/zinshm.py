@@ -235,26 +235,29 @@ def ntap(x0, y0, x1, y1):
     box("Metal1", x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08)
 
 
-def sink_column(x, y, count, width, length, fingers, drain_x):
-    """Parallel NMOS parts stacked downwards from row y, each with its own ptap.
+def sink(x, y, width, length, fingers, left_top=None):
+    """NMOS sink with a ptap column each side, sources tied to both.
 
-    Gates join a Metal2 bus at x - 1.5, drains a Metal3 strap at drain_x, and
-    sources go through the ptap strip to a gnd stack at x - 3.0.
+    The gate joins nbias through a Metal2 bus at x - 1.5, and each column
+    takes gnd on TopMetal2 at its top.
     """
-    rows = [y - 9.0 * index for index in range(count)]
-    for row in rows:
-        device = mos("nmos", x, row, width, length, fingers)
-        via_row("Via1", device["G"][0] + 0.1, device["G"][2] - 0.1, row - 0.44)
-        box("Metal2", x - 1.75, row - 0.57, device["G"][2], row - 0.31)
-        via_row("Via2", drain_x - 0.7, drain_x + 0.7, row + 2.5)
-        ptap(x, row + 6.35, x + device["outline"][2] - x - 0.61, row + 7.35)
-        box("Metal1", x - 3.35, row + 5.35, device["S"][2], row + 7.27)
-        box("Metal1", device["S"][0], device["S"][1], device["S"][2], row + 6.43)
-        stack("Metal1", "TopMetal2", x - 3.0, row + 6.3)
-    vwire("Metal2", x - 1.5, rows[-1] - 0.57, rows[0] - 0.31)
-    vwire("Metal3", drain_x, rows[-1] + 2.0, rows[0] + 3.0, width=1.6)
-    vwire("TopMetal2", x - 3.0, GND_STRAP[0], rows[0] + 7.3, width=2.0)
-    return rows
+    device = mos("nmos", x, y, width, length, fingers)
+    right = x + fingers * (length + 0.38) + 0.3
+    upper = device["S"][3]
+    columns = [(x - 2.0, y, x - 1.0, left_top or upper), (right + 1.0, y, right + 2.0, upper)]
+    for column in columns:
+        ptap(*column)
+        centre = (column[0] + column[2]) / 2
+        stack("Metal1", "TopMetal2", centre, upper - 0.3)
+        vwire("TopMetal2", centre, GND_STRAP[0], upper + 0.7, width=2.0)
+    box("Metal1", x - 1.92, device["S"][1], right + 1.92, upper)
+
+    # Take the gate down to the nbias trunk
+    via_row("Via1", device["G"][0] + 0.1, device["G"][2] - 0.1, y - 0.44)
+    box("Metal2", x - 1.75, y - 0.57, device["G"][2], y - 0.31)
+    vwire("Metal2", x - 1.5, NBIAS_Y, y - 0.31)
+    stack("Metal2", "Metal3", x - 1.5, NBIAS_Y)
+    return device
 
 
 def sbox(layer, side, x0, y0, x1, y1):
@@ -483,6 +486,7 @@ for side in (-1, 1):
 
 # Define the IF buffer stages
 CAS_G_Y, NBIAS_Y = -43.0, -44.5
+SINK_Y = -42.0
 RIGHT_EDGE, LEFT_EDGE = 193.0, -197.0
 CAP_ROW = 27.5
 TOP_GND = (CAP_ROW + 42.5, CAP_ROW + 46.5)
@@ -490,27 +494,27 @@ TOP_GND = (CAP_ROW + 42.5, CAP_ROW + 46.5)
 
 def input_sink(x0, emitter_y):
     degeneration = rppd(x0 + 1, 15.0, 4, 4.35)
-    cascode = mos("nmos", x0 + 1, 7.0, 30, 0.3, 6)
+    cascode = mos("nmos", x0 + 1, -12.0, 30, 0.3, 2)
+    current_sink = sink(x0, SINK_Y, 150, 1, 6, left_top=cascode["S"][3])
     head = centre_of(degeneration["B"])
     stack("Metal1", "Metal3", x0 + 3, head[1])
     vwire("Metal3", x0 + 3, head[1], emitter_y)
     stack("Metal3", "Metal4", x0 + 3, emitter_y)
 
     # Drop d1 to the cascode drain
-    d1_y = centre_of(degeneration["A"])[1]
-    cut("Via1", x0 + 2.5, d1_y)
-    vwire("Metal2", x0 + 2.5, cascode["D"][1], d1_y + 0.15, width=0.3)
+    d1 = (centre_of(cascode["D"])[0], centre_of(degeneration["A"])[1])
+    cut("Via1", *d1)
+    vwire("Metal2", d1[0], cascode["D"][1], d1[1] + 0.15, width=0.36)
 
-    # Tie the gate to cas_g, the source to the sinks
-    box("Metal1", x0 - 0.85, cascode["G"][1], cascode["G"][2], cascode["G"][3])
-    stack("Metal1", "Metal3", x0 - 0.5, centre_of(cascode["G"])[1])
-    vwire("Metal3", x0 - 0.5, CAS_G_Y - 0.25, centre_of(cascode["G"])[1])
-    box("Metal1", cascode["S"][0], cascode["S"][1], x0 + 7.0, cascode["S"][3])
-    stack("Metal1", "Metal3", x0 + 6.6, centre_of(cascode["S"])[1])
-    rows = sink_column(x0, -2.0, 2, 75, 1, 15, drain_x=x0 + 6.6)
-    vwire("Metal3", x0 + 6.6, rows[0] + 2.5, centre_of(cascode["S"])[1], width=1.6)
-    vwire("Metal2", x0 - 1.5, NBIAS_Y, rows[-1] - 0.3)
-    stack("Metal2", "Metal3", x0 - 1.5, NBIAS_Y)
+    # Tie the gate to cas_g, the source to the sink
+    box("Metal1", cascode["G"][0], cascode["G"][1], x0 + 4.35, cascode["G"][3])
+    stack("Metal1", "Metal3", x0 + 4.0, centre_of(cascode["G"])[1])
+    vwire("Metal3", x0 + 4.0, CAS_G_Y - 0.25, centre_of(cascode["G"])[1])
+    box("Metal1", cascode["S"][0], cascode["S"][1], x0 + 6.5, cascode["S"][3])
+    stack("Metal1", "Metal3", x0 + 6.0, centre_of(cascode["S"])[1])
+    drain_y = centre_of(current_sink["D"])[1]
+    via_row("Via2", x0 + 5.6, x0 + 6.4, drain_y)
+    vwire("Metal3", x0 + 6.0, drain_y - 0.3, centre_of(cascode["S"])[1], width=1.0)
 
 
 def level_shift(x, emitter_y, b2_y):
@@ -535,10 +539,8 @@ def output_stage(x0, b2_x, b2_y, if_y, name):
     follower = npn(x0 + 8, 9.0, 4)
     backmatch = rppd(x0 + 15.5, 8.5, 10.25, 0.5)
     drop = rppd(x0 + 3, 2.5, 10, 1.73)
-    cascode = mos("nmos", x0 + 3, -6.0, 100, 0.3, 20)
-    rows = sink_column(x0, -15.5, 4, 125, 1, 25, drain_x=x0 + 18.2)
-    vwire("Metal2", x0 - 1.5, NBIAS_Y, rows[-1] - 0.3)
-    stack("Metal2", "Metal3", x0 - 1.5, NBIAS_Y)
+    output_sink = sink(x0, SINK_Y, 500, 1, 20)
+    cascode = mos("nmos", x0 + 32.0, SINK_Y, 100, 0.3, 4)
 
     # Feed the drop and back-match resistors
     box("Metal2", x0 + 11.2, centre_of(drop["B"])[1] - 0.15, x0 + 11.7, follower["E"][3])
@@ -546,17 +548,25 @@ def output_stage(x0, b2_x, b2_y, if_y, name):
     box("Metal2", x0 + 11.6, 7.95, x0 + 17.0, 8.45)
     via_row("Via1", x0 + 15.6, x0 + 16.9, centre_of(backmatch["A"])[1])
 
-    # Drop d to the cascode, s to the sinks
-    cut("Via1", x0 + 5.0, centre_of(drop["A"])[1])
-    vwire("Metal2", x0 + 5.0, cascode["D"][1], drop["A"][3], width=0.3)
-    box("Metal1", cascode["S"][0], cascode["S"][1], x0 + 19.0, cascode["S"][3])
-    stack("Metal1", "Metal3", x0 + 18.2, centre_of(cascode["S"])[1])
-    vwire("Metal3", x0 + 18.2, rows[0] + 2.5, centre_of(cascode["S"])[1], width=1.6)
+    # Lift d from the cascode drain to the drop resistor
+    d_x = centre_of(cascode["D"])[0]
+    vwire("Metal2", d_x, cascode["D"][1], 1.7, width=1.0)
+    hwire("Metal2", x0 + 4.5, d_x + 0.5, 1.2, width=1.0)
+    vwire("Metal2", x0 + 5.0, 0.7, drop["A"][3], width=1.0)
+    via_row("Via1", x0 + 4.6, x0 + 5.4, centre_of(drop["A"])[1])
+
+    # Join s from the sink drain to the cascode source
+    drain_y = centre_of(output_sink["D"])[1]
+    via_row("Via2", x0 + 21.5, x0 + 26.3, drain_y)
+    hwire("Metal3", x0 + 21.2, x0 + 32.2, drain_y, width=1.6)
+    box("Metal1", x0 + 30.95, cascode["S"][1], cascode["S"][2], cascode["S"][3])
+    stack("Metal1", "Metal3", x0 + 31.4, centre_of(cascode["S"])[1])
+    vwire("Metal3", x0 + 31.4, drain_y - 0.8, centre_of(cascode["S"])[1], width=1.6)
 
     # Tie the cascode gate to cas_g
-    box("Metal1", x0 + 0.15, cascode["G"][1], cascode["G"][2], cascode["G"][3])
-    stack("Metal1", "Metal3", x0 + 0.5, centre_of(cascode["G"])[1])
-    vwire("Metal3", x0 + 0.5, CAS_G_Y - 0.25, centre_of(cascode["G"])[1])
+    box("Metal1", cascode["G"][0], cascode["G"][1], x0 + 36.05, cascode["G"][3])
+    stack("Metal1", "Metal3", x0 + 35.7, centre_of(cascode["G"])[1])
+    vwire("Metal3", x0 + 35.7, CAS_G_Y - 0.25, centre_of(cascode["G"])[1], width=0.7)
 
     # Tie the collector to col, the base to b2
     box("Metal1", x0 + 0.95, follower["C"][1], follower["C"][0] + 0.05, follower["C"][3])
