@@ -5,7 +5,7 @@
 * reference diode
 * A subcircuit cannot give one net two port names, so iref reaches the diode through a small rppd.
 XRIN iref nbias gnd rppd w=4u l=1u b=0 m=1                                                         ; 8 mV at 100 uA
-XMREF nbias nbias gnd gnd sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u m=1     ; 5 um fingers, the unit of every sink
+XMREF nbias nbias gnd gnd sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u m=1     ; the unit of every sink
 XCNB nbias gnd cap_cmim w=30u l=30u m=1                                                            ; 1.4 pF
 
 * cas_g divider, 7 of 20 units
@@ -49,7 +49,7 @@ XMLR lo_sink nbias gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u
 XMLC lo_cascode cas_g lo_sink gnd sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u m=1 ; holds the sink VDS near the reference
 XRLR lo_gate lo_cascode gnd rppd w=1u l=62u b=0 m=1                                                ; 0.8 V drop holds the cascode under 1.32 V
 XMLM lo_gate lo_gate vcc vcc sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u m=1  ; 2 fingers of 5 um
-XMLO lo_top lo_gate vcc vcc sg13_lv_pmos w=75u l=1u ng=15 as=15p ad=15p ps=86u pd=86u m=1          ; 15 fingers, 7.5 x 51 uA
+XMLO lo_top lo_gate vcc vcc sg13_lv_pmos w=75u l=1u ng=5 as=16.5p ad=16.5p ps=92.2u pd=92.2u m=1     ; 7.5 x 51 uA
 
 * lo_bias stack and follower
 XQD1 lo_top lo_top lo_mid gnd npn13G2 Nx=1                                                         ; 389 uA, the density of Nx=8 at 3 mA
@@ -61,7 +61,7 @@ XCLT lo_top vcc cap_cmim w=20u l=20u m=1                                        
 XQF lo_collector lo_top lo_bias gnd npn13G2 Nx=2                                                   ; 205 uA, about 150 ohm out
 XRCF vcc lo_collector gnd rppd w=1u l=13.3u b=0 m=1                                                ; 0.75 V drop holds VCE under 1.5 V
 XRLF lo_bias lo_follower_sink gnd rppd w=1u l=11.5u b=0 m=1                                        ; 0.6 V drop brings the sink VDS near the reference
-XMLF lo_follower_sink nbias gnd gnd sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u m=1 ; 4 units, 205 uA
+XMLF lo_follower_sink nbias gnd gnd sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u m=1 ; 4 units, 205 uA
 XCLB1 lo_bias gnd cap_cmim w=40u l=40u m=1                                                         ; 2.4 pF
 XCLB2 lo_bias gnd cap_cmim w=40u l=40u m=1                                                         ; 2.4 pF
 

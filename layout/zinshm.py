@@ -667,18 +667,10 @@ stack("Metal2", "Metal3", -61.5, -5.54)
 lo_drop = rppd(-62.0, -20.0, 1, 11.5)
 stack("Metal1", "Metal3", -61.5, -8.22)
 cut("Via1", -61.5, -20.28)
-vwire("Metal2", -61.5, -29.8, -20.13)
-hwire("Metal2", -65.6, -61.25, -29.5)
-lo_sink_follower = mos("nmos", -70.0, -32.0, 20, 1, 4)
-ptap(-70.0, -25.65, -64.2, -24.65)
-box("Metal1", -69.93, -26.65, -64.25, -25.57)
-box("Metal1", -73.35, -26.65, -69.9, -24.73)
-stack("Metal1", "TopMetal2", -73.0, -25.6)
-vwire("TopMetal2", -73.0, GND_STRAP[0], -24.6, width=2.0)
-via_row("Via1", -69.56, -64.62, -32.44)
-box("Metal2", -71.75, -32.57, -64.52, -32.31)
-vwire("Metal2", -71.5, NBIAS_Y, -32.31)
-stack("Metal2", "Metal3", -71.5, NBIAS_Y)
+follower_sink = sink(-70.0, SINK_Y, 20, 1, 1)
+drain_y = centre_of(follower_sink["D"])[1]
+hwire("Metal2", follower_sink["D"][0], -61.25, drain_y)
+vwire("Metal2", -61.5, drain_y - 0.25, -20.13)
 
 # Stack the lo_bias diodes
 diode_top = npn(-80.0, -5.0, 1)
@@ -689,7 +681,6 @@ box("Metal1", -79.1, -6.26, -71.85, -6.02)
 box("Metal1", -79.1, -3.98, -77.45, -3.54)
 stack("Metal1", "Metal3", -77.8, -3.76)
 vwire("Metal3", -77.8, -3.76, CAP_ROW - 1.5)
-stack("Metal2", "Metal3", -77.8, 10.5)
 diode_bottom = npn(-80.0, -17.0, 4)
 box("Metal1", -84.6, -18.26, -83.7, -18.02)
 box("Metal1", -84.6, -15.98, -83.65, -15.54)
@@ -704,17 +695,27 @@ stack("Metal1", "TopMetal2", -77.0, -33.68)
 vwire("TopMetal2", -77.0, GND_STRAP[0], -32.68, width=2.0)
 
 # Place the PMOS mirror in one well
-mirror_out = mos("pmos", -90.0, 8.0, 75, 1, 15)
+mirror_out = mos("pmos", -90.0, 8.0, 75, 1, 5)
 mirror_in = mos("pmos", -95.0, 8.0, 10, 1, 2)
 box("Metal1", -92.3, 7.43, -89.6, 7.69)
 vwire("Metal2", -93.47, 7.31, 10.8, width=0.36)
 cut("Via1", -93.47, 7.56)
-box("Metal1", -94.93, 13.35, -70.45, 15.27)
-ntap(-94.0, 14.35, -71.0, 15.35)
-box("NWell", -96.5, 6.6, -67.5, 16.7)
-for x in (-88.0, -80.0):
-    box("Metal1", x - 0.35, 15.27, x + 0.35, 16.21)
-    stack("Metal1", "TopMetal2", x, 15.9)
+
+# Tie both sources to the n-tap above the mirror
+ntap(-96.0, 24.35, -83.0, 25.35)
+box("Metal1", -95.9, mirror_in["S"][1], mirror_in["S"][2], mirror_in["S"][3])
+box("Metal1", -95.95, mirror_in["S"][1], -95.25, 24.5)
+box("Metal1", mirror_out["S"][0], mirror_out["S"][1], mirror_out["S"][2], 24.5)
+box("NWell", -97.0, 6.6, -81.5, 26.7)
+
+# Drop vcc beside the mirror, clear of the capacitor plates above
+box("Metal1", -91.35, 18.6, -90.65, 24.5)
+for x in (-95.6, -91.0):
+    stack("Metal1", "TopMetal2", x, 19.0)
+
+# Take lo_top from the mirror drain
+hwire("Metal2", mirror_out["D"][0], -77.45, centre_of(mirror_out["D"])[1])
+stack("Metal2", "Metal3", -77.8, centre_of(mirror_out["D"])[1])
 
 # Add the gate resistor and cascoded sink
 gate_drop = rppd(-99.5, -41.0, 1, 62)
