@@ -276,75 +276,100 @@ def tie_load(head, tap):
 
 
 TIE_Y = 3.2
-TOP_EDGE = 25.0
+TOP_EDGE, BOTTOM_EDGE = 25.0, -47.8
 VCC_STRAP = (16.5, 21.5)
+GND_STRAP = (BOTTOM_EDGE + 1.5, BOTTOM_EDGE + 7.5)
 COL_Y, E1_P_Y, E1_N_Y, RF_BIAS_Y = 22.0, 23.0, 24.0, 20.0
+CAS_G_Y, NBIAS_Y = -43.0, -44.5
+SINK_Y = -42.0
+HBT_CLEARANCE = 0.3
+X_FINGERS = [2.6 * index for index in range(1, 8)]
+DOUBLER_STRAPS = (4.6, 8.6, 12.6, 16.6)
+OUTER_LINK = 20.1
 
 # Place the RF pair
 qr1 = npn(-10.6, 0.0, RF_PAIR_EMITTERS)
 qr2 = npn(10.6, 0.0, RF_PAIR_EMITTERS)
 pair = {-1: qr1, 1: qr2}
 
-# Degenerate each emitter into node x
-bar_rows = {}
-for side in (-1, 1):
+
+def bar_stack(x, edge, direction):
+    """Two degeneration bars stacked away from an HBT edge; returns the x, ep and x rows, lowest first."""
     length = DEGENERATION_LENGTH
-    pitch = length + 1.1
-    x = 0.6 if side > 0 else -20.6
-    first = -3.64 - length - 0.61
-    bodies = [first - pitch * index for index in range(4)]
+    start = edge + direction * (HBT_CLEARANCE + 0.43)
+    bodies = []
+    for index in range(2):
+        near = start + direction * index * (length + 1.1)
+        bodies.append(tuple(sorted((near, near + direction * length))))
     for body in bodies:
-        rppd(x, body, 20, length)
-    rows = [(first + length + 0.13, first + length + 0.43)]
-    rows += [(body - pitch + length + 0.13, body - 0.13) for body in bodies[:-1]]
-    rows.append((bodies[-1] - 0.43, bodies[-1] - 0.13))
-    for y0, y1 in rows:
-        box("Metal1", x + 0.02, y0, x + 19.98, y1)
-        via_row("Via1", x + 0.12, x + 19.88, (y0 + y1) / 2)
-        box("Metal2", x + 0.02, y0, x + 19.98, y1)
-    bar_rows[side] = rows
+        rppd(x, body[0], 20, length)
+    low, high = sorted(bodies)
+    return [(low[0] - 0.43, low[0] - 0.13), (low[1] + 0.13, high[0] - 0.13), (high[1] + 0.13, high[1] + 0.43)]
 
-    # Join the emitter strip to the first row with a Metal3 plate
+
+# Degenerate each emitter into node x, two bars below the HBT and two above
+stacks = {}
+for side in (-1, 1):
     q = pair[side]
-    emitter_metal3(q)
-    box("Metal3", q["E"][0], rows[0][0], q["E"][2], q["E"][1])
-    box("Metal3", x + 0.02, rows[0][0], x + 19.98, rows[0][1] + 0.3)
-    via_row("Via2", x + 0.12, x + 19.88, sum(rows[0]) / 2)
+    x = 0.6 if side > 0 else -20.6
+    below = bar_stack(x, -3.13, -1)
+    above = bar_stack(x, 3.58, 1)
+    stacks[side] = (below, above)
+    for rows in (below, above):
+        box("Metal1", x + 0.02, rows[1][0], x + 19.98, rows[1][1])
 
-    # Interleave emitter and x fingers in Metal3
-    for index in range(22):
-        centre = side * (0.97 + 0.9 * index)
-        if index % 2 == 0:
-            vwire("Metal3", centre, rows[4][0] - 0.02, rows[0][1])
-            picks = (2, 4)
-        else:
-            vwire("Metal3", centre, rows[4][0] - 0.45 - 1.0, rows[1][1])
-            picks = (1, 3)
-        for row in picks:
-            y = sum(rows[row]) / 2
-            cut("Via2", centre, y)
+        # Link the x rows with Metal2 fingers across the ep row
+        for centre in X_FINGERS + [OUTER_LINK]:
+            width = 0.6 if centre == OUTER_LINK else 0.5
+            vwire("Metal2", side * centre, rows[0][0], rows[2][1], width=width)
+            for row in (rows[0], rows[2]):
+                cut("Via1", side * centre, sum(row) / 2)
+
+        # Lift the ep row between the fingers
+        edges = [0.5] + X_FINGERS + [OUTER_LINK - 0.05]
+        plate_left = 1.0 if rows is below else 4.75
+        for left, right in zip(edges[:-1], edges[1:]):
+            island = (left + 0.55, right - 0.55)
+            sbox("Metal2", side, island[0], rows[1][0], island[1], rows[1][1])
+            via_row("Via1", side * island[0] + 0.1 * side, side * island[1] - 0.1 * side, sum(rows[1]) / 2)
+            if island[1] - max(island[0], plate_left) > 0.4:
+                via = (max(island[0], plate_left), island[1])
+                via_row("Via2", side * via[0] + 0.1 * side, side * via[1] - 0.1 * side, sum(rows[1]) / 2)
+
+    # Join the emitter strip to both ep rows with Metal3
+    emitter_metal3(q)
+    e_x0, e_x1 = abs(q["E"][0 if side > 0 else 2]), abs(q["E"][2 if side > 0 else 0])
+    sbox("Metal3", side, e_x0, -2.0, e_x1, q["E"][1])
+    sbox("Metal3", side, 0.8, below[1][0], 20.4, -2.0)
+    sbox("Metal3", side, max(e_x0, 6.2), q["E"][3], e_x1, 3.0)
+    sbox("Metal3", side, 4.65, 3.0, 20.4, above[1][1])
 
     # Report the drawn emitter paths
-    near = q["E"][1] - rows[1][1]
-    far = (q["E"][1] - sum(rows[4]) / 2) + (sum(rows[3]) / 2 - sum(rows[4]) / 2)
-    print(f"emitter path {'n' if side > 0 else 'p'}: {near:.2f} um to x through the nearest bar, "
-          f"{far:.2f} um through the farthest")
+    # Each path runs from the emitter strip through the ep row to the centre of an x row.
+    paths = []
+    for rows, start in ((below, q["E"][1]), (above, q["E"][3])):
+        ep = sum(rows[1]) / 2
+        paths += [abs(start - ep) + abs(ep - sum(row) / 2) for row in (rows[2], rows[0])]
+    print(f"emitter path {'n' if side > 0 else 'p'}: " + ", ".join(f"{path:.2f}" for path in paths)
+          + f" um to x through the four bars, {e_x1 - e_x0:.2f} um wide at the emitter, 20 um at the bars")
+
+# Join both sides of node x on the axis
+lower, upper_rows = stacks[1]
+for row in (lower[0], lower[2], upper_rows[0], upper_rows[2]):
+    box("Metal1", -0.62, row[0], 0.62, row[1])
+    cut("Via1", 0.0, sum(row) / 2)
+vwire("Metal2", 0.0, lower[0][0], upper_rows[2][1], width=1.0)
 
 # Place the LO doubler under node x
-bars_bottom = bodies[-1] - 0.61
-y_doubler = bars_bottom - 0.31 - 3.78 - 0.05
+y_doubler = lower[0][0] - HBT_CLEARANCE - 3.58
 qd1 = npn(-10.6, y_doubler, DOUBLER_EMITTERS)
 qd2 = npn(10.6, y_doubler, DOUBLER_EMITTERS)
 doubler = {-1: qd1, 1: qd2}
 
-# Strap node x over the doubler collectors
-x_strap = (qd1["C"][1] - 0.04, bar_rows[-1][4][0] - 0.45)
-box("Metal3", -20.58, x_strap[0], 20.58, x_strap[1])
+# Strap the doubler collectors up to the lowest x row
 for side in (-1, 1):
-    q = doubler[side]
-    collector_metal2(q)
-    via_row("Via2", q["C"][0] + 0.1, q["C"][2] - 0.1, (q["C"][1] + q["C"][3]) / 2)
-    emitter_metal3(q, rows=2)
+    for centre in DOUBLER_STRAPS:
+        sbox("Metal1", side, centre - 0.5, doubler[side]["C"][1], centre + 0.5, lower[0][1])
 
 # Pick up the doubler bases for the LO lines
 base_y = (qd1["B"][1] + qd1["B"][3]) / 2
@@ -353,53 +378,32 @@ for side in (-1, 1):
          doubler[side]["B"][3])
     stack("Metal1", "Metal4", side * 2.0, base_y)
 
-# Split the tail sink in four
+# Draw the tail sink in two parts under the doubler
 # LVS merges the parallel parts back into one 400 um device.
-sink_rows = [y_doubler - 3.33 - 1.0 - 7.35, y_doubler - 3.33 - 1.0 - 7.35 - 9.0]
-sinks = []
-for y in sink_rows:
-    for x in (-28.3, 0.4):
-        device = mos("nmos", x, y, 100, 1, 20)
-        sinks.append(device)
-        via_row("Via1", device["G"][0] + 0.1, device["G"][2] - 0.1, y - 0.44)
-        via_row("Via2", device["D"][0] + 0.1, device["D"][2] - 0.1, y + 2.5)
-        ptap(x, y + 6.35, x + 27.9, y + 7.35)
-        box("Metal1", device["S"][0], device["S"][1], device["S"][2], y + 6.43)
-    box("Metal2", -31.75, y - 0.57, 27.96, y - 0.31)
+tails = {1: sink(5.2, SINK_Y, 200, 1, 8), -1: sink(-16.54, SINK_Y, 200, 1, 8)}
 
-    # Take the sources out to the gnd stacks at both ends
-    box("Metal1", -30.3, y + 5.35, -28.2, y + 7.27)
-    box("Metal1", 28.2, y + 5.35, 30.3, y + 7.27)
-    stack("Metal1", "TopMetal2", -29.6, y + 6.3)
-    stack("Metal1", "TopMetal2", 29.6, y + 6.3)
-vwire("Metal2", -31.5, sink_rows[1] - 0.57, sink_rows[0] - 0.31)
-
-# Join node e and its bypass
-e_top = y_doubler - 1.8
-box("Metal3", -28.0, sink_rows[1] + 2.0, 28.0, e_top)
+# Take node e down from the doubler emitters on Metal2
+drain_y = centre_of(tails[1]["D"])[1]
 for side in (-1, 1):
-    sbox("Metal3", side, 3.2, e_top - 0.5, 18.0, centre_of(doubler[side]["E"])[1] + 0.15)
-bypass = cmim(14.0, sink_rows[1] + 1.0, 11, 11)
-cmim_top_tap(bypass, "left", bottom="Metal3")
-cmim_bottom_tap(bypass, "right", bottom="TopMetal2", offset=4.0, reach=4.0)
+    for centre in (7.0, 10.6, 14.2):
+        sbox("Metal2", side, centre - 0.5, drain_y - 0.3, centre + 0.5, doubler[side]["E"][1] + 0.1)
+hwire("Metal2", -7.0, 7.0, drain_y, width=0.6)
+bypass = cmim(5.1, -31.0, 11, 11)
+cmim_top_tap(bypass, "up")
+cmim_bottom_tap(bypass, "right", bottom="TopMetal2", reach=2.9)
 
 # Terminate the LO, centre-tapped
-y_termination = sink_rows[1] - 2.8
-lo_terminations = {side: rppd(0.6 if side > 0 else -2.6, y_termination, 2, 0.5) for side in (-1, 1)}
+lo_terminations = {side: rppd(0.5 if side > 0 else -2.5, -36.0, 2, 0.5) for side in (-1, 1)}
 for side in (-1, 1):
     stack("Metal1", "Metal4", side * 2.0, centre_of(lo_terminations[side]["B"])[1])
-box("Metal1", -2.58, lo_terminations[1]["A"][1], 2.58, lo_terminations[1]["A"][3])
+box("Metal1", -2.48, lo_terminations[1]["A"][1], 2.48, lo_terminations[1]["A"][3])
 lo_bias_y = centre_of(lo_terminations[1]["A"])[1]
 stack("Metal1", "Metal3", 0.0, lo_bias_y)
 
 # Run the LO lines to the bottom edge
-BOTTOM_EDGE = y_termination - 10.0
-GND_STRAP = (BOTTOM_EDGE + 1.5, BOTTOM_EDGE + 7.5)
 for side, name in ((-1, "lo_p"), (1, "lo_n")):
     vwire("Metal4", side * 2.0, BOTTOM_EDGE, base_y, width=0.8)
     label(name, "Metal4", side * 2.0, BOTTOM_EDGE + 0.4)
-for x in (-29.6, 29.6):
-    vwire("TopMetal2", x, GND_STRAP[0], sink_rows[0] + 7.3, width=2.0)
 
 # Run the RF bases to the top edge
 for side, name in ((-1, "rf_p"), (1, "rf_n")):
@@ -415,6 +419,7 @@ for side in (-1, 1):
     q = pair[side]
     outer = q["C"][0] if side < 0 else q["C"][2]
     sbox("Metal1", side, abs(outer) - 0.05, 1.02, 22.38, 1.46)
+    sbox("Metal1", side, 5.25, 1.02, max(5.95, abs(q["C"][0 if side > 0 else 2]) + 0.05), 1.46)
     sbox("Metal1", side, 5.25, 1.02, 5.95, 2.51)
     stack("Metal1", "TopMetal1", side * 5.6, 2.2)
     stack("Metal1", "TopMetal1", side * 17.6, 1.24)
@@ -485,8 +490,6 @@ for side in (-1, 1):
 
 
 # Define the IF buffer stages
-CAS_G_Y, NBIAS_Y = -43.0, -44.5
-SINK_Y = -42.0
 RIGHT_EDGE, LEFT_EDGE = 193.0, -197.0
 CAP_ROW = 27.5
 TOP_GND = (CAP_ROW + 42.5, CAP_ROW + 46.5)
@@ -819,8 +822,6 @@ vwire("TopMetal2", LEFT_EDGE + 2.0, GND_STRAP[0], tap[1] + 3.0, width=4.0)
 # Run the trunks under the gnd strap
 hwire("Metal3", -149.85, 186.25, CAS_G_Y)
 hwire("Metal3", -110.72, 144.75, NBIAS_Y)
-vwire("Metal2", -31.5, NBIAS_Y, sink_rows[1] - 0.57)
-stack("Metal2", "Metal3", -31.5, NBIAS_Y)
 
 # Draw the supply straps and ports
 box("TopMetal2", LEFT_EDGE + 6.0, VCC_STRAP[0], RIGHT_EDGE - 6.0, VCC_STRAP[1])
