@@ -99,19 +99,13 @@ def npn(centre, y, count):
     }
 
 
-def emitter_metal3(terminals, rows=3):
-    """Via2 rows over the emitter strip under a Metal3 cover, the top row left out for rows=2."""
+def emitter_metal3(terminals):
+    """Via2 rows over the emitter strip under a Metal3 cover."""
     x0, y0, x1, y1 = terminals["E"]
     middle = (y0 + y1) / 2
-    for offset in (-0.45, 0.0, 0.45)[:rows]:
+    for offset in (-0.45, 0.0, 0.45):
         via_row("Via2", x0 + 0.1, x1 - 0.1, middle + offset)
-    box("Metal3", x0, y0, x1, y1 if rows == 3 else middle + 0.15)
-
-
-def collector_metal2(terminals):
-    x0, y0, x1, y1 = terminals["C"]
-    via_row("Via1", x0 + 0.1, x1 - 0.1, (y0 + y1) / 2)
-    box("Metal2", x0, y0, x1, y1)
+    box("Metal3", x0, y0, x1, y1)
 
 
 # Draw a polysilicon resistor
