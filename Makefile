@@ -1,9 +1,10 @@
 # zinshm
 
 CONFIG = signoff/zinshm.toml
+CONFIGS = signoff/zinshm_core.toml signoff/zinshm.toml
 PYTHON ?= python3
 
-.PHONY: mix test unit signoff pending layout layout-png
+.PHONY: mix test unit signoff pending layout layout-png crossings
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -15,8 +16,8 @@ layout:
 layout-png: layout
 	$(KLAYOUT) -r layout/plot.py
 
-# conversion gain at typical, on transistors
-mix:
+# conversion gain at typical, on the extracted core
+mix: layout
 	signoff sim $(CONFIG) mix --corner tt
 
 # everything that CI runs
@@ -25,8 +26,14 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff:
-	signoff run $(CONFIG)
+# run every configuration, even after one fails
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# crossing runs, outside CI
+crossings: layout
+	tclsh runs/crossings.tcl > build/crossings.md
+	@echo "wrote build/crossings.md"
 
 pending:
 	@echo "open items (signoff/pending):"
