@@ -120,3 +120,27 @@ lo_bias held near 0 V during a fast ramp at slow_cold
    Its base capacitor returned to gnd, and the lo_bias mirror stays below threshold until vcc is
    about 1.6 V at -20 C, so lo_top and lo_bias stayed low while the follower collector rose with
    vcc. The capacitor now returns to vcc, so lo_top rises with the supply.
+
+Extracted core too slow to simulate
+   Magic extracts one MOS device for each drawn finger, so the first drawing of the core gave 417
+   sg13_lv devices. The mix bench then took 112 s at typical and 13 minutes at slow_hot_fast_rc,
+   against 21 and 24 s with the same fingers merged, which would have put a whole sign-off run past
+   CI's time. Every MOS now has 15 to 25 um fingers in the schematic and the layout alike, and the
+   core extracts to 92 devices.
+
+Conversion gain lost to capacitance at node x and the RF emitters
+   The first drawing lost 2.2 dB of conversion gain at slow_hot_fast_rc against the schematic, and
+   the function row failed there (-0.14 dB). Removing single parasitics from the extracted netlist
+   showed the cost: 0.62 dB for the 13 fF from node x to gnd, 0.58 dB for the 9.6 fF from x to the
+   doubler emitters, and 0.89 dB for the 9.5 fF from each RF emitter to gnd, because node x
+   carries the 2fLO tail pulses. The redraw splits the degeneration around each RF HBT and keeps
+   the doubler emitter wiring away from x (2.6 fF), which brought x to gnd to 23 fF and each
+   emitter to 7.8 fF, and the loads went from 280 to 300 ohm.
+
+Layout slips found by DRC and LVS
+   On the way to a clean core, DRC found vias off the 5 nm grid, resistor heads and tap implants too
+   close together, TopMetal1 tap pads too close to capacitor plates and a wide Metal3 strap too close
+   to the doubler emitters. LVS found lo_bias and nbias shorted to supply nets by via stacks that
+   landed on their runs, the follower collector feed shorted to both input-follower emitters where
+   Metal4 lines crossed, an rf_bias capacitor left open, and the doubler emitter node in two pieces.
+   Each was mended in layout/zinshm.py.
