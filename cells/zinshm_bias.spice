@@ -5,7 +5,7 @@
 * reference diode
 * A subcircuit cannot give one net two port names, so iref reaches the diode through a small rppd.
 XRIN iref nbias gnd rppd w=4u l=1u b=0 m=1                                                         ; 8 mV at 100 uA
-XMREF nbias nbias gnd gnd sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u m=1     ; the unit of every sink
+XMREF nbias nbias gnd gnd sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u m=1     ; one 10 um finger, the finger of every mirror sink
 XCNB nbias gnd cap_cmim w=30u l=30u m=1                                                            ; 1.4 pF
 
 * cas_g divider, 7 of 20 units
@@ -61,7 +61,7 @@ XCLT lo_top vcc cap_cmim w=20u l=20u m=1                                        
 XQF lo_collector lo_top lo_bias gnd npn13G2 Nx=2                                                   ; 205 uA, about 150 ohm out
 XRCF vcc lo_collector gnd rppd w=1u l=13.3u b=0 m=1                                                ; 0.75 V drop holds VCE under 1.5 V
 XRLF lo_bias lo_follower_sink gnd rppd w=1u l=11.5u b=0 m=1                                        ; 0.6 V drop brings the sink VDS near the reference
-XMLF lo_follower_sink nbias gnd gnd sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u m=1 ; 4 units, 205 uA
+XMLF lo_follower_sink nbias gnd gnd sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u m=1 ; 4 units, 205 uA
 XCLB1 lo_bias gnd cap_cmim w=40u l=40u m=1                                                         ; 2.4 pF
 XCLB2 lo_bias gnd cap_cmim w=40u l=40u m=1                                                         ; 2.4 pF
 

@@ -7,7 +7,7 @@ XQ1 x lo_p e gnd npn13G2 Nx=8   ; 2 mA average, pulse peaks stay under ikf
 XQ2 x lo_n e gnd npn13G2 Nx=8   ; mirror of XQ1
 
 * tail sink and bypass
-XM1 e nbias gnd gnd sg13_lv_nmos w=400u l=1u ng=16 as=83.5p ad=76p ps=456.7u pd=406.1u m=1   ; 40 x reference, 4 mA
+XM1 e nbias gnd gnd sg13_lv_nmos w=400u l=1u ng=40 as=79p ad=76p ps=435.8u pd=415.2u m=1   ; 40 x reference, 4 mA
 * The bypass draws its charge through the RF-pair loads when the LO starts, so c_p and c_n dip
 * by its charge times the load. 2 pF dipped them by 0.8 V, and 0.2 pF loses only 0.05 dB of gain.
 XC1 e gnd cap_cmim w=11u l=11u m=1   ; 0.2 pF, holds e through the 2fLO pulses

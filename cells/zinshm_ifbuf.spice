@@ -25,8 +25,8 @@ XRD1P e1_p d1_p gnd rppd w=4u l=4.35u b=0 m=1   ; 300 ohm, hides the cascode dra
 XRD1N e1_n d1_n gnd rppd w=4u l=4.35u b=0 m=1   ; mirror of XRD1P
 XMC1P d1_p cas_g s1_p gnd sg13_lv_nmos w=30u l=0.3u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u m=1   ; small drain, the input follower's load
 XMC1N d1_n cas_g s1_n gnd sg13_lv_nmos w=30u l=0.3u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u m=1   ; mirror of XMC1P
-XMS1P s1_p nbias gnd gnd sg13_lv_nmos w=150u l=1u ng=6 as=36p ad=28.5p ps=202.9u pd=152.3u m=1       ; 15 times the reference
-XMS1N s1_n nbias gnd gnd sg13_lv_nmos w=150u l=1u ng=6 as=36p ad=28.5p ps=202.9u pd=152.3u m=1       ; 15 times the reference
+XMS1P s1_p nbias gnd gnd sg13_lv_nmos w=150u l=1u ng=15 as=30p ad=30p ps=166u pd=166u m=1       ; 15 times the reference
+XMS1N s1_n nbias gnd gnd sg13_lv_nmos w=150u l=1u ng=15 as=30p ad=30p ps=166u pd=166u m=1       ; 15 times the reference
 
 * shift the output bases up
 * The divider from vcc puts b2 near c_p, so the output followers keep the cascoded sinks' headroom.
@@ -55,8 +55,8 @@ XRSN e_n d_n gnd rppd w=10u l=1.73u b=0 m=1     ; mirror of XRSP
 * sink 5 mA per output follower
 XMCP d_p cas_g s_p gnd sg13_lv_nmos w=100u l=0.3u ng=4 as=26.5p ad=19p ps=152.1u pd=101.5u m=1   ; 5 mA needs no more, and the emitter sees little drain capacitance
 XMCN d_n cas_g s_n gnd sg13_lv_nmos w=100u l=0.3u ng=4 as=26.5p ad=19p ps=152.1u pd=101.5u m=1   ; mirror of XMCP
-XMSP s_p nbias gnd gnd sg13_lv_nmos w=500u l=1u ng=20 as=102.5p ad=95p ps=558.2u pd=507.6u m=1     ; 50 times the reference
-XMSN s_n nbias gnd gnd sg13_lv_nmos w=500u l=1u ng=20 as=102.5p ad=95p ps=558.2u pd=507.6u m=1     ; 50 times the reference
+XMSP s_p nbias gnd gnd sg13_lv_nmos w=500u l=1u ng=50 as=98p ad=95p ps=539.6u pd=519u m=1     ; 50 times the reference
+XMSN s_n nbias gnd gnd sg13_lv_nmos w=500u l=1u ng=50 as=98p ad=95p ps=539.6u pd=519u m=1     ; 50 times the reference
 XCCG cas_g gnd cap_cmim w=20u l=20u m=1         ; 0.6 pF, local decoupling next to the cascodes
 
 .ends zinshm_ifbuf
