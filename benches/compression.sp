@@ -9,10 +9,12 @@ save v(ifl_p) v(ifl_n)
 echo "" > records.txt
 
 * step the available RF power
+* Each run lasts 5 ns, because near -8 dBm the drive shifts the bias, and 4 ns left the IF power
+* drifting by 0.05 dB between the last two windows at slow_cold.
 foreach power -40 -24 -20 -18 -16 -14 -12 -10 -8
   alterparam prf = $power
   reset
-  tran 0.25p 4n 0 0.25p
+  tran 0.25p 5n 0 0.25p
   write comp{$power}.raw v(ifl_p) v(ifl_n)
   echo "comp{$power}.raw frf=$&frf flo=$&flo prf=$&prf plo=$&plo" >> records.txt
 end
