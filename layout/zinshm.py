@@ -184,7 +184,7 @@ def mos(kind, x, y, width, length, fingers):
     The gate strap (Metal1) runs below the device, the source bar (Metal1)
     above it and the drain bar (Metal2) across its middle.
     """
-    place(kind, {"w": f"{width}u", "l": f"{length}u", "ng": fingers}, x, y)
+    place(kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers}, x, y)
     finger = round(width / fingers, 3)
     pitch = length + 0.38
     strip = lambda index: (x + 0.07 + index * pitch, x + 0.23 + index * pitch)
@@ -229,29 +229,48 @@ def ntap(x0, y0, x1, y1):
     box("Metal1", x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08)
 
 
-def sink(x, y, width, length, fingers, left_top=None):
-    """NMOS sink with a ptap column each side, sources tied to both.
+def sink(x, y, width, length, fingers, rows=1, left_top=None, links=()):
+    """NMOS sink in rows stacked upwards, with a ptap column each side, sources tied to both.
 
-    The gate joins nbias through a Metal2 bus at x - 1.5, and each column
-    takes gnd on TopMetal2 at its top.
+    Every gate joins nbias through a Metal2 bus at x - 1.5, each column takes gnd
+    on TopMetal2 at its top, and Metal3 links at x = links join the drains of all rows.
     """
-    device = mos("nmos", x, y, width, length, fingers)
-    right = x + fingers * (length + 0.38) + 0.3
-    upper = device["S"][3]
+    finger = width / fingers
+    pitch = length + 0.38
+    counts = [fingers // rows + (1 if index < fingers % rows else 0) for index in range(rows)]
+    right = x + counts[0] * pitch + 0.3
+    devices = []
+    for index, count in enumerate(counts):
+        row_y = y + index * (finger + ROW_GAP)
+        device = mos("nmos", x, row_y, round(finger * count, 3), length, count)
+        box("Metal1", x - 1.92, device["S"][1], right + 1.92, device["S"][3])
+
+        # Take the gate to the bus
+        via_row("Via1", device["G"][0] + 0.1, device["G"][2] - 0.1, row_y - 0.44)
+        box("Metal2", x - 1.75, row_y - 0.57, device["G"][2], row_y - 0.31)
+        devices.append(device)
+
+    # Tie both columns to gnd at their tops
+    upper = devices[-1]["S"][3]
     columns = [(x - 2.0, y, x - 1.0, left_top or upper), (right + 1.0, y, right + 2.0, upper)]
     for column in columns:
         ptap(*column)
         centre = (column[0] + column[2]) / 2
         stack("Metal1", "TopMetal2", centre, upper - 0.3)
         vwire("TopMetal2", centre, GND_STRAP[0], upper + 0.7, width=2.0)
-    box("Metal1", x - 1.92, device["S"][1], right + 1.92, upper)
 
-    # Take the gate down to the nbias trunk
-    via_row("Via1", device["G"][0] + 0.1, device["G"][2] - 0.1, y - 0.44)
-    box("Metal2", x - 1.75, y - 0.57, device["G"][2], y - 0.31)
-    vwire("Metal2", x - 1.5, NBIAS_Y, y - 0.31)
+    # Run the gate bus down to the nbias trunk
+    vwire("Metal2", x - 1.5, NBIAS_Y, y + (rows - 1) * (finger + ROW_GAP) - 0.31)
     stack("Metal2", "Metal3", x - 1.5, NBIAS_Y)
-    return device
+
+    # Join the drains of the rows
+    drains = [centre_of(device["D"])[1] for device in devices]
+    if rows > 1:
+        for link in links:
+            for drain_y in drains:
+                via_row("Via2", link - 0.45, link + 0.45, drain_y)
+            vwire("Metal3", link, drains[0] - 0.3, drains[-1] + 0.3, width=1.0)
+    return {"rows": devices, "D": devices[0]["D"], "drains": drains, "top": upper}
 
 
 def sbox(layer, side, x0, y0, x1, y1):
@@ -276,6 +295,7 @@ GND_STRAP = (BOTTOM_EDGE + 1.5, BOTTOM_EDGE + 7.5)
 COL_Y, E1_P_Y, E1_N_Y, RF_BIAS_Y = 22.0, 23.0, 24.0, 20.0
 CAS_G_Y, NBIAS_Y = -43.0, -44.5
 SINK_Y = -42.0
+ROW_GAP = 2.4
 HBT_CLEARANCE = 0.3
 X_FINGERS = [2.6 * index for index in range(1, 8)]
 DOUBLER_STRAPS = (4.6, 8.6, 12.6, 16.6)
@@ -374,17 +394,19 @@ for side in (-1, 1):
 
 # Draw the tail sink in two parts under the doubler
 # LVS merges the parallel parts back into one 400 um device.
-tails = {1: sink(5.2, SINK_Y, 200, 1, 8), -1: sink(-16.54, SINK_Y, 200, 1, 8)}
+E_LINKS = (7.0, 10.6, 14.2)
+tails = {side: sink(5.2 if side > 0 else -5.2 - 10 * 1.38 - 0.3, SINK_Y, 200, 1, 20, rows=2,
+                    links=[side * link for link in E_LINKS]) for side in (1, -1)}
 
-# Take node e down from the doubler emitters on Metal2
-drain_y = centre_of(tails[1]["D"])[1]
+# Take node e down from the doubler emitters to the upper drains on Metal2
+drain_y = tails[1]["drains"][-1]
 for side in (-1, 1):
-    for centre in (7.0, 10.6, 14.2):
+    for centre in E_LINKS:
         sbox("Metal2", side, centre - 0.5, drain_y - 0.3, centre + 0.5, doubler[side]["E"][1] + 0.1)
 hwire("Metal2", -7.0, 7.0, drain_y, width=0.6)
-bypass = cmim(5.1, -31.0, 11, 11)
-cmim_top_tap(bypass, "up")
-cmim_bottom_tap(bypass, "right", bottom="TopMetal2", reach=2.9)
+bypass = cmim(5.9, -31.0, 11, 11)
+cmim_top_tap(bypass, "up", offset=-0.8)
+cmim_bottom_tap(bypass, "right", bottom="TopMetal2", reach=3.3)
 
 # Terminate the LO, centre-tapped
 lo_terminations = {side: rppd(0.5 if side > 0 else -2.5, -36.0, 2, 0.5) for side in (-1, 1)}
@@ -492,7 +514,7 @@ TOP_GND = (CAP_ROW + 42.5, CAP_ROW + 46.5)
 def input_sink(x0, emitter_y):
     degeneration = rppd(x0 + 1, 15.0, 4, 4.35)
     cascode = mos("nmos", x0 + 1, -12.0, 30, 0.3, 2)
-    current_sink = sink(x0, SINK_Y, 150, 1, 6, left_top=cascode["S"][3])
+    current_sink = sink(x0, SINK_Y, 150, 1, 15, rows=2, left_top=cascode["S"][3])
     head = centre_of(degeneration["B"])
     stack("Metal1", "Metal3", x0 + 3, head[1])
     vwire("Metal3", x0 + 3, head[1], emitter_y)
@@ -509,9 +531,9 @@ def input_sink(x0, emitter_y):
     vwire("Metal3", x0 + 4.0, CAS_G_Y - 0.25, centre_of(cascode["G"])[1])
     box("Metal1", cascode["S"][0], cascode["S"][1], x0 + 6.5, cascode["S"][3])
     stack("Metal1", "Metal3", x0 + 6.0, centre_of(cascode["S"])[1])
-    drain_y = centre_of(current_sink["D"])[1]
-    via_row("Via2", x0 + 5.6, x0 + 6.4, drain_y)
-    vwire("Metal3", x0 + 6.0, drain_y - 0.3, centre_of(cascode["S"])[1], width=1.0)
+    for drain_y in current_sink["drains"]:
+        via_row("Via2", x0 + 5.6, x0 + 6.4, drain_y)
+    vwire("Metal3", x0 + 6.0, current_sink["drains"][0] - 0.3, centre_of(cascode["S"])[1], width=1.0)
 
 
 def level_shift(x, emitter_y, b2_y):
@@ -536,7 +558,7 @@ def output_stage(x0, b2_x, b2_y, if_y, name):
     follower = npn(x0 + 8, 9.0, 4)
     backmatch = rppd(x0 + 15.5, 8.5, 10.25, 0.5)
     drop = rppd(x0 + 3, 2.5, 10, 1.73)
-    output_sink = sink(x0, SINK_Y, 500, 1, 20)
+    output_sink = sink(x0, SINK_Y, 500, 1, 50, rows=3, links=[x0 + 17.6, x0 + 20.4])
     cascode = mos("nmos", x0 + 32.0, SINK_Y, 100, 0.3, 4)
 
     # Feed the drop and back-match resistors
@@ -553,9 +575,8 @@ def output_stage(x0, b2_x, b2_y, if_y, name):
     via_row("Via1", x0 + 4.6, x0 + 5.4, centre_of(drop["A"])[1])
 
     # Join s from the sink drain to the cascode source
-    drain_y = centre_of(output_sink["D"])[1]
-    via_row("Via2", x0 + 21.5, x0 + 26.3, drain_y)
-    hwire("Metal3", x0 + 21.2, x0 + 32.2, drain_y, width=1.6)
+    drain_y = output_sink["drains"][0]
+    hwire("Metal3", x0 + 17.1, x0 + 32.2, drain_y, width=1.6)
     box("Metal1", x0 + 30.95, cascode["S"][1], cascode["S"][2], cascode["S"][3])
     stack("Metal1", "Metal3", x0 + 31.4, centre_of(cascode["S"])[1])
     vwire("Metal3", x0 + 31.4, drain_y - 0.8, centre_of(cascode["S"])[1], width=1.6)
@@ -664,7 +685,7 @@ stack("Metal2", "Metal3", -61.5, -5.54)
 lo_drop = rppd(-62.0, -20.0, 1, 11.5)
 stack("Metal1", "Metal3", -61.5, -8.22)
 cut("Via1", -61.5, -20.28)
-follower_sink = sink(-70.0, SINK_Y, 20, 1, 1)
+follower_sink = sink(-70.0, SINK_Y, 20, 1, 2)
 drain_y = centre_of(follower_sink["D"])[1]
 hwire("Metal2", follower_sink["D"][0], -61.25, drain_y)
 vwire("Metal2", -61.5, drain_y - 0.25, -20.13)
@@ -740,15 +761,17 @@ vwire("Metal2", -91.2, NBIAS_Y, -37.31)
 stack("Metal2", "Metal3", -91.2, NBIAS_Y)
 
 # Place the reference diode and iref
-reference = mos("nmos", -112.0, -37.0, 10, 1, 2)
-vwire("Metal2", -110.47, NBIAS_Y, -34.5, width=0.36)
+reference = mos("nmos", -112.0, -37.0, 10, 1, 1)
+box("Metal1", reference["G"][0], reference["G"][1], -110.17, reference["G"][3])
+vwire("Metal2", -110.47, NBIAS_Y, centre_of(reference["D"])[1], width=0.36)
 cut("Via1", -110.47, -37.44)
 stack("Metal2", "Metal3", -110.47, NBIAS_Y)
-ptap(-112.0, -30.65, -108.9, -29.65)
-box("Metal1", -111.93, -31.65, -109.01, -30.57)
-box("Metal1", -113.85, -30.65, -111.9, -29.73)
-stack("Metal1", "TopMetal2", -113.5, -30.15)
-vwire("TopMetal2", -113.5, GND_STRAP[0], -29.15, width=2.0)
+tap_y = reference["S"][3] + 0.4
+ptap(-112.0, tap_y, -108.9, tap_y + 1.0)
+box("Metal1", -111.93, reference["S"][1], -109.01, tap_y + 0.08)
+box("Metal1", -113.85, tap_y, -111.9, tap_y + 0.92)
+stack("Metal1", "TopMetal2", -113.5, tap_y + 0.5)
+vwire("TopMetal2", -113.5, GND_STRAP[0], tap_y + 1.5, width=2.0)
 input_resistor = rppd(-118.0, -36.0, 4, 1)
 cut("Via1", -116.0, -36.28)
 hwire("Metal2", -116.25, -103.75, -36.28)
