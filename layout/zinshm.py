@@ -404,6 +404,8 @@ for side in (-1, 1):
     for centre in E_LINKS:
         sbox("Metal2", side, centre - 0.5, drain_y - 0.3, centre + 0.5, doubler[side]["E"][1] + 0.1)
 hwire("Metal2", -7.0, 7.0, drain_y, width=0.6)
+
+# Hold the bypass plate 1.64 um clear of the tail column's gnd stack on TopMetal1 (TM1.b)
 bypass = cmim(5.9, -31.0, 11, 11)
 cmim_top_tap(bypass, "up", offset=-0.8)
 cmim_bottom_tap(bypass, "right", bottom="TopMetal2", reach=3.3)
