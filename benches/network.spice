@@ -22,12 +22,12 @@ Rshunt shunt_mid rf_n 42.5
 .ends rf_network
 
 * LO input: balun, series line, shunt coil
-* Q = 10 at 29.75 GHz. The core ends the LO in 200 ohm, so the balun steps 50 ohm up to that.
+* Q = 10 at 29.75 GHz. The core ends the LO in 283 ohm, so the balun steps 50 ohm up to that.
 .subckt lo_network src lo_p lo_n gnd
 Lpri src pri 300p
 Rpri pri gnd 5.61
-Lsec sec_p sec_mid 1.2n
-Rsec sec_mid sec_n 22.4
+Lsec sec_p sec_mid 1.7n
+Rsec sec_mid sec_n 31.8
 Kbal Lpri Lsec 0.8
 Cline1 sec_p gnd 9.3f
 Lline1 sec_p line_p 46.7p

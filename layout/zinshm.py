@@ -406,12 +406,12 @@ for side in (-1, 1):
 hwire("Metal2", -7.0, 7.0, drain_y, width=0.6)
 
 # Hold the bypass plate 1.64 um clear of the tail column's gnd stack on TopMetal1 (TM1.b)
-bypass = cmim(5.9, -31.0, 11, 11)
-cmim_top_tap(bypass, "up", offset=-0.8)
+bypass = cmim(8.9, -28.0, 8, 8)
+cmim_top_tap(bypass, "up", offset=-2.3)
 cmim_bottom_tap(bypass, "right", bottom="TopMetal2", reach=3.3)
 
 # Terminate the LO, centre-tapped
-lo_terminations = {side: rppd(0.5 if side > 0 else -2.5, -36.0, 2, 0.5) for side in (-1, 1)}
+lo_terminations = {side: rppd(0.5 if side > 0 else -2.5, -36.0, 2, 0.8) for side in (-1, 1)}
 for side in (-1, 1):
     stack("Metal1", "Metal4", side * 2.0, centre_of(lo_terminations[side]["B"])[1])
 box("Metal1", -2.48, lo_terminations[1]["A"][1], 2.48, lo_terminations[1]["A"][3])

@@ -6,16 +6,18 @@ at +5 dBm) and the IF sits at 2 GHz, with 1 to 7 GHz usable. A push-push HBT dou
 of the stack turns the differential LO into a train of tail-current pulses at 2fLO. The pulses feed
 the emitters of a degenerated RF pair, so the pair's transconductance is switched at 2fLO and its
 collectors carry the IF. The 2fLO current splits equally between the two sides, so 2LO appears only
-in common mode at the RF and IF ports. Two emitter followers, back-matched to 50 ohm, drive the IF
-pins, and a mirror network fed by a 100 uA reference current biases the whole core.
+in common mode at the RF and IF ports. A two-stage emitter-follower buffer on each side, back-matched
+to 50 ohm, drives the IF pins while it adds only about 5 fF to each RF-pair collector, and a mirror
+network fed by a 100 uA reference current biases the whole core. The core is drawn as one cell
+(doc/layout.png), and every figure below comes from its extracted netlist.
 
 ```
           vcc ──┬──────────┬──────────── Rcf ── follower collectors (decoupled)
                 RL         RL
-   rf_p ──┤Qr1 ─┴── c_p    c_n ──┴─ Qr2├── rf_n     IF buffer: emitter followers with
-               re          re                       cascoded sinks and back-match,
-                └───── x ──┘   (2fLO tail pulses)     c_p, c_n  ->  if_p, if_n
-   lo_p ──┤Qs1 ─┴──────┴── Qs2├── lo_n
+   rf_p ──┤Qr1 ─┴── c_p    c_n ──┴─ Qr2├── rf_n     IF buffer, each side: a small input
+               re          re                       follower, a bypassed level shift, an
+                └───── x ──┘   (2fLO tail pulses)     output follower with a cascoded sink
+   lo_p ──┤Qs1 ─┴──────┴── Qs2├── lo_n              and back-match, c_p, c_n -> if_p, if_n
                 └── e ──┘  tail sink (mirror) with MIM bypass to gnd
    iref ──> bias (mirrors, replicas) ──> tail sink, RF and LO base bias, follower sinks
 ```
