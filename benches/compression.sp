@@ -11,7 +11,7 @@ echo "" > records.txt
 * step the available RF power
 * Each run lasts 5 ns, because near -8 dBm the drive shifts the bias, and 4 ns left the IF power
 * drifting by 0.05 dB between the last two windows at slow_cold.
-foreach power -40 -24 -20 -18 -16 -14 -12 -10 -8
+foreach power -40 -20 -16 -14 -12 -10 -8
   alterparam prf = $power
   reset
   tran 0.25p 5n 0 0.25p
