@@ -122,11 +122,16 @@ lo_bias held near 0 V during a fast ramp at slow_cold
    vcc. The capacitor now returns to vcc, so lo_top rises with the supply.
 
 Extracted core too slow to simulate
-   Magic extracts one MOS device for each drawn finger, so the first drawing of the core gave 417
-   sg13_lv devices. The mix bench then took 112 s at typical and 13 minutes at slow_hot_fast_rc,
-   against 21 and 24 s with the same fingers merged, which would have put a whole sign-off run past
-   CI's time. Every MOS now has 15 to 25 um fingers in the schematic and the layout alike, and the
-   core extracts to 92 devices.
+   Magic extracts one MOS device for each drawn finger, so the first drawing of the core, with 5 um
+   fingers, gave 417 sg13_lv devices. The mix bench then took 112 s at typical and 13 minutes at
+   slow_hot_fast_rc, against 21 and 24 s with the same fingers merged, which would have put a whole
+   sign-off run past CI's time. The sinks were then drawn with 15 to 25 um fingers (92 devices).
+
+Mirrored currents a third too high with wide fingers
+   With the sinks at 15 to 25 um fingers and the reference diode at 5 um, the kit's MOS model gave
+   each sink about a third more than its ratio to the 100 uA reference, and the whole mixer drew
+   71 mW in place of 54 mW at typical. Every current-setting NMOS, the reference included, now has
+   10 um fingers in the schematic and the layout alike, and the core extracts to 194 MOS devices.
 
 Conversion gain lost to capacitance at node x and the RF emitters
    The first drawing lost 2.2 dB of conversion gain at slow_hot_fast_rc against the schematic, and
