@@ -2,12 +2,13 @@
 
 * RF input: balun, series line, shunt coil
 * Every coil has Q = 10 at the band centre (61.5 GHz) as a series resistance. The balun's primary is
-* small on purpose, because its magnetizing inductance tunes out the pins' capacitance.
+* small on purpose, because its magnetizing inductance tunes out the pins' capacitance. The secondary
+* was tuned to the extracted core for the highest worst-case gain over RF 57 to 66 GHz and IF 7 GHz.
 .subckt rf_network src rf_p rf_n gnd
 Lpri src pri 67.4p
 Rpri pri gnd 2.6
-Lsec sec_p sec_mid 93.6p
-Rsec sec_mid sec_n 3.62
+Lsec sec_p sec_mid 105.5p
+Rsec sec_mid sec_n 4.08
 Kbal Lpri Lsec 0.8
 Cline1 sec_p gnd 1.3f
 Lline1 sec_p line_p 6.5p

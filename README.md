@@ -65,19 +65,25 @@ You need the tools below on PATH and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 | Tool | Used for |
 |---|---|
-| signoff | the project's sign-off: runs every bench at every corner and holds each figure to its limit |
+| signoff | the project's sign-off: checks the drawn core, runs every bench at every corner and holds each figure to its limit |
 | ngspice 45 with the kit's OSDI models | every bench |
+| KLayout 0.30 with the kit's PCells | drawing the core (layout/zinshm.py) |
 | Python 3 with numpy | the extractors in measure/ |
-| make | the two commands below |
+| Tcl 8.6 | the crossing runs |
+| make | the commands below |
 
-The main job runs the mix bench at typical and prints the conversion gain:
+The main job draws the core and runs the mix bench at typical on its extracted netlist:
 
     make mix
 
-The test command runs everything that CI runs: the extractor tests, the whole `signoff run`, and
-the list of open items:
+The test command runs everything that CI runs: the extractor tests, the drawing of the core, the
+whole `signoff run` of both configurations, and the list of open items:
 
     make test
+
+`make layout` draws the core into build/gds/zinshm.gds, and `make layout-png` also redraws
+doc/layout.png. `make crossings` runs the block benches at the crossings of runs/crossings.md and
+writes its tables to build/crossings.md. Neither is part of CI.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list, and SIGNOFF FAIL means that something failed
@@ -88,11 +94,13 @@ that is not. `.ci/run` installs what it uses and calls `make test`.
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: zinshm_doubler, zinshm_rfpair, zinshm_ifbuf, zinshm_bias, and zinshm.spice that assembles them (the wire loads come from the extracted layout) |
-| benches/ | the ngspice decks that signoff runs (mix, gain, compression, ifresp, leakage, supply, s22, stability, noise), the shared testbench pieces (testbench.spice, tones.spice, if_ports.spice), the bench networks, and the block benches block_bias and block_ifbuf, which no row uses (run one with `signoff sim signoff/zinshm.toml block_bias --corner tt`) |
+| benches/ | the ngspice decks that signoff runs (mix, gain, compression, ifresp, leakage, supply, ramp, s22, stability, noise), the shared testbench pieces (testbench.spice, tones.spice, if_ports.spice), the bench networks, and the block benches block_bias and block_ifbuf, which no row uses (run one with `signoff sim signoff/zinshm.toml block_bias --corner tt`) |
 | measure/ | the numpy extractors that turn transient records into figures |
 | tests/ | the extractor tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the copy of the locked limits, the configuration zinshm.toml, and the pending list |
-| doc/ | the design review table and the notes on design failures |
+| layout/ | zinshm.py, the script that draws the core from the kit's PCells, and plot.py, which makes doc/layout.png |
+| signoff/ | the copies of the locked limits, the configurations zinshm_core.toml (the drawn core: DRC, LVS, extraction, mix) and zinshm.toml (every row, on the extracted core), and the pending list |
+| runs/ | the recorded attempts at missed rows, the crossing runs and their configuration, and the emitter inductance run |
+| doc/ | the design review table, the notes on design failures, and the layout picture |
 
 ## Bench conditions
 
@@ -103,10 +111,10 @@ from their differential voltage. The reference current is 100 uA from vcc with 1
 
 | Part | Value |
 |---|---|
-| RF balun | 67.4 pH primary, 93.6 pH floating secondary, coupling 0.8 |
+| RF balun | 67.4 pH primary, 105.5 pH floating secondary, coupling 0.8 |
 | RF series line | 6.5 pH with 1.3 fF at each end, a side |
 | RF shunt coil | 1.1 nH across rf_p and rf_n |
-| LO balun | 300 pH primary, 1.2 nH floating secondary, coupling 0.8 |
+| LO balun | 300 pH primary, 1.7 nH floating secondary, coupling 0.8 |
 | LO series line | 46.7 pH with 9.3 fF at each end, a side |
 | LO shunt coil | 2 nH across lo_p and lo_n |
 
