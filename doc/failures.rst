@@ -149,3 +149,12 @@ Layout slips found by DRC and LVS
    landed on their runs, the follower collector feed shorted to both input-follower emitters where
    Metal4 lines crossed, an rf_bias capacitor left open, and the doubler emitter node in two pieces.
    Each was mended in layout/zinshm.py.
+
+Conversion gain of the drawn core at slow_hot_fast_rc
+   Even with less capacitance at node x, the extracted core gave only 0.5 dB on the mix bench at
+   slow_hot_fast_rc and about 0.2 dB at IF 7 GHz, against 1.6 dB on the schematic without wire
+   loads, because the drawn pins and emitters changed the RF input against the bench network. The
+   LO termination went from 200 to 283 ohm with the bench balun stepping up to it, which gave about
+   0.45 dB at every IF point, and the RF balun secondary was tuned to the extracted core (93.6 to
+   105.5 pH). The doubler bypass went to 0.1 pF, because the larger LO swing raised the follower VCE
+   at slow_cold to 1.51 V with 0.2 pF.

@@ -41,7 +41,7 @@ def main():
 
     # copy the run folder that signoff wrote
     source = os.path.join(options.build, "spec", options.bench, options.corner)
-    target = os.path.join("build", "emitter_inductance", options.bench, options.corner)
+    target = os.path.join("build", "emitter_inductance", f"{options.bench}_{options.picohenry:g}pH", options.corner)
     if not os.path.isfile(os.path.join(source, "run.sp")):
         raise SystemExit(f"error: no run folder {source}: run signoff first")
     shutil.rmtree(target, ignore_errors=True)

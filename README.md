@@ -24,35 +24,45 @@ network fed by a 100 uA reference current biases the whole core. The core is dra
 
 ## Results
 
-Figures from `signoff run signoff/zinshm.toml` on the schematic with estimated wire loads, over the
-corners tt, slow_cold, slow_hot and fast_hot, run on 2026-12-21 with signoff 1.6c on commit
-25433be (the design has not changed since). `.ci/run` on a clean clone of the commit that added
-this table gave the same verdict. The core is not drawn yet, so no figure is extracted. Every figure below comes
-from the transistor netlist (schematic), none from a model.
+Figures from `make test` on commit 02fb071, run on 2026-12-22 with signoff 1.6c: `signoff run
+signoff/zinshm_core.toml` (the drawn core) and `signoff run signoff/zinshm.toml` (every row), over
+the corners tt, slow_cold, slow_hot, fast_hot and slow_hot_fast_rc, with the 2LO leakage on 20
+fixed-seed mismatch samples at tt. Every figure is extracted: signoff simulated the netlist that
+Magic extracted from build/gds/zinshm.gds (capacitance only, no wire resistance or inductance),
+and none comes from the schematic or a model. The real-number model is not built yet.
+
+The drawn core (60,294 um2, 1,198 fF of extracted wiring) has zero DRC errors, and LVS matches its
+103 devices and 9 ports. Its own function row gives 1.62 dB at worst, at slow_hot_fast_rc.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| function_tt (conversion gain, RF 60 GHz) | at least 0 dB | 3.96 dB | tt | met |
-| function | at least 0 dB | 1.09 dB | slow_hot | met |
-| conversion_gain, RF 57 to 66 GHz | at least 0 dB | 0.77 dB | slow_hot | met |
-| ip1db | at least -18 dBm | -11.4 dBm | fast_hot | met |
-| if_bandwidth (droop, IF 1 to 7 GHz) | at most 3 dB | 2.67 dB | slow_hot | met |
-| if_peaking | at most 1 dB | 0.10 dB | slow_hot | met |
-| if_return_loss | at most -10 dB | -20.4 dB | slow_hot | met |
-| lo2_leakage, 20 mismatch samples | at most -30 dB | -38.3 dB | tt | met |
-| power | at most 85 mW | 46.2 mW | tt | met |
-| vce_max | at most 1.5 V | 1.34 V | fast_hot | met |
-| stability | at most 0 dB | -0.43 dB | slow_cold | met |
+| function_tt (conversion gain, RF 60 GHz) | at least 0 dB | 6.30 dB | tt | met |
+| function | at least 0 dB | 1.62 dB | slow_hot_fast_rc | met |
+| conversion_gain, RF 57 to 66 GHz | at least 0 dB | 1.34 dB | slow_hot_fast_rc | met |
+| conversion_gain_if_band, IF 1 to 7 GHz | at least 0 dB | 0.54 dB | slow_hot_fast_rc | met |
+| ip1db | at least -18 dBm | -12.1 dBm | fast_hot | met |
+| if_bandwidth (droop, IF 1 to 7 GHz) | at most 3 dB | 2.58 dB | slow_hot | met |
+| if_peaking | at most 1 dB | 0.12 dB | fast_hot | met |
+| if_return_loss | at most -10 dB | -13.2 dB | fast_hot | met |
+| lo2_leakage, 20 mismatch samples | at most -30 dB | -47.0 dB | tt, sample 11 | met |
+| power | at most 85 mW | 54.6 mW | tt | met |
+| vce_max | at most 1.5 V | 1.35 V | fast_hot | met |
+| stability | at most 0 dB | -0.33 dB | slow_cold | met |
 | model_agreement | at most 1 dB | none | | open, no model yet |
-| vce_every_corner (own row) | at most 1.5 V | 1.59 V | slow_cold | open |
-| lv_mos_voltage (own row) | at most 1.32 V | 1.21 V | fast_hot | met |
-| noise_figure (stretch, an estimate) | at most 16 dB | 22.7 dB | slow_hot | missed |
-| gain_typical (stretch) | at least 3 dB | 3.56 dB | tt | met |
+| vce_every_corner (own row) | at most 1.5 V | 1.45 V | slow_cold | met |
+| lv_mos_voltage (own row) | at most 1.32 V | 1.26 V | fast_hot | met |
+| vce_ramp (own row, vcc from 0 in 100 ns) | at most 1.5 V | 1.38 V | slow_cold | met |
+| lv_mos_voltage_ramp (own row) | at most 1.32 V | 1.26 V | fast_hot | met |
+| noise_figure (stretch, an estimate) | at most 16 dB | 30.8 dB | slow_hot | missed |
+| gain_typical (stretch) | at least 3 dB | 5.89 dB | tt | met |
+
+The planted faults were run in the same `make test`: load_length_slip fails function_tt and
+qr2_emitter_count fails LVS, as they must. load_on_wrong_collector stays a listed miss, because its
+record never settles and signoff counts that as a crash, not a catch.
 
 The lv_mos_voltage row bounds the gate-source, gate-drain, drain-source and gate-bulk voltages of
 every sg13_lv device. It does not bound the drain and source junctions to the bulk, which are
-reverse-biased diodes. The bulk of every NMOS is gnd, and the cascode drains of the IF buffer sit
-up to about 1.6 V above it at fast_hot.
+reverse-biased diodes. The bulk of every NMOS is gnd.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench takes
 .noise at the operating point, where the tail sink holds the RF pair at its average bias, and
