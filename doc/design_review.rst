@@ -73,8 +73,8 @@ came from a review of that first circuit, which ran single benches on the schema
      - CI wall time in each closing note
    * - The doubler-to-emitter wires may be 30 um long. At about 0.8 pH/um that is 24 pH in series with each RF emitter, which extraction (capacitance only) does not see.
      - serious
-     - Shown on the mix bench at typical, on the design of commit fb874e8, with an inductor added in series with each RF emitter in a copy of the RF pair: 5.95, 5.79, 5.42 and 4.87 dB of conversion gain at 0, 4, 12 and 24 pH. The layout must hold each emitter path, from the emitter through its degeneration to node x, under 5 um (about 4 pH, 0.16 dB), and the binding rows must be run with the calculated series inductance added to the extracted core.
-     - listed open until the core is drawn
+     - Shown on the mix bench at typical, on the design of commit fb874e8, with an inductor added in series with each RF emitter in a copy of the RF pair: 5.95, 5.79, 5.42 and 4.87 dB of conversion gain at 0, 4, 12 and 24 pH. The drawn paths are 5.46 and 5.92 um on wide metal, 0.92 um over the aim of 5 um, because each RF HBT needs two stacks of two bars. With 4.7 pH added in each emitter of the extracted core (a bound, the thin-wire rate for the longest path) every gain row still holds at slow_hot_fast_rc, the least being 0.41 dB.
+     - runs/emitter_inductance.md
    * - Slow HBTs with fast passives (rppd and MIM at bcs), 2.7 V and 85 C lower the loads to about 204 ohm, and the conversion gain over RF 57 to 66 GHz falls to -0.63 dB (mix bench -0.34 dB) on the schematic.
      - serious
      - That crossing is now the locked corner slow_hot_fast_rc. The RF pair went to Nx=6 with 280 ohm loads and 9 fF neutralization, and the IF buffer's back-match to 19.5 ohm. The signoff run of commit 7c33cc5 gave 1.59 dB there (runs/conversion_gain.md).

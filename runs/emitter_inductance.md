@@ -25,3 +25,21 @@ upper bound the run also takes the design review's thin-wire rate of about 0.8 p
 path alone, 4.7 pH.
 
 ## Run
+
+    python3 runs/emitter_inductance.py BENCH slow_hot_fast_rc PICOHENRY
+
+copies the run folder that `make test` left for BENCH at slow_hot_fast_rc, the worst corner of
+every gain row, puts an inductor between each RF-pair emitter and the rest of its net in that run's
+extracted core, reruns the deck with ngspice and reads the figures with measure/figures.py. It was
+run on the build of commit 02fb071, right after the `make test` whose figures the README gives.
+The 0 pH run repeats that figure exactly, which shows that the copy simulates what signoff did.
+
+| Bench, figure | 0 pH (signoff run) | 1.4 pH | 4.7 pH |
+|---|---|---|---|
+| mix, cg_db (function) | 1.621 dB | 1.586 dB | 1.498 dB |
+| gain, cg_min_db (conversion_gain) | 1.339 dB | | 1.234 dB |
+| ifresp, cg_min_db (conversion_gain_if_band) | 0.540 dB | | 0.408 dB |
+| ifresp, droop_db | 1.081 dB | | 1.090 dB |
+
+Even the 4.7 pH bound costs at most 0.13 dB, and every gain row stays met at slow_hot_fast_rc, the
+least being 0.41 dB at IF 7 GHz. The rows that the README gives do not carry this inductance.
