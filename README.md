@@ -56,6 +56,11 @@ The drawn core (60,294 um2, 1,198 fF of extracted wiring) has zero DRC errors, a
 | noise_figure (stretch, an estimate) | at most 16 dB | 30.8 dB | slow_hot | missed |
 | gain_typical (stretch) | at least 3 dB | 5.89 dB | tt | met |
 
+The extraction gives no inductance. The drawn path from each RF-pair emitter through its
+degeneration to node x is 5.5 to 5.9 um of wide metal. With a bound of 4.7 pH added in series with
+each emitter, every gain row still holds at slow_hot_fast_rc, the least being 0.41 dB at IF 7 GHz
+(runs/emitter_inductance.md).
+
 The planted faults were run in the same `make test`: load_length_slip fails function_tt and
 qr2_emitter_count fails LVS, as they must. load_on_wrong_collector stays a listed miss, because its
 record never settles and signoff counts that as a crash, not a catch.
