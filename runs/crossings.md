@@ -81,3 +81,32 @@ positive.
 Because that input resistance is lowest at fast_hot_low, the whole mixer's stability bench was run
 there once as well (`signoff sim runs/crossings.toml stability --corner fast_hot_low`): -0.36 dB at
 worst, at the RF port in differential mode, and -9.58 dB at the IF pins, so the row holds.
+
+## Extracted core, commit 02fb071
+
+The mix and supply benches again, now on the netlist that Magic extracted from the drawn core
+(`signoff/zinshm.toml` carries the layout), with `tclsh runs/crossings.tcl mix supply` after
+`make layout`. The block benches simulate their blocks' schematics, so they were not run again.
+Every row that these benches carry was met at every crossing.
+
+### mix
+
+| Corner | cg_db | Rows |
+|---|---|---|
+| slow_cold_high | 5.5733 | function_tt met, function met |
+| fast_hot_low | 6.1750 | function_tt met, function met |
+| fast_cold_high | 8.5842 | function_tt met, function met |
+| fast_slow_rc_hot | 8.5101 | function_tt met, function met |
+| fast_slow_rc_cold | 10.7482 | function_tt met, function met |
+| slow_fast_rc_cold | 3.5328 | function_tt met, function met |
+
+### supply
+
+| Corner | pdc_mw | vce_max_v | vmos_max_v | Rows |
+|---|---|---|---|---|
+| slow_cold_high | 56.88 | 1.441 | 1.05 | power met, vce_max met, vce_every_corner met, lv_mos_voltage met |
+| fast_hot_low | 52.21 | 1.228 | 0.9717 | power met, vce_max met, vce_every_corner met, lv_mos_voltage met |
+| fast_cold_high | 60.21 | 1.327 | 1.108 | power met, vce_max met, vce_every_corner met, lv_mos_voltage met |
+| fast_slow_rc_hot | 59.23 | 1.327 | 1.208 | power met, vce_max met, vce_every_corner met, lv_mos_voltage met |
+| fast_slow_rc_cold | 59.89 | 1.44 | 1.05 | power met, vce_max met, vce_every_corner met, lv_mos_voltage met |
+| slow_fast_rc_cold | 49.73 | 1.388 | 0.9726 | power met, vce_max met, vce_every_corner met, lv_mos_voltage met |
