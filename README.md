@@ -34,27 +34,29 @@ and none comes from the schematic or a model. The real-number model is not built
 The drawn core (60,294 um2, 1,198 fF of extracted wiring) has zero DRC errors, and LVS matches its
 103 devices and 9 ports. Its own function row gives 1.62 dB at worst, at slow_hot_fast_rc.
 
-| Row | Limit | Worst | At | Status |
-|---|---|---|---|---|
-| function_tt (conversion gain, RF 60 GHz) | at least 0 dB | 6.30 dB | tt | met |
-| function | at least 0 dB | 1.62 dB | slow_hot_fast_rc | met |
-| conversion_gain, RF 57 to 66 GHz | at least 0 dB | 1.34 dB | slow_hot_fast_rc | met |
-| conversion_gain_if_band, IF 1 to 7 GHz | at least 0 dB | 0.54 dB | slow_hot_fast_rc | met |
-| ip1db | at least -18 dBm | -12.1 dBm | fast_hot | met |
-| if_bandwidth (droop, IF 1 to 7 GHz) | at most 3 dB | 2.58 dB | slow_hot | met |
-| if_peaking | at most 1 dB | 0.12 dB | fast_hot | met |
-| if_return_loss | at most -10 dB | -13.2 dB | fast_hot | met |
-| lo2_leakage, 20 mismatch samples | at most -30 dB | -47.0 dB | tt, sample 11 | met |
-| power | at most 85 mW | 54.6 mW | tt | met |
-| vce_max | at most 1.5 V | 1.35 V | fast_hot | met |
-| stability | at most 0 dB | -0.33 dB | slow_cold | met |
-| model_agreement | at most 1 dB | none | | open, no model yet |
-| vce_every_corner (own row) | at most 1.5 V | 1.45 V | slow_cold | met |
-| lv_mos_voltage (own row) | at most 1.32 V | 1.26 V | fast_hot | met |
-| vce_ramp (own row, vcc from 0 in 100 ns) | at most 1.5 V | 1.38 V | slow_cold | met |
-| lv_mos_voltage_ramp (own row) | at most 1.32 V | 1.26 V | fast_hot | met |
-| noise_figure (stretch, an estimate) | at most 16 dB | 30.8 dB | slow_hot | missed |
-| gain_typical (stretch) | at least 3 dB | 5.89 dB | tt | met |
+![The drawn core, made by layout/plot.py](doc/layout.png)
+
+| Row | Limit | Worst | At | From | Status |
+|---|---|---|---|---|---|
+| function_tt (conversion gain, RF 60 GHz) | at least 0 dB | 6.30 dB | tt | extracted | met |
+| function | at least 0 dB | 1.62 dB | slow_hot_fast_rc | extracted | met |
+| conversion_gain, RF 57 to 66 GHz | at least 0 dB | 1.34 dB | slow_hot_fast_rc | extracted | met |
+| conversion_gain_if_band, IF 1 to 7 GHz | at least 0 dB | 0.54 dB | slow_hot_fast_rc | extracted | met |
+| ip1db | at least -18 dBm | -12.1 dBm | fast_hot | extracted | met |
+| if_bandwidth (droop, IF 1 to 7 GHz) | at most 3 dB | 2.58 dB | slow_hot | extracted | met |
+| if_peaking | at most 1 dB | 0.12 dB | fast_hot | extracted | met |
+| if_return_loss | at most -10 dB | -13.2 dB | fast_hot | extracted | met |
+| lo2_leakage, 20 mismatch samples | at most -30 dB | -47.0 dB | tt, sample 11 | extracted | met |
+| power | at most 85 mW | 54.6 mW | tt | extracted | met |
+| vce_max | at most 1.5 V | 1.35 V | fast_hot | extracted | met |
+| stability | at most 0 dB | -0.33 dB | slow_cold | extracted | met |
+| model_agreement | at most 1 dB | none | | none | open, no model yet |
+| vce_every_corner (own row) | at most 1.5 V | 1.45 V | slow_cold | extracted | met |
+| lv_mos_voltage (own row) | at most 1.32 V | 1.26 V | fast_hot | extracted | met |
+| vce_ramp (own row, vcc from 0 in 100 ns) | at most 1.5 V | 1.38 V | slow_cold | extracted | met |
+| lv_mos_voltage_ramp (own row) | at most 1.32 V | 1.26 V | fast_hot | extracted | met |
+| noise_figure (stretch, an estimate) | at most 16 dB | 30.8 dB | slow_hot | extracted | missed |
+| gain_typical (stretch) | at least 3 dB | 5.89 dB | tt | extracted | met |
 
 The extraction gives no inductance. The drawn path from each RF-pair emitter through its
 degeneration to node x is 5.5 to 5.9 um of wide metal. With a bound of 4.7 pH added in series with
