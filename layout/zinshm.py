@@ -72,13 +72,6 @@ def via_row(via, x0, x1, y, pitch=0.48):
         cut(via, start + index * pitch, y)
 
 
-def via_column(via, x, y0, y1, pitch=0.48):
-    count = max(1, int((y1 - y0 - 0.19) / pitch) + 1)
-    start = (y0 + y1) / 2 - (count - 1) * pitch / 2
-    for index in range(count):
-        cut(via, x, start + index * pitch)
-
-
 def label(name, layer, x, y):
     number, _ = LAYERS[layer]
     top.shapes(layout.layer(number, 25)).insert(pya.DText(name, x, y))
