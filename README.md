@@ -30,8 +30,8 @@ the corners tt, slow_cold, slow_hot, fast_hot and slow_hot_fast_rc, with the 2LO
 fixed-seed mismatch samples at tt. Every figure is extracted: signoff simulated the netlist that
 Magic extracted from build/gds/zinshm.gds (capacitance only, no wire resistance or inductance),
 and none comes from the schematic or a model. The real-number model is not built yet. `.ci/run` on a
-clean clone of commit f4c28ce, which changed no circuit, bench or layout since 02fb071, gave the same
-figures and verdicts (SIGNOFF PASS for the drawn core, SIGNOFF OPEN for zinshm) in 28 minutes on
+clean clone of commit fd72706, which changed no circuit, bench or drawn shape since 02fb071, gave the
+same figures and verdicts (SIGNOFF PASS for the drawn core, SIGNOFF OPEN for zinshm) in 32 minutes on
 8 cores.
 
 The drawn core (60,294 um2, 1,198 fF of extracted wiring) has zero DRC errors, and LVS matches its
