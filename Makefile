@@ -26,9 +26,18 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-# run every configuration, even after one fails
+# run every configuration at once, even after one fails, and print each log as it ends
 signoff: layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build; pids=""; \
+	for config in $(CONFIGS); do \
+		echo "signoff: starting $$config, log in build/$$(basename $$config .toml).log"; \
+		signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; set -- $(CONFIGS); \
+	for pid in $$pids; do \
+		wait $$pid || status=1; cat build/$$(basename $$1 .toml).log; shift; \
+	done; \
+	exit $$status
 
 # crossing runs, outside CI
 crossings: layout

@@ -9,6 +9,7 @@ RF_PAIR_EMITTERS = 6
 DOUBLER_EMITTERS = 8
 LOAD_LENGTH = 4.3
 DEGENERATION_LENGTH = 0.5
+DEGENERATION_WIDTH = 20
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
@@ -309,9 +310,14 @@ def bar_stack(x, edge, direction):
         near = start + direction * index * (length + 1.1)
         bodies.append(tuple(sorted((near, near + direction * length))))
     for body in bodies:
-        rppd(x, body[0], 20, length)
+        rppd(x, body[0], DEGENERATION_WIDTH, length)
     low, high = sorted(bodies)
-    return [(low[0] - 0.43, low[0] - 0.13), (low[1] + 0.13, high[0] - 0.13), (high[1] + 0.13, high[1] + 0.43)]
+    rows = [(low[0] - 0.43, low[0] - 0.13), (low[1] + 0.13, high[0] - 0.13), (high[1] + 0.13, high[1] + 0.43)]
+
+    # Draw the x rows across the whole 20 um band
+    for row in (rows[0], rows[2]):
+        box("Metal1", x + 0.02, row[0], x + 19.98, row[1])
+    return rows
 
 
 # Degenerate each emitter into node x, two bars below the HBT and two above

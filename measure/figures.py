@@ -13,7 +13,7 @@ import tones
 
 IF_LOAD = 100.0
 KEYS = ("frf", "flo", "prf", "plo")
-BENCHES = ("mix", "gain", "compression", "ifresp", "leakage", "noise")
+BENCHES = ("mix", "gain", "compression", "ifresp", "leakage", "noise", "records")
 BOLTZMANN = 1.380649e-23
 RF_SOURCE = 50.0
 
@@ -231,6 +231,21 @@ def noise_estimate(folder, record, settle, kelvin):
             "if_noise_dbm_hz": 10 * math.log10(direct / 1e-3)}
 
 
+def record_figures(records, settle):
+    """Each record's own figure, named by its file: the conversion gain, or the 2LO level of an LO-only record."""
+    figures = {}
+    for record in records:
+        stem = os.path.splitext(record["name"])[0]
+        if not stem.isidentifier() or f"{stem}.cg_db" in figures or f"{stem}.lo2_rel_db" in figures:
+            raise MeasureError(f"{record['name']}: the record needs a unique plain name")
+        if "frf" in record:
+            figures[f"{stem}.cg_db"] = conversion_gain(record, settle)
+        else:
+            lo2_dbm = 10 * math.log10(leakage_power(record, settle) / 1e-3)
+            figures[f"{stem}.lo2_rel_db"] = lo2_dbm - record["plo"]
+    return figures
+
+
 def figures_for(bench, folder, settle, kelvin=None):
     records = read_records(folder)
     if bench in ("mix", "leakage", "noise") and len(records) != 1:
@@ -245,6 +260,9 @@ def figures_for(bench, folder, settle, kelvin=None):
         if kelvin is None:
             raise MeasureError("noise needs the temperature: give --temp or set SIGNOFF_TEMP")
         return noise_estimate(folder, records[0], settle, kelvin)
+
+    if bench == "records":
+        return record_figures(records, settle)
 
     gains = [conversion_gain(record, settle) for record in records]
     if bench == "mix":

@@ -499,6 +499,30 @@ class LeakageTest(MeasureCase):
         self.fails("leakage", "not positive", "lo29.raw")
 
 
+class RecordsTest(MeasureCase):
+    leakage_case = LeakageTest.leakage_case
+
+    def test_each_record(self):
+        """gain and 2LO records in one folder read each under its own name, in either order"""
+        self.leakage_case(name="lo2.raw")
+        lines = [self.mixer_case("fit58.raw", 58e9, 28e9, -30, 4.0), "lo2.raw flo=29e9 plo=5",
+                 self.mixer_case("comp62.raw", 62e9, 30e9, -14, 2.5)]
+        for order in (lines, lines[::-1]):
+            write_records(self.folder, order)
+            figures = self.figures("records")
+            self.report(", ".join(f"{name} {value:.4f}" for name, value in sorted(figures.items())))
+            self.assertEqual(set(figures), {"fit58.cg_db", "comp62.cg_db", "lo2.lo2_rel_db"})
+            self.assertAlmostEqual(figures["fit58.cg_db"], 4.0, delta=0.01)
+            self.assertAlmostEqual(figures["comp62.cg_db"], 2.5, delta=0.01)
+            self.assertAlmostEqual(figures["lo2.lo2_rel_db"], -35, delta=0.01)
+
+    def test_shared_name(self):
+        """two records under one name fail"""
+        self.leakage_case(name="lo2.raw")
+        write_records(self.folder, [self.mixer_case("lo2.raw", 58e9, 28e9, -30, 4.0), "lo2.raw flo=29e9 plo=5"])
+        self.fails("records", "unique")
+
+
 class NoiseTest(MeasureCase):
     BOLTZMANN = 1.380649e-23
 
