@@ -1,11 +1,13 @@
-* zinshm supply ramp bench, vcc from 0 in 100 ns with the LO and RF off
+* zinshm supply ramp bench, vcc and the reference from 0 in 100 ns with the LO and RF off
 .include network.spice
 .include ../cells/zinshm.spice
 
-* testbench circuit with a ramped supply
-* This repeats testbench.spice, because a second source cannot sit across its fixed Vvcc.
+* testbench circuit with a ramped supply and reference
+* This repeats testbench.spice, because a second source cannot sit across its fixed Vvcc. The reference
+* ramps with vcc, as from a bandgap on the same rail, in place of iref_source.
 Vvcc vcc 0 pwl(0 0 100n {vdd})
-Xref vcc iref iref_source
+Iref vcc iref pwl(0 0 100n 100u)
+Rref vcc iref 1meg
 Rrf rf_src rf_in 50
 Xrfnet rf_in rf_np rf_nn 0 rf_network
 Vrfp rf_np rf_p 0
