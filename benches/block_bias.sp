@@ -30,6 +30,7 @@ XQPROBE probe_collector probe_base 0 0 npn13G2 Nx=8
 save vcc iref nbias cas_g rf_bias lo_bias probe_base vsupply#branch
 + x1.half
 + x1.lo_sink x1.lo_cascode x1.lo_gate x1.lo_top x1.lo_mid x1.lo_foot x1.lo_collector x1.lo_follower_sink
++ x1.lo_input_source x1.lo_output_source x1.lo_feed
 
 echo "running transient"
 tran 5p 16n
@@ -83,6 +84,8 @@ let vce = vecmax(v(rf_bias) - v(x1.half))
 let vce = max(vce, vecmax(v(x1.lo_top) - v(x1.lo_mid)))
 let vce = max(vce, vecmax(v(x1.lo_mid) - v(x1.lo_foot)))
 let vce = max(vce, vecmax(v(x1.lo_collector) - v(lo_bias)))
+let vce = max(vce, vecmax(v(vcc) - v(x1.lo_feed)))
+let vce = max(vce, vecmax(v(x1.lo_gate) - v(x1.lo_cascode)))
 
 * largest sg13_lv voltage between gate, drain, source and bulk over the run
 let mos = vecmax(abs(v(nbias)))
@@ -94,8 +97,9 @@ let mos = max(mos, vecmax(abs(v(cas_g) - v(x1.lo_cascode))))
 let mos = max(mos, vecmax(abs(v(x1.lo_cascode) - v(x1.lo_sink))))
 let mos = max(mos, vecmax(abs(v(x1.lo_follower_sink))))
 let mos = max(mos, vecmax(abs(v(x1.lo_follower_sink) - v(nbias))))
-let mos = max(mos, vecmax(abs(v(vcc) - v(x1.lo_gate))))
-let mos = max(mos, vecmax(abs(v(vcc) - v(x1.lo_top))))
+let mos = max(mos, vecmax(abs(v(x1.lo_input_source) - v(x1.lo_gate))))
+let mos = max(mos, vecmax(abs(v(x1.lo_output_source) - v(x1.lo_gate))))
+let mos = max(mos, vecmax(abs(v(x1.lo_output_source) - v(x1.lo_top))))
 let mos = max(mos, vecmax(abs(v(x1.lo_gate) - v(x1.lo_top))))
 
 * settling to 5 mV after each step, worst output

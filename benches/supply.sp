@@ -18,6 +18,7 @@ save vcc vvcc#branch xdut.x xdut.c_p xdut.c_n xdut.nbias xdut.cas_g xdut.rf_bias
 + xdut.xifbuf.e1_p xdut.xifbuf.e1_n xdut.xifbuf.d1_p xdut.xifbuf.d1_n xdut.xifbuf.s1_p xdut.xifbuf.s1_n
 + xdut.xbias.half xdut.xbias.lo_top xdut.xbias.lo_mid xdut.xbias.lo_foot xdut.xbias.lo_collector
 + xdut.xbias.lo_sink xdut.xbias.lo_cascode xdut.xbias.lo_gate xdut.xbias.lo_follower_sink
++ xdut.xbias.lo_input_source xdut.xbias.lo_output_source xdut.xbias.lo_feed
 tran 0.25p 5.5n 0 0.25p
 
 * power with the LO at +5 dBm, over 29 whole LO periods
@@ -36,6 +37,8 @@ let vce = max(vce, vecmax(v(xdut.rf_bias) - v(xdut.xbias.half)))
 let vce = max(vce, vecmax(v(xdut.xbias.lo_top) - v(xdut.xbias.lo_mid)))
 let vce = max(vce, vecmax(v(xdut.xbias.lo_mid) - v(xdut.xbias.lo_foot)))
 let vce = max(vce, vecmax(v(xdut.xbias.lo_collector) - v(xdut.lo_bias)))
+let vce = max(vce, vecmax(v(vcc) - v(xdut.xbias.lo_feed)))
+let vce = max(vce, vecmax(v(xdut.xbias.lo_gate) - v(xdut.xbias.lo_cascode)))
 let vce_max_v = vce
 
 * sg13_lv terminal voltages from t = 0
@@ -52,8 +55,8 @@ let mos = max(mos, vecmax(vmos(v(xdut.nbias), v(xdut.nbias), 0, 0)))
 let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_sink), v(xdut.nbias), 0, 0)))
 let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_cascode), v(xdut.cas_g), v(xdut.xbias.lo_sink), 0)))
 let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_follower_sink), v(xdut.nbias), 0, 0)))
-let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_gate), v(xdut.xbias.lo_gate), v(vcc), v(vcc))))
-let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_top), v(xdut.xbias.lo_gate), v(vcc), v(vcc))))
+let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_gate), v(xdut.xbias.lo_gate), v(xdut.xbias.lo_input_source), v(xdut.xbias.lo_output_source))))
+let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_top), v(xdut.xbias.lo_gate), v(xdut.xbias.lo_output_source), v(xdut.xbias.lo_output_source))))
 let vmos_max_v = mos
 
 print pdc_mw vce_max_v vmos_max_v

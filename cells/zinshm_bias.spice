@@ -45,11 +45,16 @@ XCRG rf_bias gnd cap_cmim w=20u l=20u m=1                                       
 XCRV rf_bias vcc cap_cmim w=20u l=20u m=1                                                          ; 0.6 pF, rf_bias follows vcc/2 on steps
 
 * lo_bias mirror
+* The mirror sources sit 0.34 V under vcc, because XMLO would otherwise hold 1.26 V drain to source at fast_hot
+* and pass 1.32 V while its current builds at power-up. The shared well sits on XMLO's source, so the drop does
+* not add to the gate-bulk voltage.
 XMLR lo_sink nbias gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u m=1     ; 1 unit, 51 uA
 XMLC lo_cascode cas_g lo_sink gnd sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u m=1 ; holds the sink VDS near the reference
-XRLR lo_gate lo_cascode gnd rppd w=1u l=62u b=0 m=1                                                ; 0.8 V drop holds the cascode under 1.32 V
-XMLM lo_gate lo_gate vcc vcc sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u m=1  ; 2 fingers of 5 um
-XMLO lo_top lo_gate vcc vcc sg13_lv_pmos w=75u l=1u ng=5 as=16.5p ad=16.5p ps=92.2u pd=92.2u m=1     ; 7.5 x 51 uA
+XQLR lo_gate lo_gate lo_cascode gnd npn13G2 Nx=1                                                   ; 0.77 V, and 0.67 V at 1 uA, holds the cascode under 1.32 V at any current
+XRSM vcc lo_input_source gnd rppd w=1u l=29u b=0 m=1                                               ; 7.5 kohm, 0.34 V at typical
+XMLM lo_gate lo_gate lo_input_source lo_output_source sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u m=1 ; 2 fingers of 5 um
+XRSO vcc lo_output_source gnd rppd w=4u l=15.4u b=0 m=1                                            ; 1.0 kohm, the drop of XRSM at the mirrored current
+XMLO lo_top lo_gate lo_output_source lo_output_source sg13_lv_pmos w=75u l=1u ng=5 as=16.5p ad=16.5p ps=92.2u pd=92.2u m=1 ; 7.5 x 51 uA
 
 * lo_bias stack and follower
 XQD1 lo_top lo_top lo_mid gnd npn13G2 Nx=1                                                         ; 389 uA, the density of Nx=8 at 3 mA
@@ -59,7 +64,8 @@ XRSH lo_foot gnd gnd rppd w=4u l=11.6u b=0 m=1                                  
 * Otherwise lo_bias stays near 0 V while the follower collector rises with vcc.
 XCLT lo_top vcc cap_cmim w=20u l=20u m=1                                                           ; 0.6 pF holds the follower base
 XQF lo_collector lo_top lo_bias gnd npn13G2 Nx=2                                                   ; 205 uA, about 150 ohm out
-XRCF vcc lo_collector gnd rppd w=1u l=13.3u b=0 m=1                                                ; 0.75 V drop holds VCE under 1.5 V
+XQCF vcc vcc lo_feed gnd npn13G2 Nx=1                                                              ; 0.81 V, and 0.67 V at 1 uA, holds VCE under 1.5 V while the current builds
+XRCF lo_feed lo_collector gnd rppd w=1u l=3.5u b=0 m=1                                             ; 0.2 V more at 205 uA, leaves 0.5 V VCE at slow_cold
 XRLF lo_bias lo_follower_sink gnd rppd w=1u l=11.5u b=0 m=1                                        ; 0.6 V drop brings the sink VDS near the reference
 XMLF lo_follower_sink nbias gnd gnd sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u m=1 ; 4 units, 205 uA
 XCLB1 lo_bias gnd cap_cmim w=40u l=40u m=1                                                         ; 2.4 pF

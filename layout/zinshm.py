@@ -670,11 +670,20 @@ vwire("TopMetal2", -58.5, -27.78, VCC_STRAP[0] + 1.0, width=2.0)
 
 # Build the lo_bias follower
 follower_lo = npn(-70.0, -5.0, 2)
-lo_feed = rppd(-64.5, -1.0, 1, 13.3)
+lo_feed = rppd(-64.5, -1.0, 1, 3.5)
 box("Metal1", -68.2, -3.98, -63.52, -3.54)
 box("Metal1", -64.48, -3.98, -63.52, -1.13)
-stack("Metal1", "TopMetal2", -64.0, 12.58)
-vwire("TopMetal2", -64.0, 11.58, VCC_STRAP[0] + 1.0, width=2.0)
+
+# Feed the collector resistor from vcc through a diode
+feed_diode = npn(-64.0, 7.8, 1)
+box("Metal1", -65.8, 6.54, -64.9, 6.78)
+box("Metal1", -65.8, 8.82, -64.9, 9.26)
+box("Metal1", -65.8, 6.54, -65.4, 9.26)
+cut("Via1", -64.0, 2.78)
+vwire("Metal2", -64.0, 2.63, 7.2)
+box("Metal1", -64.5, 8.82, -63.5, 12.9)
+stack("Metal1", "TopMetal2", -64.0, 12.5)
+vwire("TopMetal2", -64.0, 11.5, VCC_STRAP[0] + 1.0, width=2.0)
 box("Metal2", -68.2, -5.785, -61.15, -5.3)
 stack("Metal2", "Metal3", -61.5, -5.54)
 lo_drop = rppd(-62.0, -20.0, 1, 11.5)
@@ -714,35 +723,41 @@ box("Metal1", -92.3, 7.43, -89.6, 7.69)
 vwire("Metal2", -93.47, 7.31, 10.8, width=0.36)
 cut("Via1", -93.47, 7.56)
 
-# Tie both sources to the n-tap above the mirror
+# Tie the well to the output source at the n-tap above the mirror
 ntap(-96.0, 24.35, -83.0, 25.35)
-box("Metal1", -95.9, mirror_in["S"][1], mirror_in["S"][2], mirror_in["S"][3])
-box("Metal1", -95.95, mirror_in["S"][1], -95.25, 24.5)
 box("Metal1", mirror_out["S"][0], mirror_out["S"][1], mirror_out["S"][2], 24.5)
 box("NWell", -97.0, 6.6, -81.5, 26.7)
 
-# Drop vcc beside the mirror, clear of the capacitor plates above
-box("Metal1", -91.35, 18.6, -90.65, 24.5)
-for x in (-95.6, -91.0):
-    stack("Metal1", "TopMetal2", x, 19.0)
+# Degenerate the output source right of the well
+output_degeneration = rppd(-77.0, 8.0, 4, 15.4)
+box("Metal1", -84.4, 23.53, -76.98, 23.83)
+stack("Metal1", "TopMetal2", -75.0, 7.72)
+vwire("TopMetal2", -75.0, 6.72, VCC_STRAP[0] + 1.0, width=2.0)
+
+# Degenerate the input source left of the well
+input_degeneration = rppd(-100.5, -15.4, 1, 29)
+box("Metal1", -100.48, mirror_in["S"][1], mirror_in["S"][2], 14.03)
+stack("Metal1", "TopMetal2", -100.0, -15.68)
+vwire("TopMetal2", -100.0, -16.68, VCC_STRAP[0] + 1.0, width=2.0)
 
 # Take lo_top from the mirror drain
 hwire("Metal2", mirror_out["D"][0], -77.45, centre_of(mirror_out["D"])[1])
 stack("Metal2", "Metal3", -77.8, centre_of(mirror_out["D"])[1])
 
-# Add the gate resistor and cascoded sink
-gate_drop = rppd(-99.5, -41.0, 1, 62)
-cut("Via1", -99.0, 21.28)
-vwire("Metal2", -99.0, 7.31, 21.43)
-hwire("Metal2", -99.25, -93.29, 7.56)
+# Drop from the mirror gate to the cascode through a diode
+gate_diode = npn(-94.5, 0.0, 1)
+box("Metal1", -96.3, -1.26, -95.4, -1.02)
+box("Metal1", -96.3, 1.02, -95.4, 1.46)
+box("Metal1", -96.3, -1.26, -95.9, 1.46)
+box("Metal1", -94.3, 1.02, -93.9, 7.69)
+
+# Add the cascoded sink
 lo_cascode = mos("nmos", -96.0, -37.0, 5, 0.5, 1)
 lo_sink = mos("nmos", -92.0, -37.0, 5, 1, 1)
 box("Metal1", -97.2, -37.57, -95.16, -37.31)
 stack("Metal1", "Metal3", -96.9, -37.44)
 vwire("Metal3", -96.9, CAS_G_Y - 0.25, -37.44)
-vwire("Metal2", -94.97, -41.28 - 0.25, -34.5, width=0.36)
-hwire("Metal2", -99.25, -94.97, -41.28)
-cut("Via1", -99.0, -41.28)
+vwire("Metal2", -94.97, -34.5, 0.0, width=0.36)
 box("Metal1", -95.93, -31.65, -93.0, -31.05)
 cut("Via1", -93.3, -31.35)
 box("Metal2", -93.55, -34.8, -90.29, -31.1)
