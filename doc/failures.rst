@@ -158,3 +158,20 @@ Conversion gain of the drawn core at slow_hot_fast_rc
    0.45 dB at every IF point, and the RF balun secondary was tuned to the extracted core (93.6 to
    105.5 pH). The doubler bypass went to 0.1 pF, because the larger LO swing raised the follower VCE
    at slow_cold to 1.51 V with 0.2 pF.
+
+lo_bias follower and mirror with a reference that ramps with vcc
+   With the reference current ramped from 0 together with vcc in 100 ns, the lo_bias follower
+   reached 1.67 V collector to emitter, XMLO 1.38 V drain to source and the lo_bias cascode 1.34 V
+   at fast_hot, and the cascode 1.33 V at slow_cold. nbias charges the sink gates from the
+   reference alone and was still 56 mV under its final value at fast_hot when the ramp ended, so
+   the mirror currents were well below their final values, and the resistor drops that held these
+   devices shrank with them. The follower feed is now a diode-connected HBT with 0.2 V of rppd, and the
+   cascode drain hangs one diode under lo_gate in place of the 0.8 V resistor. Both diodes still
+   drop 0.57 V or more at 1 uA. XMLO held 1.26 V even at its final current, and slow_cold leaves no
+   headroom for a diode in its path, so both mirror sources now sit on rppd with 0.34 V across each,
+   and the well sits on XMLO's source. lo_bias moved by 1.7 mV or less at every corner in the
+   block_bias bench, and the block draws at most 2 uA more. The figures before the fix come from
+   ``signoff sim signoff/zinshm.toml ramp --corner fast_hot --schematic`` and the same at
+   slow_cold, at commit c2b36d2. At commit d8fc41f the ramp bench on the extracted core gives
+   1.25 V for the follower and 1.18 V for XMLO at fast_hot, where the worst figures are now
+   1.37 V (doubler) and 1.18 V (XMLO).
