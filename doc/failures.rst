@@ -175,3 +175,26 @@ lo_bias follower and mirror with a reference that ramps with vcc
    slow_cold, at commit c2b36d2. At commit d8fc41f the ramp bench on the extracted core gives
    1.25 V for the follower and 1.18 V for XMLO at fast_hot, where the worst figures are now
    1.37 V (doubler) and 1.18 V (XMLO).
+
+Model compression fitted too low on the curve
+   The first model bench fitted the third-order term from the gain change at -14 dBm, where the
+   extracted core at typical had dropped only 0.14 dB, and the cubic put the 1 dB point at
+   -5.6 dBm against -11.1 dBm from the compression bench. The gain of the core holds flatter than a
+   cubic and then falls faster, so the fit now takes the drive at -11 dBm, inside the spread of the
+   measured 1 dB points (-9.2 to -12.1 dBm). At fast_hot the fit then gives -12.8 dBm against
+   -12.1 dBm. Both figures come from ``signoff sim signoff/zinshm.toml model`` at commit 12bdb15
+   and before it.
+
+Model IF pole drawn as a sampled filter
+   The first model ran the IF through a one-pole filter sampled on its 5 ps grid, and at IF 10 GHz
+   its gain stood 0.035 dB off the pole's equation, which the model testbench's 0.02 dB tolerance
+   refused. The model now applies H = 1 / (1 + j fif / fp) to the IF tone's amplitude and phase.
+
+Degeneration fault drawn into the doubler
+   The model fault was first typed as bars ten times too long (l=5u). The layout script grows the
+   bar stacks with their length, and the longer stacks ran into the doubler, so the faulted core
+   shorted lo_p and lo_n to gnd in LVS and would have been caught for the wrong reason. The fault
+   is now typed as bars 2 um wide in place of 20 um, which is the same tenfold resistance, and the
+   layout script draws the node-x rows across the whole band whatever the bar width. The faulted
+   core then matches its own faulted schematic in LVS, and the model bench at tt gives -3.30 dB
+   of model gain.
