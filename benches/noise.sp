@@ -9,8 +9,14 @@
 .control
 noise v(ifl_p, ifl_n) vrf lin 1 2e9 2e9
 write noise_if.raw onoise_spectrum
+
+* refer the RF band from the RF-pair collectors and from the IF load
+* Only noise that reaches the collectors at 60 GHz is converted to the IF. What the IF buffer and the
+* IF loads make at 60 GHz stays at 60 GHz, so the load-referred figure is written for comparison only.
+noise v(xdut.c_p, xdut.c_n) vrf lin 1 60e9 60e9
+write noise_rf_collectors.raw inoise_spectrum
 noise v(ifl_p, ifl_n) vrf lin 1 60e9 60e9
-write noise_rf.raw inoise_spectrum
+write noise_rf_load.raw inoise_spectrum
 
 save v(ifl_p) v(ifl_n)
 tran 0.25p 4n 0 0.25p

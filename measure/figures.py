@@ -218,16 +218,31 @@ def noise_estimate(folder, record, settle, kelvin):
     """SSB noise figure from the average-bias noise densities and the conversion gain."""
     gain = 10 ** (conversion_gain(record, settle) / 10)
     f_if, onoise = spectrum_value(folder, "noise_if.raw", "onoise_spectrum")
-    f_rf, inoise = spectrum_value(folder, "noise_rf.raw", "inoise_spectrum")
-    if abs(f_if - (record["frf"] - 2 * record["flo"])) > 1 or abs(f_rf - record["frf"]) > 1:
-        raise MeasureError(f"noise taken at {f_if / 1e9:g} and {f_rf / 1e9:g} GHz, not at the record's IF and RF")
+    f_rf, inoise = spectrum_value(folder, "noise_rf_collectors.raw", "inoise_spectrum")
+    f_load, inoise_load = spectrum_value(folder, "noise_rf_load.raw", "inoise_spectrum")
+    if abs(f_if - (record["frf"] - 2 * record["flo"])) > 1 or abs(f_rf - record["frf"]) > 1 \
+            or abs(f_load - record["frf"]) > 1:
+        raise MeasureError(f"noise taken at {f_if / 1e9:g}, {f_rf / 1e9:g} and {f_load / 1e9:g} GHz, "
+                           "not at the record's IF and RF")
+
+    # check the order of the two RF referrals
+    # Every source that reaches the collectors also reaches the IF load through the buffer, which
+    # adds its own noise and that of the loads, so a larger collector-referred density means that
+    # the two files are swapped.
+    if inoise > inoise_load * 1.01:
+        raise MeasureError(f"RF noise referred from the collectors ({inoise:.4g} V/rtHz) exceeds that from "
+                           f"the IF load ({inoise_load:.4g} V/rtHz), the two are swapped")
 
     # Noise reaching the IF load directly, plus the RF and image bands converted with the same gain.
+    # The RF bands count only what reaches the RF-pair collectors, since the IF buffer's and the
+    # loads' own noise at 60 GHz never converts to the IF.
     thermal = BOLTZMANN * kelvin
     direct = onoise ** 2 / IF_LOAD
     factor_rf = inoise ** 2 / (4 * thermal * RF_SOURCE)
+    factor_load = inoise_load ** 2 / (4 * thermal * RF_SOURCE)
     factor = direct / (gain * thermal) + 2 * factor_rf
     return {"nf_ssb_db": 10 * math.log10(factor), "nf_rf_db": 10 * math.log10(factor_rf),
+            "nf_rf_load_db": 10 * math.log10(factor_load),
             "if_noise_dbm_hz": 10 * math.log10(direct / 1e-3)}
 
 

@@ -502,33 +502,48 @@ class LeakageTest(MeasureCase):
 class NoiseTest(MeasureCase):
     BOLTZMANN = 1.380649e-23
 
-    def noise_case(self, f_if=2e9, f_rf=60e9):
-        """Gain 3 dB, RF noise factor 4 and direct IF noise 5 kT G at 300 K, so F = 5 + 2 x 4 = 13."""
+    def noise_case(self, f_if=2e9, f_rf=60e9, collectors=4.0, load=30.0):
+        """Gain 3 dB and direct IF noise 5 kT G at 300 K. With the RF noise factor 4 at the collectors
+        F = 5 + 2 x 4 = 13, and the factor 30 at the IF load must not enter it."""
         record = self.mixer_case("mix.raw", 60e9, 29e9, -30, 3.0)
         write_records(self.folder, [record])
         thermal = self.BOLTZMANN * 300.0
         gain = 10 ** 0.3
         write_raw(os.path.join(self.folder, "noise_if.raw"),
                   {"frequency": np.array([f_if]), "onoise_spectrum": np.array([math.sqrt(100 * 5 * gain * thermal)])})
-        write_raw(os.path.join(self.folder, "noise_rf.raw"),
-                  {"frequency": np.array([f_rf]), "inoise_spectrum": np.array([math.sqrt(4 * 4 * thermal * 50)])})
+        for name, factor in (("noise_rf_collectors.raw", collectors), ("noise_rf_load.raw", load)):
+            write_raw(os.path.join(self.folder, name),
+                      {"frequency": np.array([f_rf]), "inoise_spectrum": np.array([math.sqrt(4 * factor * thermal * 50)])})
 
     def test_known_noise(self):
         """known densities and gain give the SSB noise figure within 0.05 dB"""
         self.noise_case()
         figures = self.figures("noise", "--temp", "26.85")
         expected = 10 * math.log10(13)
-        self.report(f"nf_ssb_db {figures['nf_ssb_db']:.4f} against {expected:.4f}, nf_rf_db {figures['nf_rf_db']:.4f} against 6.0206")
+        self.report(f"nf_ssb_db {figures['nf_ssb_db']:.4f} against {expected:.4f}, nf_rf_db {figures['nf_rf_db']:.4f} "
+                    f"against 6.0206, nf_rf_load_db {figures['nf_rf_load_db']:.4f} against 14.7712")
         self.assertAlmostEqual(figures["nf_ssb_db"], expected, delta=0.05)
         self.assertAlmostEqual(figures["nf_rf_db"], 10 * math.log10(4), delta=0.01)
+        self.assertAlmostEqual(figures["nf_rf_load_db"], 10 * math.log10(30), delta=0.01)
+
+    def test_rf_band_from_collectors(self):
+        """only the collector-referred RF noise enters, whatever the IF load's, and swapped files fail"""
+        for load in (4.0, 30.0, 300.0):
+            self.noise_case(load=load)
+            figures = self.figures("noise", "--temp", "26.85")
+            self.report(f"IF load factor {load:g}: nf_ssb_db {figures['nf_ssb_db']:.4f}")
+            self.assertAlmostEqual(figures["nf_ssb_db"], 10 * math.log10(13), delta=0.05)
+        self.noise_case(collectors=30.0, load=4.0)
+        self.fails("noise", "swapped", options=("--temp", "26.85"))
 
     def test_bad_noise_inputs(self):
         """noise at the wrong frequency, a missing file or no temperature fails"""
         self.noise_case(f_rf=58e9)
         self.fails("noise", "not at the record", options=("--temp", "26.85"))
-        self.noise_case()
-        os.remove(os.path.join(self.folder, "noise_if.raw"))
-        self.fails("noise", "noise_if.raw", options=("--temp", "26.85"))
+        for name in ("noise_if.raw", "noise_rf_collectors.raw", "noise_rf_load.raw"):
+            self.noise_case()
+            os.remove(os.path.join(self.folder, name))
+            self.fails("noise", name, options=("--temp", "26.85"))
         self.noise_case()
         environment = os.environ.pop("SIGNOFF_TEMP", None)
         try:

@@ -40,7 +40,7 @@ The 2LO leakage is the differential power at 2 flo that flows out of the RF pins
 | compression | ip1db_dbm, cg_ref_db | cg_ref_db is the gain at prf -40 dBm. ip1db_dbm is the prf at which the gain first falls 1 dB below it, searched upward from -40 dBm and interpolated linearly in dB between the two records around the crossing |
 | ifresp | droop_db, peaking_db, cg_min_db, cg_ifN_db | with g2 the gain at IF 2 GHz, droop_db is the largest g2 - g and peaking_db the largest g - g2 over the records, and cg_min_db is the lowest g |
 | leakage | lo2_rel_db, lo2_dbm | 2LO power out of the pins, in dBm and relative to plo |
-| noise | nf_ssb_db, nf_rf_db, if_noise_dbm_hz | an estimate of the SSB noise figure, from the mixing record and two .noise results (below) |
+| noise | nf_ssb_db, nf_rf_db, nf_rf_load_db, if_noise_dbm_hz | an estimate of the SSB noise figure, from the mixing record and three .noise results (below) |
 
 Records may come in any order. The compression records must share frf and flo, and the ifresp records must share flo. Two records at the same swept value are an error. So is a missing -40 dBm or IF 2 GHz record, and a compression sweep that never drops by 1 dB.
 
@@ -75,15 +75,27 @@ They write synthetic records with an uneven time step into a temporary folder an
 ## Noise estimate
 
 ngspice has no periodic noise analysis, so the noise bench gives an estimate. Besides its mixing
-record, it writes `noise_if.raw` (onoise_spectrum at the IF, across the differential load) and
-`noise_rf.raw` (inoise_spectrum at the RF, referred to the RF source), both from .noise at the
-operating point, where the RF pair sits at its average bias. With G the conversion gain, k T at the
-corner's temperature (`--temp` in Celsius, or `$SIGNOFF_TEMP`), the 50 ohm source and the 100 ohm
-load, the estimate is
+record, it writes three results of .noise at the operating point, where the RF pair sits at its
+average bias:
 
-    F_rf  = inoise^2 / (4 k T 50)
+| File | Vector | Taken |
+|---|---|---|
+| noise_if.raw | onoise_spectrum | at the IF, across the differential load |
+| noise_rf_collectors.raw | inoise_spectrum | at the RF, output across the RF-pair collectors (c_p, c_n), referred to the RF source |
+| noise_rf_load.raw | inoise_spectrum | at the RF, output across the differential load, referred to the RF source |
+
+With G the conversion gain, k T at the corner's temperature (`--temp` in Celsius, or
+`$SIGNOFF_TEMP`), the 50 ohm source and the 100 ohm load, the estimate is
+
+    F_rf  = inoise_collectors^2 / (4 k T 50)
     F_ssb = (onoise^2 / 100) / (G k T) + 2 F_rf
 
 The first term is the noise that reaches the IF load directly, and the second counts the RF and
-image bands, each converted with the same gain. Both .noise results must be taken at the record's
-IF and RF frequencies.
+image bands, each converted with the same gain. The RF bands are referred from the collectors
+because only noise that reaches the RF pair at 60 GHz is converted by its switched
+transconductance. The IF buffer and the IF loads make noise at 60 GHz as well, but it reaches the
+load at 60 GHz and never appears at the IF, so it must not be referred through the small 60 GHz
+gain of the whole chain. The load-referred figure is printed as nf_rf_load_db, so that you can see
+how much it would add. A collector-referred density more than 1% above the load-referred one means
+the files are swapped and is refused. All three results must be taken at the record's IF and RF
+frequencies.
