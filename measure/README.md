@@ -1,6 +1,6 @@
 # Mixer extractors
 
-The extractors turn the transient records of the mixer benches into figures. A bench deck writes each transient as an ngspice raw file and lists it in `records.txt`. Then `figures.py` reads every record with numpy, takes the tone that the figure needs over windows of whole periods, and prints the figures. The code has three parts: `rawfile.py` reads raw files, `tones.py` holds the tone grid and the phasor, and `figures.py` is the command.
+The extractors turn the transient records of the mixer benches into figures. A bench deck writes each transient as an ngspice raw file and lists it in `records.txt`. Then `figures.py` reads every record with numpy, takes the tone that the figure needs over windows of whole periods, and prints the figures. The code has three parts: `rawfile.py` reads raw files, `tones.py` holds the tone grid and the phasor, and `figures.py` is the command. `multitone.py` reads the multi-tone runs of the IF sweep with the same functions.
 
 ## Running
 
@@ -87,3 +87,24 @@ load, the estimate is
 The first term is the noise that reaches the IF load directly, and the second counts the RF and
 image bands, each converted with the same gain. Both .noise results must be taken at the record's
 IF and RF frequencies.
+
+## Multi-tone records
+
+The IF sweep (results/README.md) drives 13 RF tones in one run. Its deck lists one record a tone in
+`records.txt`, all naming the same raw file and sharing flo, plo and prf. Run
+
+    python3 measure/multitone.py DIR [--settle 2e-9]
+
+The tones sit on a 0.25 GHz grid, so `multitone.py` sets the grid to 0.25 GHz and the figure window
+to 4 ns before it calls the functions of `figures.py`. Every line passes the same settle check as a
+single-tone record, over windows that hold whole periods of every tone in the run.
+
+| Figure | Definition |
+|---|---|
+| cg_ifN_db | conversion gain of the line at IF N GHz (8.25 written 8p25), the line's IF power over the tone's available power |
+| im_margin_db | the weakest line's IF power over that of the strongest bin that holds no line, every 0.25 GHz up to 12 GHz |
+| im_bin_ghz | where that bin is |
+
+A line that fails gets its own error line, `error: IF N GHz: reason`, and the other lines are still
+printed. When im_margin_db is below 40 dB no line is printed, because a line may then carry as much
+intermodulation as the free bins. Either way the exit status is non-zero.
