@@ -4,7 +4,8 @@ CONFIG = signoff/zinshm.toml
 CONFIGS = signoff/zinshm_core.toml signoff/zinshm.toml
 PYTHON ?= python3
 
-.PHONY: mix test unit signoff pending layout layout-png crossings
+.PHONY: mix test unit signoff pending layout layout-png crossings \
+	sweeps lo-sweep if-sweep rf-sweep compression-sweep
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -34,6 +35,22 @@ signoff: layout
 crossings: layout
 	tclsh runs/crossings.tcl > build/crossings.md
 	@echo "wrote build/crossings.md"
+
+# conversion gain sweeps into results/, outside CI, one after another
+sweeps: layout
+	@status=0; for sweep in lo if rf compression; do tclsh runs/sweeps.tcl $$sweep || status=1; done; exit $$status
+
+lo-sweep: layout
+	tclsh runs/sweeps.tcl lo
+
+if-sweep: layout
+	tclsh runs/sweeps.tcl if
+
+rf-sweep: layout
+	tclsh runs/sweeps.tcl rf
+
+compression-sweep: layout
+	tclsh runs/sweeps.tcl compression
 
 pending:
 	@echo "open items (signoff/pending):"
