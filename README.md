@@ -105,6 +105,11 @@ whole `signoff run` of both configurations, and the list of open items:
 doc/layout.png. `make crossings` runs the block benches at the crossings of runs/crossings.md and
 writes its tables to build/crossings.md. Neither is part of CI.
 
+The conversion gain sweeps against LO power, IF, RF and RF power run on the extracted core at tt and
+slow_hot_fast_rc, outside CI, with `make lo-sweep`, `make if-sweep`, `make rf-sweep` and
+`make compression-sweep` (or `make sweeps` for all four). They write their results to results/,
+which results/README.md describes.
+
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list, and SIGNOFF FAIL means that something failed
 that is not. `.ci/run` installs what it uses and calls `make test`.
@@ -114,12 +119,13 @@ that is not. `.ci/run` installs what it uses and calls `make test`.
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: zinshm_doubler, zinshm_rfpair, zinshm_ifbuf, zinshm_bias, and zinshm.spice that assembles them (the wire loads come from the extracted layout) |
-| benches/ | the ngspice decks that signoff runs (mix, gain, compression, ifresp, leakage, supply, ramp, s22, stability, noise), the shared testbench pieces (testbench.spice, tones.spice, if_ports.spice), the bench networks, and the block benches block_bias and block_ifbuf, which no row uses (run one with `signoff sim signoff/zinshm.toml block_bias --corner tt`) |
+| benches/ | the ngspice decks that signoff runs (mix, gain, compression, ifresp, leakage, supply, ramp, s22, stability, noise), the shared testbench pieces (testbench.spice, tones.spice, if_ports.spice), the bench networks, the block benches block_bias and block_ifbuf, which no row uses (run one with `signoff sim signoff/zinshm.toml block_bias --corner tt`), and the sweep benches sweep_point, sweep_rf and sweep_if of runs/sweeps.toml |
 | measure/ | the numpy extractors that turn transient records into figures |
 | tests/ | the extractor tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | layout/ | zinshm.py, the script that draws the core from the kit's PCells, and plot.py, which makes doc/layout.png |
 | signoff/ | the copies of the locked limits, the configurations zinshm_core.toml (the drawn core: DRC, LVS, extraction, mix) and zinshm.toml (every row, on the extracted core), and the pending list |
-| runs/ | the recorded attempts at missed rows, the crossing runs and their configuration, and the emitter inductance run |
+| runs/ | the recorded attempts at missed rows, the crossing runs and their configuration, the emitter inductance run, and the sweep driver with its configuration |
+| results/ | the recorded sweeps of conversion gain and their summary, from runs/sweeps.tcl |
 | doc/ | the design review table, the notes on design failures, and the layout picture |
 
 ## Bench conditions
