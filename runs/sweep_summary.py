@@ -72,10 +72,13 @@ def lo_figures(rows, corner):
     if not points:
         return {}
     peak = max(points, key=lambda row: row["cg_db"])
+    where = f"LO {peak['plo_dbm']:+g} dBm"
+    if peak["plo_dbm"] == max(row["plo_dbm"] for row in points):
+        where += ", the top of the sweep"
     return {"Gain at LO -2 dBm": gain_at(points, "plo_dbm", -2),
             "Gain at LO +5 dBm": gain_at(points, "plo_dbm", 5),
             "Gain at LO +10 dBm": gain_at(points, "plo_dbm", 10),
-            "Peak gain": f"{peak['cg_db']:.2f} dB at LO {peak['plo_dbm']:+g} dBm"}
+            "Peak gain": f"{peak['cg_db']:.2f} dB at {where}"}
 
 
 def if_figures(rows, corner):
@@ -147,7 +150,8 @@ def main():
         record = read_record(os.path.splitext(path)[0] + ".txt")
         rows = read_sweep(path)
         print(f"`{record_value(record, 'command')}` on commit {record_value(record, 'commit')}, "
-              f"{record_value(record, 'date')}, {record_value(record, 'failed')} failed.\n")
+              f"{record_value(record, 'date')}, {record_value(record, 'wall time')} of wall time, "
+              f"{record_value(record, 'failed')} failed.\n")
 
         # one column a corner
         corners = list(dict.fromkeys(row["corner"] for row in rows))

@@ -68,7 +68,7 @@ Every target draws the core first (`make layout`), and rewrites its files and su
 `make sweeps` runs all four one after another, and goes on after a sweep with failed points. A
 target exits non-zero when any point failed, and the file still lists every point. Each target
 keeps three ngspice processes busy, so never run two at once. The wall time of each sweep is in its
-run record. The run folders, with their decks, logs and raw files, are under
+run record, and it grows when other jobs share the machine. The run folders, with their decks, logs and raw files, are under
 build/sweeps/SWEEP/spec/BENCH/, and none of them is committed.
 
 After a change to the design, rerun the sweeps on a clean commit and commit the files here, so the
