@@ -1,0 +1,57 @@
+# Sweep summary
+
+Written by `python3 runs/sweep_summary.py` from the files named below, after each sweep.
+Every figure is taken on the extracted core.
+
+## lo_sweep.csv
+
+`tclsh runs/sweeps.tcl lo` on commit 4e7f21c, 2026-12-22 03:42 UTC, 22.0 min of wall time, 0 of 26 points failed.
+
+| Figure | tt | slow_hot_fast_rc |
+|---|---|---|
+| Gain at LO -2 dBm | 3.61 dB | -1.76 dB |
+| Gain at LO +5 dBm | 6.30 dB | 1.62 dB |
+| Gain at LO +10 dBm | 7.15 dB | 2.62 dB |
+| Peak gain | 7.15 dB at LO +10 dBm, the top of the sweep | 2.62 dB at LO +10 dBm, the top of the sweep |
+
+## if_sweep.csv
+
+`tclsh runs/sweeps.tcl if` on commit 4e7f21c, 2026-12-22 04:04 UTC, 10.7 min of wall time, 0 of 82 points failed.
+
+| Figure | tt | slow_hot_fast_rc |
+|---|---|---|
+| Gain at IF 2 GHz | 6.30 dB | 1.62 dB |
+| Gain at IF 0.5 GHz | 5.62 dB | 0.95 dB |
+| Upper 3 dB point | 9.95 GHz | above 10 GHz |
+| Droop, IF 1 to 7 GHz | 1.22 dB | 1.08 dB |
+| Peaking, IF 1 to 7 GHz | 0.00 dB | 0.00 dB |
+
+- group 1 at tt: strongest free bin (0.25 GHz) 60.6 dB below the weakest line
+- group 2 at tt: strongest free bin (3.5 GHz) 59.1 dB below the weakest line
+- group 3 at tt: strongest free bin (6.75 GHz) 59.1 dB below the weakest line
+- group 1 at slow_hot_fast_rc: strongest free bin (0.25 GHz) 63.0 dB below the weakest line
+- group 2 at slow_hot_fast_rc: strongest free bin (3.5 GHz) 65.1 dB below the weakest line
+- group 3 at slow_hot_fast_rc: strongest free bin (6.75 GHz) 64.7 dB below the weakest line
+- IF 2 GHz at tt: multi-tone -0.003 dB from the single tone (agrees)
+- IF 6 GHz at tt: multi-tone -0.003 dB from the single tone (agrees)
+- IF 2 GHz at slow_hot_fast_rc: multi-tone -0.002 dB from the single tone (agrees)
+- IF 6 GHz at slow_hot_fast_rc: multi-tone -0.006 dB from the single tone (agrees)
+
+## rf_sweep.csv
+
+`tclsh runs/sweeps.tcl rf` on commit 4e7f21c, 2026-12-22 04:15 UTC, 16.9 min of wall time, 0 of 20 points failed.
+
+| Figure | tt | slow_hot_fast_rc |
+|---|---|---|
+| Lowest gain, RF 57 to 66 GHz | 5.89 dB at 57 GHz | 1.34 dB at 57 GHz |
+| Highest gain, RF 57 to 66 GHz | 6.39 dB at 62 GHz | 1.67 dB at 62 GHz |
+
+## compression_sweep.csv
+
+`tclsh runs/sweeps.tcl compression` on commit 4e7f21c, 2026-12-22 04:32 UTC, 15.4 min of wall time, 0 of 24 points failed.
+
+| Figure | tt | slow_hot_fast_rc |
+|---|---|---|
+| Gain at RF -40 dBm | 6.29 dB | 1.62 dB |
+| IP1dB | -11.1 dBm | -9.2 dBm |
+
