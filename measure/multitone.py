@@ -11,7 +11,8 @@ import rawfile
 import tones
 
 # The lines sit 0.25 GHz apart, so every window must hold 4 ns. figures.py reads both constants
-# from tones when it runs, so setting them here is enough.
+# from tones when it runs, so setting them here is enough. Run this module as its own command,
+# because the change holds for everything else in the process.
 tones.GRID = 0.25e9
 tones.FIGURE_WINDOW = 4e-9
 
