@@ -4,18 +4,19 @@ CONFIG = signoff/zinshm.toml
 CONFIGS = signoff/zinshm_core.toml signoff/zinshm.toml
 PYTHON ?= python3
 
-.PHONY: mix test unit signoff pending layout layout-png crossings \
+.PHONY: mix test unit signoff pending layout plots crossings \
 	sweeps lo-sweep if-sweep rf-sweep compression-sweep
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-# core layout and its picture
+# core layout
 layout:
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/zinshm.py
 
-layout-png: layout
-	$(KLAYOUT) -r layout/plot.py
+# datasheet plots from results/ and the layout picture, outside CI
+plots: layout
+	$(PYTHON) doc/plots.py
 
 # conversion gain at typical, on the extracted core
 mix: layout

@@ -24,74 +24,90 @@ set header [need SIGNOFF_HEADER]
 set netlist [need SIGNOFF_NETLIST]
 set corner [need SIGNOFF_CORNER]
 
-# Transistor runs: name, RF, LO, RF power, stop
+# Transistor runs: name, RF, LO, RF power, stop, grouped into one deck a folder
 # The compression run sits near the measured 1 dB points (-9 to -12 dBm), because the gain holds
-# flatter than a cubic below them. check60 is the comparison point and feeds no fit.
+# flatter than a cubic below them. check60 is the comparison point and feeds no fit. An RF power
+# of off runs the LO alone for the 2LO level, with the RF source held at zero into its 50 ohm.
 set drive -11
-set runs [list \
-    {fit58   58e9 28e9 -30 4n} \
-    {fit62   62e9 30e9 -30 4n} \
-    {fit66   66e9 32e9 -30 4n} \
-    {pole65  65e9 29e9 -30 4n} \
-    [list comp62 62e9 30e9 $drive 5n] \
-    {check60 60e9 29e9 -30 4n}]
+set groups [list \
+    {{fit58 58e9 28e9 -30 4n} {fit62 62e9 30e9 -30 4n}} \
+    {{fit66 66e9 32e9 -30 4n} {pole65 65e9 29e9 -30 4n}} \
+    [list [list comp62 62e9 30e9 $drive 5n] {check60 60e9 29e9 -30 4n}] \
+    {{lo2 0 29e9 off 4n}}]
 
-# write the deck
-set deck [open $folder/fit.sp w]
-puts $deck "* zinshm model fit runs at $corner"
-puts $deck ".include $header"
-foreach piece {network.spice testbench.spice tones.spice} {
-    puts $deck ".include $root/benches/$piece"
-}
-puts $deck ".include $netlist"
-puts $deck ".control"
-puts $deck "save v(ifl_p) v(ifl_n) v(rf_p) v(rf_n) i(vrfp) i(vrfn)"
-puts $deck "echo \"\" > records.txt"
-foreach run $runs {
-    lassign $run name frf flo prf stop
-    puts $deck "alterparam frf = $frf"
-    puts $deck "alterparam flo = $flo"
-    puts $deck "alterparam prf = $prf"
-    puts $deck "reset"
-    puts $deck "tran 0.25p $stop 0 0.25p"
-    puts $deck "write $name.raw v(ifl_p) v(ifl_n)"
-    puts $deck "echo \"$name.raw frf=\$&frf flo=\$&flo prf=\$&prf plo=\$&plo\" >> records.txt"
-}
-
-# LO alone for the 2LO level, the RF source held at zero into its 50 ohm
-puts $deck "alterparam flo = 29e9"
-puts $deck "reset"
-puts $deck "alter @vrf\[sin\] = \[ 0 0 60e9 \]"
-puts $deck "tran 0.25p 4n 0 0.25p"
-puts $deck "write lo2.raw v(rf_p) v(rf_n) i(vrfp) i(vrfn)"
-puts $deck "echo \"lo2.raw flo=\$&flo plo=\$&plo\" >> records.txt"
-puts $deck ".endc"
-puts $deck ".end"
-close $deck
-
-# run the transistors
-progress "running [expr {[llength $runs] + 1}] transient runs at $corner"
-cd $folder
-if {[catch {exec ngspice -b fit.sp > fit.log 2>@1} message]} {
-    fail "ngspice failed at $corner: $message (see fit.log)"
-}
-set log [open fit.log]
-set text [read $log]
-close $log
-foreach pattern {{^Error} {[Tt]imestep too small} {doAnalyses:}} {
-    if {[regexp -line $pattern $text line]} { fail "ngspice at $corner: $line" }
-}
-
-# reduce each record
-if {[catch {exec python3 $root/measure/figures.py records $folder} output]} {
-    fail "figures.py: $output"
-}
-array set measured {}
-foreach line [split $output "\n"] {
-    if {![regexp {^(\w+)\.(cg_db|lo2_rel_db) = (\S+)$} $line -> name kind value]} {
-        fail "figures.py printed '$line'"
+proc write_deck {path runs} {
+    global corner header netlist root
+    set deck [open $path w]
+    puts $deck "* zinshm model fit runs at $corner"
+    puts $deck ".include $header"
+    foreach piece {network.spice testbench.spice tones.spice} {
+        puts $deck ".include $root/benches/$piece"
     }
-    set measured($name) $value
+    puts $deck ".include $netlist"
+    puts $deck ".control"
+    puts $deck "save v(ifl_p) v(ifl_n) v(rf_p) v(rf_n) i(vrfp) i(vrfn)"
+    puts $deck "echo \"\" > records.txt"
+    foreach run $runs {
+        lassign $run name frf flo prf stop
+        puts $deck "alterparam flo = $flo"
+        if {$prf eq "off"} {
+            puts $deck "reset"
+            puts $deck "alter @vrf\[sin\] = \[ 0 0 60e9 \]"
+            puts $deck "tran 0.25p $stop 0 0.25p"
+            puts $deck "write $name.raw v(rf_p) v(rf_n) i(vrfp) i(vrfn)"
+            puts $deck "echo \"$name.raw flo=\$&flo plo=\$&plo\" >> records.txt"
+            continue
+        }
+        puts $deck "alterparam frf = $frf"
+        puts $deck "alterparam prf = $prf"
+        puts $deck "reset"
+        puts $deck "tran 0.25p $stop 0 0.25p"
+        puts $deck "write $name.raw v(ifl_p) v(ifl_n)"
+        puts $deck "echo \"$name.raw frf=\$&frf flo=\$&flo prf=\$&prf plo=\$&plo\" >> records.txt"
+    }
+    puts $deck ".endc"
+    puts $deck ".end"
+    close $deck
+}
+
+# run the groups side by side, one ngspice each
+cd $folder
+set parts {}
+set pipes {}
+foreach runs $groups {
+    set part part[llength $parts]
+    file mkdir $part
+    write_deck $part/fit.sp $runs
+    lappend parts $part
+    lappend pipes [open "|sh -c {cd $part && exec ngspice -b fit.sp > fit.log 2>&1}" r]
+}
+progress "running [llength $parts] decks at $corner"
+set failed {}
+foreach pipe $pipes part $parts {
+    if {[catch {close $pipe} message]} { lappend failed "$part: $message" }
+}
+if {[llength $failed] > 0} {
+    fail "ngspice failed at $corner: [join $failed {; }]"
+}
+
+# check each log, then reduce each record
+array set measured {}
+foreach part $parts {
+    set log [open $part/fit.log]
+    set text [read $log]
+    close $log
+    foreach pattern {{^Error} {[Tt]imestep too small} {doAnalyses:}} {
+        if {[regexp -line $pattern $text line]} { fail "ngspice at $corner in $part: $line" }
+    }
+    if {[catch {exec python3 $root/measure/figures.py records $folder/$part} output]} {
+        fail "figures.py in $part: $output"
+    }
+    foreach line [split $output "\n"] {
+        if {![regexp {^(\w+)\.(cg_db|lo2_rel_db) = (\S+)$} $line -> name kind value]} {
+            fail "figures.py printed '$line'"
+        }
+        set measured($name) $value
+    }
 }
 foreach name {fit58 fit62 fit66 pole65 comp62 check60 lo2} {
     if {![info exists measured($name)]} { fail "no figure for $name" }
