@@ -10,9 +10,11 @@ PYTHON ?= python3
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # core layout
+# The kit's PCell library writes and deletes fixed file names in the temporary folder, so each
+# build gets its own, or builds that run at once (the planted faults) break each other.
 layout:
 	mkdir -p build/gds
-	$(KLAYOUT) -r layout/zinshm.py
+	@scratch=$$(mktemp -d); TMPDIR=$$scratch $(KLAYOUT) -r layout/zinshm.py; status=$$?; rm -rf $$scratch; exit $$status
 
 # datasheet plots from results/ and the layout picture, outside CI
 plots: layout

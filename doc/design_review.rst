@@ -6,6 +6,7 @@ model files and working cases by hand. The table keeps each failing case, the fi
 plan or the design, and the row, test or run that covers it. The row on emitter wiring came from a
 second reading of the plan, taken after the first cut of the circuit existed. The seven rows after it
 came from a review of that first circuit, which ran single benches on the schematic to show each case.
+The last four came while the model, the sweeps and the noise estimate were built on the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +95,7 @@ came from a review of that first circuit, which ran single benches on the schema
    * - The gain still rose 0.25 dB for each dB of LO power at +5 dBm, so the doubler is not saturated there.
      - minor
      - No change to the LO drive, because a larger swing at the doubler bases forward-biases their collector junctions at the LO peaks. The gain margin now comes from the RF pair and the IF buffer.
-     - the LO-power sweep, not built yet
+     - the LO-power sweep (results/lo_sweep.csv, `make lo-sweep`)
    * - A 100 ns supply ramp at fast_hot left cas_g at 0.72 V at 200 ns, and the IF and lo_bias cascodes saw 1.73 and 1.95 V.
      - minor
      - The cas_g divider units went from 10.7 kohm to 555 ohm (0.7 mW), and the lo_top capacitor returns to vcc. A ramp bench reads every device from t = 0.
@@ -103,3 +104,19 @@ came from a review of that first circuit, which ran single benches on the schema
      - minor
      - Kept as a listed miss, with a second circuit fault caught by the same row.
      - the pending list
+   * - With the reference current ramped from 0 together with vcc, the lo_bias follower reached 1.67 V and its PMOS source 1.38 V at fast_hot, because the resistor drops that hold them shrink with their currents.
+     - serious
+     - Diode-connected HBTs in the follower feed and under the lo_bias cascode, and rppd under both PMOS sources. The ramp bench ramps the reference with vcc. A reference that arrives after vcc is outside the datasheet's power-up conditions.
+     - vce_ramp, lv_mos_voltage_ramp
+   * - The noise estimate referred the RF and image bands from the IF load, so the IF buffer's and the loads' own noise at 60 GHz, which never converts, counted as RF noise (24.95 dB at tt on the extracted core).
+     - minor
+     - The RF bands are referred from the RF-pair collectors. The estimate at tt is 17.75 dB (runs/noise.md).
+     - noise_figure (stretch), the extractor's noise tests
+   * - The degeneration fault typed as bars ten times too long grows the drawn bar stacks into the doubler, so the faulted core shorts its LO pins and would be caught for the wrong reason.
+     - minor
+     - The fault is typed as bars 2 um wide in place of 20 um, the same tenfold resistance, and the layout script draws the node-x rows across the whole band. The faulted core matches its faulted schematic in LVS.
+     - model_gain, with the planted fault
+   * - The kit's PCell library writes and deletes fixed file names in the temporary folder, so the planted faults' layout builds, which run at once, broke each other.
+     - minor
+     - Each `make layout` runs with its own temporary folder.
+     - the faults check of signoff/zinshm.toml

@@ -198,3 +198,11 @@ Degeneration fault drawn into the doubler
    layout script draws the node-x rows across the whole band whatever the bar width. The faulted
    core then matches its own faulted schematic in LVS, and the model bench at tt gives -3.30 dB
    of model gain.
+
+Planted faults broken by each other's layout builds
+   In the first full run with three layout faults (make signoff on commit c00853d), two fault
+   builds stopped in the kit's PCell library with a missing /tmp/via_stack_code_pre.py and
+   /tmp/ptap1_code_pre.py, and signoff counted both as builds that failed, not as catches. The
+   library writes each preprocessed PCell module under a fixed name in the temporary folder and
+   deletes it after loading, so KLayout runs that start together remove each other's files. Each
+   `make layout` now gives KLayout its own temporary folder.
