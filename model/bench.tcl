@@ -25,15 +25,15 @@ set netlist [need SIGNOFF_NETLIST]
 set corner [need SIGNOFF_CORNER]
 
 # Transistor runs: name, RF, LO, RF power, stop, grouped into one deck a folder
-# The compression run sits near the measured 1 dB points (-9 to -12 dBm), because the gain holds
-# flatter than a cubic below them. check60 is the comparison point and feeds no fit. An RF power
-# of off runs the LO alone for the 2LO level, with the RF source held at zero into its 50 ohm.
-set drive -11
+# check60 is the comparison point and feeds no fit. An RF power of off runs the LO alone for the
+# 2LO level, with the RF source held at zero into its 50 ohm. The two drives bracket the 1 dB
+# points that the compression bench finds at the corners (-9.2 to -12.1 dBm).
+set drives {-12 -8}
 set groups [list \
     {{fit58 58e9 28e9 -30 4n} {fit62 62e9 30e9 -30 4n}} \
     {{fit66 66e9 32e9 -30 4n} {pole65 65e9 29e9 -30 4n}} \
-    [list [list comp62 62e9 30e9 $drive 5n] {check60 60e9 29e9 -30 4n}] \
-    {{lo2 0 29e9 off 4n}}]
+    [list [list low62 62e9 30e9 [lindex $drives 0] 5n] {check60 60e9 29e9 -30 4n}] \
+    [list [list high62 62e9 30e9 [lindex $drives 1] 5n] {lo2 0 29e9 off 4n}]]
 
 proc write_deck {path runs} {
     global corner header netlist root
@@ -109,10 +109,10 @@ foreach part $parts {
         set measured($name) $value
     }
 }
-foreach name {fit58 fit62 fit66 pole65 comp62 check60 lo2} {
+foreach name {fit58 fit62 fit66 pole65 low62 high62 check60 lo2} {
     if {![info exists measured($name)]} { fail "no figure for $name" }
 }
-progress "transistor gains: [join [lmap name {fit58 fit62 fit66 pole65 comp62 check60} {format "%s %.3f dB" $name $measured($name)}] {, }]"
+progress "transistor gains: [join [lmap name {fit58 fit62 fit66 pole65 low62 high62 check60} {format "%s %.3f dB" $name $measured($name)}] {, }]"
 
 # IF pole from IF 7 GHz against the IF 2 GHz curve at the same RF
 # q(f) passes through the three fit points. D = (1 + 49/fp^2) / (1 + 4/fp^2).
@@ -143,10 +143,20 @@ set gain_db $gain(fit62)
 set slope_db [expr {($gain(fit66) - $gain(fit58)) / 8.0}]
 set curve_db [expr {($gain(fit66) + $gain(fit58) - 2 * $gain(fit62)) / 32.0}]
 
-# third-order term from the gain change at the drive, a = A (1 - c P) with P in mW
-# The same RF and LO as fit62 leave the pole and the RF curve out of the ratio.
-set ratio [expr {10 ** (($measured(comp62) - $measured(fit62)) / 20.0)}]
-set compression [expr {(1.0 - $ratio) / 10 ** ($drive / 10.0)}]
+# third-order term, a = A (1 - c P) with P in mW, set by the measured 1 dB point
+# The gain falls from fit62 at both drives, with the same RF and LO, so the pole and the RF curve
+# stay out of it. The 1 dB point is read by straight lines through the two drops. Where the gain
+# does not fall at the higher drive, c comes from that drive alone and may be negative (expansion).
+set low_drop [expr {$measured(fit62) - $measured(low62)}]
+set high_drop [expr {$measured(fit62) - $measured(high62)}]
+lassign $drives low high
+if {$high_drop <= 0 || $high_drop <= $low_drop} {
+    progress "the gain falls [format %.3f $low_drop] and [format %.3f $high_drop] dB at $low and $high dBm, so c comes from $high dBm"
+    set compression [expr {(1.0 - 10 ** (-$high_drop / 20.0)) / 10 ** ($high / 10.0)}]
+} else {
+    set ip1db [expr {$low + (1.0 - $low_drop) * ($high - $low) / ($high_drop - $low_drop)}]
+    set compression [expr {0.108749 / 10 ** ($ip1db / 10.0)}]
+}
 set lo2_db $measured(lo2)
 
 # run the model at the comparison point
@@ -180,6 +190,8 @@ puts "gain_db = [format %.4f $gain_db]"
 puts "slope_db = [format %.4f $slope_db]"
 puts "curve_db = [format %.5f $curve_db]"
 puts "pole_ghz = [format %.3f [expr {$pole / 1e9}]]"
+puts "drop_low_db = [format %.4f $low_drop]"
+puts "drop_high_db = [format %.4f $high_drop]"
 puts "compression_per_mw = [format %.5f $compression]"
 if {$compression > 0} {
     puts "ip1db_dbm = [format %.3f [expr {10 * log10(0.108749 / $compression)}]]"
