@@ -24,20 +24,19 @@ network fed by a 100 uA reference current biases the whole core. The core is dra
 
 ## Results
 
-Figures from `make test` on commit 02fb071, run on 2026-12-22 with signoff 1.6c: `signoff run
+Figures from `make test` on commit c00b611, run on 2026-12-22 with signoff 1.6c: `signoff run
 signoff/zinshm_core.toml` (the drawn core) and `signoff run signoff/zinshm.toml` (every row), over
 the corners tt, slow_cold, slow_hot, fast_hot and slow_hot_fast_rc, with the 2LO leakage on 20
-fixed-seed mismatch samples at tt. Every figure is extracted: signoff simulated the netlist that
-Magic extracted from build/gds/zinshm.gds (capacitance only, no wire resistance or inductance),
-and none comes from the schematic or a model. The real-number model is not built yet. `.ci/run` on a
-clean clone of commit fd72706, which changed no circuit, bench or drawn shape since 02fb071, gave the
-same figures and verdicts (SIGNOFF PASS for the drawn core, SIGNOFF OPEN for zinshm) in 32 minutes on
-8 cores.
+fixed-seed mismatch samples at tt. Every transistor figure is extracted: signoff simulated the
+netlist that Magic extracted from build/gds/zinshm.gds (capacitance only, no wire resistance or
+inductance), and none comes from the schematic. The two model rows come from the real-number model,
+fitted at each corner to the same extracted netlist.
 
-The drawn core (60,294 um2, 1,198 fF of extracted wiring) has zero DRC errors, and LVS matches its
-103 devices and 9 ports. Its own function row gives 1.62 dB at worst, at slow_hot_fast_rc.
+The drawn core (60,294 um2) has zero DRC errors, and LVS matches its 106 devices and 9 ports.
+Its own function row gives 1.62 dB at worst, at slow_hot_fast_rc. The
+[datasheet](doc/datasheet.rst) gives the ports, the operating conditions, the curves and the model.
 
-![The drawn core, made by layout/plot.py](doc/layout.png)
+![The drawn core, made by doc/plots.py](doc/layout.png)
 
 | Row | Limit | Worst | At | From | Status |
 |---|---|---|---|---|---|
@@ -49,16 +48,17 @@ The drawn core (60,294 um2, 1,198 fF of extracted wiring) has zero DRC errors, a
 | if_bandwidth (droop, IF 1 to 7 GHz) | at most 3 dB | 2.58 dB | slow_hot | extracted | met |
 | if_peaking | at most 1 dB | 0.12 dB | fast_hot | extracted | met |
 | if_return_loss | at most -10 dB | -13.2 dB | fast_hot | extracted | met |
-| lo2_leakage, 20 mismatch samples | at most -30 dB | -47.0 dB | tt, sample 11 | extracted | met |
+| lo2_leakage, 20 mismatch samples | at most -30 dB | -44.3 dB | tt, sample 10 | extracted | met |
 | power | at most 85 mW | 54.6 mW | tt | extracted | met |
-| vce_max | at most 1.5 V | 1.35 V | fast_hot | extracted | met |
+| vce_max | at most 1.5 V | 1.26 V | fast_hot | extracted | met |
 | stability | at most 0 dB | -0.33 dB | slow_cold | extracted | met |
-| model_agreement | at most 1 dB | none | | none | open, no model yet |
+| model_agreement (model against transistors, RF 60 GHz) | at most 1 dB | 0.016 dB | slow_hot | model and extracted | met |
+| model_gain (own row, the model's own gain at RF 60 GHz) | at least 0 dB | 6.29 dB | tt | model | met |
 | vce_every_corner (own row) | at most 1.5 V | 1.45 V | slow_cold | extracted | met |
-| lv_mos_voltage (own row) | at most 1.32 V | 1.26 V | fast_hot | extracted | met |
-| vce_ramp (own row, vcc from 0 in 100 ns) | at most 1.5 V | 1.38 V | slow_cold | extracted | met |
-| lv_mos_voltage_ramp (own row) | at most 1.32 V | 1.26 V | fast_hot | extracted | met |
-| noise_figure (stretch, an estimate) | at most 16 dB | 30.8 dB | slow_hot | extracted | missed |
+| lv_mos_voltage (own row) | at most 1.32 V | 1.05 V | fast_hot | extracted | met |
+| vce_ramp (own row, vcc and the reference from 0 in 100 ns) | at most 1.5 V | 1.38 V | slow_cold | extracted | met |
+| lv_mos_voltage_ramp (own row) | at most 1.32 V | 1.22 V | slow_cold | extracted | met |
+| noise_figure (stretch, an estimate) | at most 16 dB | 20.8 dB | slow_hot_fast_rc | extracted | missed |
 | gain_typical (stretch) | at least 3 dB | 5.89 dB | tt | extracted | met |
 
 The extraction gives no inductance. The drawn path from each RF-pair emitter through its
@@ -66,7 +66,8 @@ degeneration to node x is 5.5 to 5.9 um of wide metal. With a bound of 4.7 pH ad
 each emitter, every gain row still holds at slow_hot_fast_rc, the least being 0.41 dB at IF 7 GHz
 (runs/emitter_inductance.md).
 
-The planted faults were run in the same `make test`: load_length_slip fails function_tt and
+The planted faults were run in the same `make test`: load_length_slip fails function_tt,
+degeneration_ten_times drops the model's own gain to -3.31 dB and fails model_gain, and
 qr2_emitter_count fails LVS, as they must. load_on_wrong_collector stays a listed miss, because its
 record never settles and signoff counts that as a crash, not a catch.
 
@@ -76,8 +77,11 @@ reverse-biased diodes. The bulk of every NMOS is gnd.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench takes
 .noise at the operating point, where the tail sink holds the RF pair at its average bias, and
-combines it with the conversion gain of a transient. Every open item, with its reason, is in
-[signoff/pending](signoff/pending).
+combines it with the conversion gain of a transient. The RF and image bands are referred from the
+RF-pair collectors, because the IF buffer's own noise at 60 GHz never converts. The stretch limit
+of 16 dB stays out of reach: the RF pair passes its own noise near 2 GHz to the IF with more gain
+than it converts the RF, and that alone uses up almost all of the 16 dB at tt (runs/noise.md, with
+three attempts). Every open item, with its reason, is in [signoff/pending](signoff/pending).
 
 ## Running
 
@@ -89,21 +93,24 @@ You need the tools below on PATH and the IHP SG13G2 PDK under `$PDK_ROOT`.
 | ngspice 45 with the kit's OSDI models | every bench |
 | KLayout 0.30 with the kit's PCells | drawing the core (layout/zinshm.py) |
 | Python 3 with numpy | the extractors in measure/ |
-| Tcl 8.6 | the crossing runs |
+| Tcl 8.6 | the model bench, the sweeps and the crossing runs |
+| Icarus Verilog 13 (iverilog -g2012, vvp) | the real-number model and its testbench |
+| matplotlib | the datasheet plots (`make plots`), outside CI |
 | make | the commands below |
 
 The main job draws the core and runs the mix bench at typical on its extracted netlist:
 
     make mix
 
-The test command runs everything that CI runs: the extractor tests, the drawing of the core, the
-whole `signoff run` of both configurations, and the list of open items:
+The test command runs everything that CI runs: the extractor and model tests, the drawing of the
+core, the whole `signoff run` of both configurations, and the list of open items:
 
     make test
 
-`make layout` draws the core into build/gds/zinshm.gds, and `make layout-png` also redraws
-doc/layout.png. `make crossings` runs the block benches at the crossings of runs/crossings.md and
-writes its tables to build/crossings.md. Neither is part of CI.
+`make layout` draws the core into build/gds/zinshm.gds, and `make plots` redraws the datasheet's
+plots and doc/layout.png from results/ and the drawn core. `make crossings` runs the block benches
+at the crossings of runs/crossings.md and writes its tables to build/crossings.md. Neither plots nor
+crossings is part of CI.
 
 The conversion gain sweeps against LO power, IF, RF and RF power run on the extracted core at tt and
 slow_hot_fast_rc, outside CI, with `make lo-sweep`, `make if-sweep`, `make rf-sweep` and
@@ -121,12 +128,13 @@ that is not. `.ci/run` installs what it uses and calls `make test`.
 | cells/ | one block a file, hand-written SPICE: zinshm_doubler, zinshm_rfpair, zinshm_ifbuf, zinshm_bias, and zinshm.spice that assembles them (the wire loads come from the extracted layout) |
 | benches/ | the ngspice decks that signoff runs (mix, gain, compression, ifresp, leakage, supply, ramp, s22, stability, noise), the shared testbench pieces (testbench.spice, tones.spice, if_ports.spice), the bench networks, the block benches block_bias and block_ifbuf, which no row uses (run one with `signoff sim signoff/zinshm.toml block_bias --corner tt`), and the sweep benches sweep_point, sweep_rf and sweep_if of runs/sweeps.toml |
 | measure/ | the numpy extractors that turn transient records into figures |
-| tests/ | the extractor tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| layout/ | zinshm.py, the script that draws the core from the kit's PCells, and plot.py, which makes doc/layout.png |
+| tests/ | the extractor and model tests, their inputs in tests/cases/ (the model's deliberate test bugs among them), and the planted faults in tests/faults/ |
+| layout/ | zinshm.py, the script that draws the core from the kit's PCells |
+| model/ | the real-number model zinshm.sv, its self-checking testbench tb_zinshm.sv, and bench.tcl, the model bench that fits the model to the extracted core at each corner |
 | signoff/ | the copies of the locked limits, the configurations zinshm_core.toml (the drawn core: DRC, LVS, extraction, mix) and zinshm.toml (every row, on the extracted core), and the pending list |
 | runs/ | the recorded attempts at missed rows, the crossing runs and their configuration, the emitter inductance run, and the sweep driver with its configuration |
 | results/ | the recorded sweeps of conversion gain and their summary, from runs/sweeps.tcl |
-| doc/ | the design review table, the notes on design failures, and the layout picture |
+| doc/ | the datasheet with its plots, plots.py that draws them, the design review table, and the notes on design failures |
 
 ## Bench conditions
 

@@ -5,7 +5,7 @@ Every figure is taken on the extracted core.
 
 ## lo_sweep.csv
 
-`tclsh runs/sweeps.tcl lo` on commit 4e7f21c, 2026-12-22 03:42 UTC, 22.0 min of wall time, 0 of 26 points failed.
+`tclsh runs/sweeps.tcl lo` on commit 7027a79, 2026-12-22 05:03 UTC, 20.9 min of wall time, 0 of 26 points failed.
 
 | Figure | tt | slow_hot_fast_rc |
 |---|---|---|
@@ -16,7 +16,7 @@ Every figure is taken on the extracted core.
 
 ## if_sweep.csv
 
-`tclsh runs/sweeps.tcl if` on commit 4e7f21c, 2026-12-22 04:04 UTC, 10.7 min of wall time, 0 of 82 points failed.
+`tclsh runs/sweeps.tcl if` on commit 7027a79, 2026-12-22 05:24 UTC, 18.0 min of wall time, 0 of 82 points failed.
 
 | Figure | tt | slow_hot_fast_rc |
 |---|---|---|
@@ -39,7 +39,7 @@ Every figure is taken on the extracted core.
 
 ## rf_sweep.csv
 
-`tclsh runs/sweeps.tcl rf` on commit 4e7f21c, 2026-12-22 04:15 UTC, 16.9 min of wall time, 0 of 20 points failed.
+`tclsh runs/sweeps.tcl rf` on commit 7027a79, 2026-12-22 05:42 UTC, 28.7 min of wall time, 0 of 20 points failed.
 
 | Figure | tt | slow_hot_fast_rc |
 |---|---|---|
@@ -48,7 +48,7 @@ Every figure is taken on the extracted core.
 
 ## compression_sweep.csv
 
-`tclsh runs/sweeps.tcl compression` on commit 4e7f21c, 2026-12-22 04:32 UTC, 15.4 min of wall time, 0 of 24 points failed.
+`tclsh runs/sweeps.tcl compression` on commit 7027a79, 2026-12-22 06:10 UTC, 14.2 min of wall time, 0 of 24 points failed.
 
 | Figure | tt | slow_hot_fast_rc |
 |---|---|---|
