@@ -39,7 +39,9 @@ centre-tapped to lo_bias.
 Ports
 -----
 
-DC levels are from the extracted core at tt with the LO and RF off.
+The DC levels come from one 20 ns transient of the extracted core at tt with the LO and RF off,
+run outside the project on the netlist that ``make test`` extracted at commit c00853d, whose
+circuit and drawing are those of the results below.
 
 .. list-table::
    :header-rows: 1
