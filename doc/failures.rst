@@ -206,3 +206,11 @@ Planted faults broken by each other's layout builds
    library writes each preprocessed PCell module under a fixed name in the temporary folder and
    deletes it after loading, so KLayout runs that start together remove each other's files. Each
    `make layout` now gives KLayout its own temporary folder.
+
+Noise estimate counting noise that never converts
+   The noise estimate referred the RF and image bands from the IF load, so the IF buffer's and the
+   IF loads' own noise at 60 GHz, which stays at 60 GHz, was counted as RF noise. It gave 24.95 dB
+   at tt and 30.8 dB at slow_hot on the extracted core. The bands are now referred from the RF-pair
+   collectors, which gives 17.75 dB at tt and 20.75 dB at slow_hot_fast_rc (``signoff sim
+   signoff/zinshm.toml noise`` at commit bb0e8ec, and make test at commit c00b611). runs/noise.md
+   gives the breakdown and the attempts at the stretch row.
