@@ -4,7 +4,7 @@ CONFIG = signoff/zinshm.toml
 CONFIGS = signoff/zinshm_core.toml signoff/zinshm.toml
 PYTHON ?= python3
 
-.PHONY: mix test unit signoff pending layout plots crossings \
+.PHONY: mix test unit signoff pending layout netlist plots crossings \
 	sweeps lo-sweep if-sweep rf-sweep compression-sweep
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -16,12 +16,19 @@ layout:
 	mkdir -p build/gds
 	@scratch=$$(mktemp -d); TMPDIR=$$scratch $(KLAYOUT) -r layout/zinshm.py; status=$$?; rm -rf $$scratch; exit $$status
 
+# netlist that signoff simulates: the core drawn, extracted by signoff and its MOS fingers merged
+# Every planted fault builds with this target too, so that the fault reaches the merged netlist.
+netlist: layout
+	rm -f build/extracted/zinshm.spice build/merged/zinshm.spice
+	signoff extract layout/extract.toml zinshm
+	tclsh layout/merge.tcl build/extracted/zinshm.spice build/gds/zinshm.gds build/merged/zinshm.spice
+
 # datasheet plots from results/ and the layout picture, outside CI
 plots: layout
 	$(PYTHON) doc/plots.py
 
 # conversion gain at typical, on the extracted core
-mix: layout
+mix: netlist
 	signoff sim $(CONFIG) mix --corner tt
 
 # everything that CI runs
@@ -31,7 +38,7 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
 # run every configuration at once, even after one fails, and print each log as it ends
-signoff: layout
+signoff: netlist
 	@mkdir -p build; pids=""; \
 	for config in $(CONFIGS); do \
 		echo "signoff: starting $$config, log in build/$$(basename $$config .toml).log"; \
@@ -44,24 +51,24 @@ signoff: layout
 	exit $$status
 
 # crossing runs, outside CI
-crossings: layout
+crossings: netlist
 	tclsh runs/crossings.tcl > build/crossings.md
 	@echo "wrote build/crossings.md"
 
 # conversion gain sweeps into results/, outside CI, one after another
-sweeps: layout
+sweeps: netlist
 	@status=0; for sweep in lo if rf compression; do tclsh runs/sweeps.tcl $$sweep || status=1; done; exit $$status
 
-lo-sweep: layout
+lo-sweep: netlist
 	tclsh runs/sweeps.tcl lo
 
-if-sweep: layout
+if-sweep: netlist
 	tclsh runs/sweeps.tcl if
 
-rf-sweep: layout
+rf-sweep: netlist
 	tclsh runs/sweeps.tcl rf
 
-compression-sweep: layout
+compression-sweep: netlist
 	tclsh runs/sweeps.tcl compression
 
 pending:
