@@ -1,4 +1,4 @@
-* zinshm IF response bench, LO 29 GHz, IF 1 to 7 GHz
+* zinshm IF response, one RF tone a run, LO 29 GHz, IF 1 to 7 GHz
 .include network.spice
 .include testbench.spice
 .include tones.spice

@@ -70,21 +70,19 @@ proc write_deck {path runs} {
     close $deck
 }
 
-# run the groups side by side, one ngspice each
+# run the decks one after another, because signoff gives a command bench a single core
 cd $folder
 set parts {}
-set pipes {}
+set failed {}
 foreach runs $groups {
     set part part[llength $parts]
     file mkdir $part
     write_deck $part/fit.sp $runs
     lappend parts $part
-    lappend pipes [open "|sh -c {cd $part && exec ngspice -b fit.sp > fit.log 2>&1}" r]
-}
-progress "running [llength $parts] decks at $corner"
-set failed {}
-foreach pipe $pipes part $parts {
-    if {[catch {close $pipe} message]} { lappend failed "$part: $message" }
+    progress "running $part at $corner"
+    if {[catch {exec sh -c "cd $part && exec ngspice -b fit.sp > fit.log 2>&1"} message]} {
+        lappend failed "$part: $message"
+    }
 }
 if {[llength $failed] > 0} {
     fail "ngspice failed at $corner: [join $failed {; }]"
