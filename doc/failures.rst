@@ -214,3 +214,19 @@ Noise estimate counting noise that never converts
    collectors, which gives 17.75 dB at tt and 20.75 dB at slow_hot_fast_rc (``signoff sim
    signoff/zinshm.toml noise`` at commit bb0e8ec, and make test at commit c00b611). runs/noise.md
    gives the breakdown and the attempts at the stretch row.
+
+Merged MOS fingers moving the gain
+   The first merge of Magic's netlist wrote each group of parallel fingers as one device with the
+   summed width and ng set to the finger count. The mix bench at tt then gave 6.2477 dB against
+   6.3039 dB finger by finger, and keeping only the 40 tail fingers apart moved it to 6.3163 dB,
+   so most of the difference sat at node e. PSP takes an ng device as one multi-finger transistor with its
+   own junction and stress geometry, which is not what the drawing holds. The merge now writes
+   the finger width with m set to the count and the junction areas shared out, and the mix bench
+   gives 6.3039 dB again (``signoff sim signoff/zinshm.toml mix --corner tt`` on both netlists).
+
+Layout fault that cannot reach a merged netlist
+   With every fault built by ``make netlist``, the Qr2 emitter-count fault stopped in
+   ``signoff extract``, which refuses a layout that does not match its schematic, so the build
+   failed instead of the fault being caught. That fault builds with ``make layout`` alone, since
+   lvs reads the GDS and needs no merged netlist. The two circuit faults build with
+   ``make netlist``, so they reach the netlist that is simulated.
