@@ -14,7 +14,8 @@ DEGENERATION_WIDTH = 20
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0), "NWell": (31, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
+    "NWell": (31, 0),
 }
 
 layout = pya.Layout()
@@ -71,6 +72,38 @@ def via_row(via, x0, x1, y, pitch=0.48):
     start = (x0 + x1) / 2 - (count - 1) * pitch / 2
     for index in range(count):
         cut(via, start + index * pitch, y)
+
+
+def cut_array(via, side, x0, y0, x1, y1, size, space):
+    """Cuts filling a box given for the n side, mirrored when side is -1; returns their count."""
+    pitch = size + space
+    columns = int((x1 - x0 - size) / pitch + 1e-6) + 1
+    rows = int((y1 - y0 - size) / pitch + 1e-6) + 1
+    left = snap((x0 + x1) / 2 - (columns - 1) * pitch / 2)
+    bottom = snap((y0 + y1) / 2 - (rows - 1) * pitch / 2)
+    for column in range(columns):
+        for row in range(rows):
+            cx, cy = left + column * pitch, bottom + row * pitch
+            sbox(via, side, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+    return columns * rows
+
+
+def tower(side, x0, y0, x1, y1, top):
+    """Metal1 to TopMetal1 stack given for the n side, with full via arrays; returns the cuts of each via.
+
+    Via1 to Via4 keep 0.29 um apart, as V1.b1 asks of large arrays, and TopVia1 fills the overlap
+    of the Metal5 box and the TopMetal1 box top.
+    """
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+        sbox(metal, side, x0, y0, x1, y1)
+    counts = {}
+    for via in ("Via1", "Via2", "Via3", "Via4"):
+        counts[via] = cut_array(via, side, x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06, 0.19, 0.29)
+    sbox("TopMetal1", side, *top)
+    tx0, ty0, tx1, ty1 = top
+    counts["TopVia1"] = cut_array("TopVia1", side, max(x0 + 0.1, tx0 + 0.42), max(y0 + 0.1, ty0 + 0.42),
+                                  min(x1 - 0.1, tx1 - 0.42), min(y1 - 0.1, ty1 - 0.42), 0.42, 0.42)
+    return counts
 
 
 def label(name, layer, x, y):
@@ -223,11 +256,11 @@ def ntap(x0, y0, x1, y1):
     box("Metal1", x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08)
 
 
-def sink(x, y, width, length, fingers, rows=1, left_top=None, links=()):
+def sink(x, y, width, length, fingers, rows=1, left_top=None, links=(), ties=(True, True)):
     """NMOS sink in rows stacked upwards, with a ptap column each side, sources tied to both.
 
-    Every gate joins nbias through a Metal2 bus at x - 1.5, each column takes gnd
-    on TopMetal2 at its top, and Metal3 links at x = links join the drains of all rows.
+    Every gate joins nbias through a Metal2 bus at x - 1.5, each column named in ties takes
+    gnd on TopMetal2 at its top, and Metal3 links at x = links join the drains of all rows.
     """
     finger = width / fingers
     pitch = length + 0.38
@@ -244,11 +277,13 @@ def sink(x, y, width, length, fingers, rows=1, left_top=None, links=()):
         box("Metal2", x - 1.75, row_y - 0.57, device["G"][2], row_y - 0.31)
         devices.append(device)
 
-    # Tie both columns to gnd at their tops
+    # Tie the columns to gnd at their tops
     upper = devices[-1]["S"][3]
     columns = [(x - 2.0, y, x - 1.0, left_top or upper), (right + 1.0, y, right + 2.0, upper)]
-    for column in columns:
+    for column, tied in zip(columns, ties):
         ptap(*column)
+        if not tied:
+            continue
         centre = (column[0] + column[2]) / 2
         stack("Metal1", "TopMetal2", centre, upper - 0.3)
         vwire("TopMetal2", centre, GND_STRAP[0], upper + 0.7, width=2.0)
@@ -384,18 +419,23 @@ for side in (-1, 1):
     for centre in DOUBLER_STRAPS:
         sbox("Metal1", side, centre - 0.5, doubler[side]["C"][1], centre + 0.5, lower[0][1])
 
-# Pick up the doubler bases for the LO lines
-base_y = (qd1["B"][1] + qd1["B"][3]) / 2
-for side in (-1, 1):
-    sbox("Metal1", side, 1.65, doubler[side]["B"][1], abs(doubler[side]["B"][2 if side < 0 else 0]) + 0.05,
-         doubler[side]["B"][3])
-    stack("Metal1", "Metal4", side * 2.0, base_y)
+# Stack the doubler bases up to the LO routes
+# The stack fills the free corner under the inner end of each base strip, and its top stays
+# below the emitter strip's Metal2.
+LO_ROUTE = (2.0, 6.0)
+LO_STACK = (1.2, qd2["B"][1] - 2.97, 6.0, qd2["E"][1] - 0.245)
+routes = {}
+for side, name in ((-1, "lo_p"), (1, "lo_n")):
+    x0, y0, x1, y1 = LO_STACK
+    cuts = tower(side, x0, y0, x1, y1, (LO_ROUTE[0], y0 - 0.42, LO_ROUTE[1], y1))
+    routes[name] = {"start": (y0 + y1) / 2, "cuts": cuts}
 
 # Draw the tail sink in two parts under the doubler
 # LVS merges the parallel parts back into one 400 um device.
 E_LINKS = (7.0, 10.6, 14.2)
+# The inner columns reach gnd through the source bars, so the LO routes pass between them on TopMetal1.
 tails = {side: sink(5.2 if side > 0 else -5.2 - 10 * 1.38 - 0.3, SINK_Y, 200, 1, 20, rows=2,
-                    links=[side * link for link in E_LINKS]) for side in (1, -1)}
+                    links=[side * link for link in E_LINKS], ties=(side < 0, side > 0)) for side in (1, -1)}
 
 # Take node e down from the doubler emitters to the upper drains on Metal2
 drain_y = tails[1]["drains"][-1]
@@ -409,27 +449,42 @@ bypass = cmim(8.9, -28.0, 8, 8)
 cmim_top_tap(bypass, "up", offset=-2.3)
 cmim_bottom_tap(bypass, "right", bottom="TopMetal2", reach=3.3)
 
-# Terminate the LO, centre-tapped
-lo_terminations = {side: rppd(0.5 if side > 0 else -2.5, -36.0, 2, 0.8) for side in (-1, 1)}
+# Terminate the LO at the base stacks, centre-tapped
+lo_terminations = {side: rppd(0.5 if side > 0 else -2.5, LO_STACK[1] - 1.7, 2, 0.8) for side in (-1, 1)}
 for side in (-1, 1):
-    stack("Metal1", "Metal4", side * 2.0, centre_of(lo_terminations[side]["B"])[1])
+    head = lo_terminations[side]["B"]
+    box("Metal1", head[0], head[1], head[2], LO_STACK[1] + 0.1)
 box("Metal1", -2.48, lo_terminations[1]["A"][1], 2.48, lo_terminations[1]["A"][3])
 lo_bias_y = centre_of(lo_terminations[1]["A"])[1]
 stack("Metal1", "Metal3", 0.0, lo_bias_y)
 
-# Run the LO lines to the bottom edge
+# Run the LO routes to the bottom edge
 for side, name in ((-1, "lo_p"), (1, "lo_n")):
-    vwire("Metal4", side * 2.0, BOTTOM_EDGE, base_y, width=0.8)
-    label(name, "Metal4", side * 2.0, BOTTOM_EDGE + 0.4)
+    sbox("TopMetal1", side, LO_ROUTE[0], BOTTOM_EDGE, LO_ROUTE[1], LO_STACK[1])
+    label(name, "TopMetal1", side * sum(LO_ROUTE) / 2, BOTTOM_EDGE + 0.4)
+    routes[name].update(end=BOTTOM_EDGE, width=LO_ROUTE[1] - LO_ROUTE[0], spacing=sum(LO_ROUTE),
+                        layer="TopMetal1", carrier=29.75e9)
 
-# Run the RF bases to the top edge
+# Stack the RF bases up to the RF routes
+# The stack fills the corner inside the pair, clear of the emitter's Metal3 below and beside it.
+# Above the stack each route narrows to 1.64 um, which keeps it 3 um from the other route and
+# 1.64 um from its collector tap.
+RF_ROUTE = (1.5, 3.14)
+RF_STACK = (1.2, -1.75, 4.2, 2.7)
 for side, name in ((-1, "rf_p"), (1, "rf_n")):
     q = pair[side]
     inner = q["B"][2] if side < 0 else q["B"][0]
-    sbox("Metal1", side, abs(inner) + 0.05, q["B"][1], 3.65, q["B"][3])
-    stack("Metal1", "Metal3", side * 4.0, -1.14)
-    vwire("Metal3", side * 4.0, -1.14, TOP_EDGE, width=0.8)
-    label(name, "Metal3", side * 4.0, TOP_EDGE - 0.4)
+    sbox("Metal1", side, RF_STACK[2] - 0.1, q["B"][1], abs(inner) + 0.05, q["B"][3])
+    x0, y0, x1, y1 = RF_STACK
+    cuts = tower(side, x0, y0, x1, y1, (0.82, y0, RF_ROUTE[1], y1 + 0.42))
+    routes[name] = {"start": (y0 + y1) / 2, "cuts": cuts}
+
+# Run the RF routes to the top edge
+for side, name in ((-1, "rf_p"), (1, "rf_n")):
+    sbox("TopMetal1", side, RF_ROUTE[0], RF_STACK[1], RF_ROUTE[1], TOP_EDGE)
+    label(name, "TopMetal1", side * sum(RF_ROUTE) / 2, TOP_EDGE - 0.4)
+    routes[name].update(end=TOP_EDGE, width=RF_ROUTE[1] - RF_ROUTE[0], spacing=sum(RF_ROUTE),
+                        layer="TopMetal1", carrier=61.5e9)
 
 # Run the collectors out to the base stoppers
 for side in (-1, 1):
@@ -442,32 +497,43 @@ for side in (-1, 1):
     stack("Metal1", "TopMetal1", side * 17.6, 1.24)
 C_P_TAP, C_N_TAP = (-17.6, 1.24), (17.6, 1.24)
 
-# Cross-couple the neutralization on the axis
-neutral_n = cmim(-1.225, 2.2 - 1.225, 2.45, 2.45)      # XC4: c_n over rf_p
-box("Metal5", -4.35, 1.5, -1.825, 2.9)
-stack("Metal3", "Metal5", -4.0, 2.2)
-box("TopMetal1", 0.0, 1.38, 6.42, 3.02)
-neutral_p = cmim(-1.225, 6.6 - 1.225, 2.45, 2.45)      # XC5: c_p over rf_n
-box("Metal5", 1.825, 5.9, 4.35, 7.3)
-stack("Metal3", "Metal5", 4.0, 6.6)
-box("TopMetal1", -6.42, 1.38, -4.78, 7.42)
-box("TopMetal1", -6.42, 5.78, 0.0, 7.42)
-
-# Place the common-mode damping capacitors
+# Cross-couple the neutralization above the collector taps
+# Each capacitor sits on its own collector tap, and its bottom plate runs back to the opposite base
+# stack. The two straps cross, which is why rf_p runs on Metal5 and rf_n drops to Metal4. Metal4 is
+# kept clear of the load ties' row, so that a load tied across the axis crosses no other net.
+neutral = {side: cmim(5.6 if side > 0 else -8.05, 4.4, 2.45, 2.45) for side in (-1, 1)}   # XC4 right, XC5 left
 for side in (-1, 1):
-    damping = cmim(5.5 if side > 0 else -11.8, 9.8, 6.3, 6.3)
-    cmim_top_tap(damping, "left" if side > 0 else "right", bottom="Metal3")
-box("Metal5", -4.9, 9.2, 4.9, 10.6)
-box("Metal5", -0.5, 9.2, 0.5, 12.1)
+    plate = neutral[side]["top"]
+    outer = abs(plate[2] if side > 0 else plate[0])
+    sbox("TopMetal1", side, 4.78, 1.38, outer, 3.02)
+    sbox("TopMetal1", side, outer - 2.52, 1.38, outer, plate[1] + 0.1)
+sbox("Metal5", -1, 2.5, RF_STACK[3] - 0.1, 3.5, 5.4)
+box("Metal5", -3.5, 4.9, 5.3, 5.4)
+sbox("Metal5", 1, 2.5, RF_STACK[3] - 0.1, 3.5, 4.5)
+box("Metal4", -8.3, 3.8, 3.5, 4.3)
+for x0, x1 in ((2.56, 3.44), (-8.24, -5.2)):
+    cut_array("Via4", 1, x0, 3.86, x1, 4.24, 0.19, 0.29)
+
+# Place the common-mode damping capacitors under the base stacks
+damping = {side: cmim(1.5 if side > 0 else -7.8, RF_STACK[1] - 7.3, 6.3, 6.3) for side in (-1, 1)}
+for side in (-1, 1):
+    plate = damping[side]["top"]
+    sbox("TopMetal1", side, abs(plate[0] if side > 0 else plate[2]), plate[3] - 0.1, RF_ROUTE[1],
+         RF_STACK[1] + 0.1)
+box("Metal5", -1.1, RF_STACK[1] - 4.3, 1.1, RF_STACK[1] - 1.3)
+stack("Metal3", "Metal5", 0.0, RF_STACK[1] - 2.75)
+vwire("Metal3", 0.0, RF_STACK[1] - 2.75, 11.9, width=0.6)
 
 # Bias the bases through the damping resistor
 damper = rppd(-2.0, 12.3, 4, 0.88)
-stack("Metal1", "Metal5", 0.0, 11.9)
-box("Metal1", -2.98, 13.31, 2.98, 14.67)
+stack("Metal1", "Metal3", 0.0, 11.9)
+box("Metal1", -3.98, 13.31, 3.98, 14.67)
 for side in (-1, 1):
-    bias_resistor = rppd(2.0 if side > 0 else -3.0, 14.8, 1, 3.62)
-    sbox("Metal1", side, 2.02, bias_resistor["B"][1], 4.35, bias_resistor["B"][3])
-    stack("Metal1", "Metal3", side * 4.0, centre_of(bias_resistor["B"])[1])
+    bias_resistor = rppd(3.0 if side > 0 else -4.0, 8.2, 1, 3.62)
+    sbox("Metal1", side, 3.02, bias_resistor["B"][1], 3.98, 13.41)
+    tap = centre_of(bias_resistor["A"])
+    stack("Metal1", "Metal3", tap[0], tap[1])
+    vwire("Metal3", tap[0], RF_STACK[3] - 0.1, tap[1])
 stack("Metal1", "Metal4", 0.0, 14.0)
 vwire("Metal4", 0.0, 14.0, RF_BIAS_Y + 0.25)
 
