@@ -1,6 +1,8 @@
 # zinshm core layout
 
+import math
 import os
+import re
 import pya
 
 OUTPUT = "build/gds/zinshm.gds"
@@ -927,6 +929,75 @@ box("TopMetal2", LEFT_EDGE + 6.0, VCC_STRAP[0], RIGHT_EDGE - 6.0, VCC_STRAP[1])
 box("TopMetal2", LEFT_EDGE, GND_STRAP[0], RIGHT_EDGE, GND_STRAP[1])
 label("vcc", "TopMetal2", RIGHT_EDGE - 8.0, sum(VCC_STRAP) / 2)
 label("gnd", "TopMetal2", RIGHT_EDGE - 2.0, sum(GND_STRAP) / 2)
+
+# Model the input routes
+# Magic extracts no inductance, so each route from its pin to the centre of its base stack is taken
+# as a straight bar. A bent route would add up its straight segments, each with the facing segment
+# of its neighbour, and leave out the coupling between its own segments. The base stack's vias
+# are counted in the resistance, since the kit gives Via1 to Via4 9 ohm a cut.
+ITF = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "parasitics", "itf", "sg13g2_typ.itf")
+ROUTE_MODEL = os.path.join(os.path.dirname(OUTPUT), "zinshm_routes.spice")
+
+
+def kit_stack():
+    """Typical thickness (um) and sheet resistance (ohm) of each metal, and the resistance of a via cut."""
+    with open(ITF) as itf:
+        text = itf.read()
+    metals, vias = {}, {}
+    for name, body in re.findall(r"CONDUCTOR\s+(\w+)\s*\{([^}]*)\}", text):
+        fields = dict(re.findall(r"(\w+)=([\d.]+)", body))
+        metals[name] = (float(fields["THICKNESS"]), float(fields["RPSQ"]))
+    for name, body in re.findall(r"VIA\s+(\w+)\s*\{([^}]*)\}", text):
+        vias[name] = float(dict(re.findall(r"(\w+)=([\d.]+)", body))["RPV"])
+    return metals, vias
+
+
+def bar_inductance(length, width, thickness):
+    """Partial self inductance (H) of a straight bar, sizes in um."""
+    return 0.2e-9 * length / 1000 * (math.log(2 * length / (width + thickness)) + 0.5)
+
+
+def mutual_inductance(length, spacing):
+    """Mutual inductance (H) of two parallel bars at a centre spacing, sizes in um."""
+    return 0.2e-9 * length / 1000 * (math.log(2 * length / spacing) - 1 + spacing / length)
+
+
+def skin_factor(sheet, thickness, frequency):
+    depth = math.sqrt(sheet * thickness * 1e-6 / (math.pi * frequency * 4e-7 * math.pi)) * 1e6
+    ratio = thickness / (2 * depth)
+    return ratio / (1 - math.exp(-ratio))
+
+
+def route_figures(route, metals, vias):
+    thickness, sheet = metals[route["layer"]]
+    length, width = abs(route["end"] - route["start"]), route["width"]
+    squares = length / width
+    bar = sheet * squares * skin_factor(sheet, thickness, route["carrier"])
+    stack_resistance = sum(vias[via] / count for via, count in route["cuts"].items())
+    return {"length": length, "width": width, "squares": squares,
+            "l": bar_inductance(length, width, thickness), "m": mutual_inductance(length, route["spacing"]),
+            "bar": bar, "stack": stack_resistance, "r": bar + stack_resistance}
+
+
+metals, vias = kit_stack()
+figures = {name: route_figures(route, metals, vias) for name, route in routes.items()}
+for name in ("rf_p", "rf_n", "lo_p", "lo_n"):
+    route, figure = routes[name], figures[name]
+    print(f"route {name}: {figure['length']:.2f} um of {figure['width']:.2f} um {route['layer']}, "
+          f"{figure['squares']:.1f} sq, L {figure['l'] * 1e12:.1f} pH, M {figure['m'] * 1e12:.1f} pH, "
+          f"L - M {(figure['l'] - figure['m']) * 1e12:.1f} pH, R {figure['r']:.2f} ohm at "
+          f"{route['carrier'] / 1e9:g} GHz (bar {figure['bar']:.2f}, base stack {figure['stack']:.2f})")
+
+values = []
+for pair_name in ("rf", "lo"):
+    for pin in ("p", "n"):
+        figure = figures[f"{pair_name}_{pin}"]
+        values += [f"route_{pair_name}_{pin}_l={figure['l'] * 1e12:.3f}p", f"route_{pair_name}_{pin}_r={figure['r']:.4f}"]
+    values.append(f"route_{pair_name}_m={figures[pair_name + '_p']['m'] * 1e12:.3f}p")
+with open(ROUTE_MODEL, "w") as model:
+    model.write("* zinshm input routes, written by layout/zinshm.py from the drawn routes\n")
+    model.write(".param " + " ".join(values) + "\n")
+print(f"wrote {ROUTE_MODEL}")
 
 layout.write(OUTPUT)
 print(f"wrote {OUTPUT}")

@@ -107,10 +107,12 @@ core, the whole `signoff run` of both configurations, and the list of open items
 
     make test
 
-`make layout` draws the core into build/gds/zinshm.gds, and `make plots` redraws the datasheet's
-plots and doc/layout.png from results/ and the drawn core. `make crossings` runs the block benches
-at the crossings of runs/crossings.md and writes its tables to build/crossings.md. Neither plots nor
-crossings is part of CI.
+`make layout` draws the core into build/gds/zinshm.gds. It also prints the length, width, inductance
+and resistance of each RF and LO route inside the core, and writes them to
+build/gds/zinshm_routes.spice as one `.param` line for the benches, since the extraction sees
+capacitance only. `make plots` redraws the datasheet's plots and doc/layout.png from results/ and
+the drawn core. `make crossings` runs the block benches at the crossings of runs/crossings.md and
+writes its tables to build/crossings.md. Neither plots nor crossings is part of CI.
 
 The conversion gain sweeps against LO power, IF, RF and RF power run on the extracted core at tt and
 slow_hot_fast_rc, outside CI, with `make lo-sweep`, `make if-sweep`, `make rf-sweep` and
