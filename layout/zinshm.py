@@ -468,11 +468,12 @@ for side, name in ((-1, "lo_p"), (1, "lo_n")):
                         layer="TopMetal1", carrier=29.75e9)
 
 # Stack the RF bases up to the RF routes
-# The stack fills the corner inside the pair, clear of the emitter's Metal3 below and beside it.
+# The stack fills the corner inside the pair, clear of the emitter's Metal3 below and beside it, and
+# stops short of the collector tap, whose coupling to the base costs gain at the slow corners.
 # Above the stack each route narrows to 1.64 um, which keeps it 3 um from the other route and
 # 1.64 um from its collector tap.
 RF_ROUTE = (1.5, 3.14)
-RF_STACK = (1.2, -1.75, 4.2, 2.7)
+RF_STACK = (1.2, -1.75, 4.2, 1.0)
 for side, name in ((-1, "rf_p"), (1, "rf_n")):
     q = pair[side]
     inner = q["B"][2] if side < 0 else q["B"][0]
@@ -500,20 +501,20 @@ for side in (-1, 1):
 C_P_TAP, C_N_TAP = (-17.6, 1.24), (17.6, 1.24)
 
 # Cross-couple the neutralization above the collector taps
-# Each capacitor sits on its own collector tap, and its bottom plate runs back to the opposite base
-# stack. The two straps cross, which is why rf_p runs on Metal5 and rf_n drops to Metal4. Metal4 is
+# Each capacitor sits beside its own collector tap, and its bottom plate runs back to the opposite
+# base stack. The two straps cross, which is why rf_p runs on Metal5 and rf_n drops to Metal4. Metal4 is
 # kept clear of the load ties' row, so that a load tied across the axis crosses no other net.
-neutral = {side: cmim(5.6 if side > 0 else -8.05, 4.4, 2.45, 2.45) for side in (-1, 1)}   # XC4 right, XC5 left
+neutral = {side: cmim(7.6 if side > 0 else -10.05, 4.4, 2.45, 2.45) for side in (-1, 1)}   # XC4 right, XC5 left
 for side in (-1, 1):
     plate = neutral[side]["top"]
     outer = abs(plate[2] if side > 0 else plate[0])
     sbox("TopMetal1", side, 4.78, 1.38, outer, 3.02)
     sbox("TopMetal1", side, outer - 2.52, 1.38, outer, plate[1] + 0.1)
 sbox("Metal5", -1, 2.5, RF_STACK[3] - 0.1, 3.5, 5.4)
-box("Metal5", -3.5, 4.9, 5.3, 5.4)
+box("Metal5", -3.5, 4.9, 7.3, 5.4)
 sbox("Metal5", 1, 2.5, RF_STACK[3] - 0.1, 3.5, 4.5)
-box("Metal4", -8.3, 3.8, 3.5, 4.3)
-for x0, x1 in ((2.56, 3.44), (-8.24, -5.2)):
+box("Metal4", -10.3, 3.8, 3.5, 4.3)
+for x0, x1 in ((2.56, 3.44), (-10.24, -7.2)):
     cut_array("Via4", 1, x0, 3.86, x1, 4.24, 0.19, 0.29)
 
 # Place the common-mode damping capacitors under the base stacks
