@@ -1,5 +1,6 @@
 * zinshm compression bench, RF 60 GHz
 .include network.spice
+.include routes.spice
 .include testbench.spice
 .include tones.spice
 .include ../cells/zinshm.spice

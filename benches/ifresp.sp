@@ -1,5 +1,6 @@
 * zinshm IF response bench, seven RF tones in one run, LO 29 GHz, IF 1 to 7 GHz
 .include network.spice
+.include routes.spice
 .include testbench.spice
 .include ../cells/zinshm.spice
 

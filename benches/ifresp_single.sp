@@ -1,5 +1,6 @@
 * zinshm IF response, one RF tone a run, LO 29 GHz, IF 1 to 7 GHz
 .include network.spice
+.include routes.spice
 .include testbench.spice
 .include tones.spice
 .include ../cells/zinshm.spice

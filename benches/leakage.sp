@@ -1,5 +1,6 @@
 * zinshm 2LO leakage bench, LO 29 GHz at +5 dBm, RF port terminated
 .include network.spice
+.include routes.spice
 .include testbench.spice
 .include ../cells/zinshm.spice
 

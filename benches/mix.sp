@@ -1,5 +1,6 @@
 * zinshm mix bench, RF 60 GHz, LO 29 GHz at +5 dBm
 .include network.spice
+.include routes.spice
 .include testbench.spice
 .include tones.spice
 .include ../cells/zinshm.spice

@@ -1,5 +1,6 @@
 * zinshm noise estimate, RF 60 GHz, IF 2 GHz
 .include network.spice
+.include routes.spice
 .include testbench.spice
 .include tones.spice
 .include ../cells/zinshm.spice

@@ -1,5 +1,6 @@
 * zinshm supply ramp bench, vcc and the reference from 0 in 100 ns with the LO and RF off
 .include network.spice
+.include routes.spice
 .include ../cells/zinshm.spice
 
 * testbench circuit with a ramped supply and reference
@@ -14,7 +15,8 @@ Vrfp rf_np rf_p 0
 Vrfn rf_nn rf_n 0
 Rlo lo_src lo_in 50
 Xlonet lo_in lo_p lo_n 0 lo_network
-Xdut vcc 0 iref lo_p lo_n rf_p rf_n if_p if_n zinshm
+Xroutes rf_p rf_n rf_base_p rf_base_n lo_p lo_n lo_base_p lo_base_n zinshm_routes
+Xdut vcc 0 iref lo_base_p lo_base_n rf_base_p rf_base_n if_p if_n zinshm
 Xload if_p if_n ifl_p ifl_n 0 if_load
 
 * LO and RF held at zero
@@ -23,7 +25,7 @@ Vrf rf_src 0 0
 
 .control
 define vmos(d, g, s, b) max(max(abs(d - s), abs(g - s)), max(abs(g - d), abs(g - b)))
-save vcc xdut.x xdut.c_p xdut.c_n xdut.nbias xdut.cas_g xdut.rf_bias xdut.lo_bias
+save vcc iref rf_p rf_n lo_p lo_n if_p if_n xdut.x xdut.c_p xdut.c_n xdut.nbias xdut.cas_g xdut.rf_bias xdut.lo_bias
 + xdut.xdoubler.e xdut.xrfpair.ep xdut.xrfpair.en
 + xdut.xifbuf.col xdut.xifbuf.e_p xdut.xifbuf.e_n xdut.xifbuf.d_p xdut.xifbuf.d_n xdut.xifbuf.s_p xdut.xifbuf.s_n
 + xdut.xifbuf.e1_p xdut.xifbuf.e1_n xdut.xifbuf.d1_p xdut.xifbuf.d1_n xdut.xifbuf.s1_p xdut.xifbuf.s1_n
@@ -58,6 +60,26 @@ foreach node nbias cas_g rf_bias lo_bias
 end
 let cas_g_v = 1e30
 meas tran cas_g_v find v(xdut.cas_g) at=1u
+
+* pin DC levels for the datasheet, with the LO and RF off
+let iref_dc_v = 1e30
+meas tran iref_dc_v find v(iref) at=1u
+let rf_p_dc_v = 1e30
+meas tran rf_p_dc_v find v(rf_p) at=1u
+let rf_n_dc_v = 1e30
+meas tran rf_n_dc_v find v(rf_n) at=1u
+let lo_p_dc_v = 1e30
+meas tran lo_p_dc_v find v(lo_p) at=1u
+let lo_n_dc_v = 1e30
+meas tran lo_n_dc_v find v(lo_n) at=1u
+let if_p_dc_v = 1e30
+meas tran if_p_dc_v find v(if_p) at=1u
+let if_n_dc_v = 1e30
+meas tran if_n_dc_v find v(if_n) at=1u
+if abs(iref_dc_v) > 1e29 or abs(rf_p_dc_v) > 1e29 or abs(rf_n_dc_v) > 1e29 or abs(lo_p_dc_v) > 1e29 or abs(lo_n_dc_v) > 1e29 or abs(if_p_dc_v) > 1e29 or abs(if_n_dc_v) > 1e29
+  echo "error: measurement of a pin level failed"
+  quit 1
+end
 
 * HBT collector-emitter voltages from t = 0
 echo "reading device voltages"
@@ -94,6 +116,6 @@ let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_gate), v(xdut.xbias.lo_gate), v(x
 let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_top), v(xdut.xbias.lo_gate), v(xdut.xbias.lo_output_source), v(xdut.xbias.lo_output_source))))
 let vmos_max_v = mos
 
-print vce_max_v vmos_max_v cas_g_v
+print vce_max_v vmos_max_v cas_g_v iref_dc_v rf_p_dc_v rf_n_dc_v lo_p_dc_v lo_n_dc_v if_p_dc_v if_n_dc_v
 .endc
 .end

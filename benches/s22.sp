@@ -1,5 +1,6 @@
 * zinshm IF output reflection, 1 to 7 GHz
 .include network.spice
+.include routes.spice
 .include if_ports.spice
 .include ../cells/zinshm.spice
 

@@ -1,5 +1,6 @@
 * zinshm stability bench, port reflections from 1 to 200 GHz
 .include network.spice
+.include routes.spice
 .include if_ports.spice
 .include ../cells/zinshm.spice
 
@@ -12,7 +13,8 @@ Vvcc vcc 0 {vdd}
 Xref1 vcc iref1 iref_source
 Rlo1 lo_src1 0 50
 Xlonet1 lo_src1 lo_p1 lo_n1 0 lo_network
-Xdut1 vcc 0 iref1 lo_p1 lo_n1 rf_p1 rf_n1 if_p1 if_n1 zinshm
+Xroutes1 rf_p1 rf_n1 rf_base_p1 rf_base_n1 lo_p1 lo_n1 lo_base_p1 lo_base_n1 zinshm_routes
+Xdut1 vcc 0 iref1 lo_base_p1 lo_base_n1 rf_base_p1 rf_base_n1 if_p1 if_n1 zinshm
 Xload1 if_p1 if_n1 ifl_p1 ifl_n1 0 if_load
 Irf_p 0 rf_p1 dc 0 ac 1
 Irf_n 0 rf_n1 dc 0 ac 1
@@ -21,7 +23,8 @@ Irf_n 0 rf_n1 dc 0 ac 1
 Xref2 vcc iref2 iref_source
 Rrf2 rf_src2 0 50
 Xrfnet2 rf_src2 rf_p2 rf_n2 0 rf_network
-Xdut2 vcc 0 iref2 lo_p2 lo_n2 rf_p2 rf_n2 if_p2 if_n2 zinshm
+Xroutes2 rf_p2 rf_n2 rf_base_p2 rf_base_n2 lo_p2 lo_n2 lo_base_p2 lo_base_n2 zinshm_routes
+Xdut2 vcc 0 iref2 lo_base_p2 lo_base_n2 rf_base_p2 rf_base_n2 if_p2 if_n2 zinshm
 Xload2 if_p2 if_n2 ifl_p2 ifl_n2 0 if_load
 Ilo_p 0 lo_p2 dc 0 ac 1
 Ilo_n 0 lo_n2 dc 0 ac 1

@@ -1,5 +1,6 @@
 * zinshm supply bench, LO switched from off to +5 dBm, then RF at the top drive
 .include network.spice
+.include routes.spice
 .include testbench.spice
 .include ../cells/zinshm.spice
 

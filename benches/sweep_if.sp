@@ -1,5 +1,6 @@
 * zinshm multi-tone IF sweep, 13 RF tones a run, LO 29 GHz at +5 dBm
 .include network.spice
+.include routes.spice
 .include testbench.spice
 .include ../cells/zinshm.spice
 

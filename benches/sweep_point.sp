@@ -1,5 +1,6 @@
 * zinshm sweep point, one RF tone for 5 ns
 .include network.spice
+.include routes.spice
 .include testbench.spice
 .include tones.spice
 .include ../cells/zinshm.spice

@@ -1,5 +1,6 @@
 * zinshm RF sweep point, LO tuned to hold IF 2 GHz
 .include network.spice
+.include routes.spice
 .include testbench.spice
 .include tones.spice
 .include ../cells/zinshm.spice

@@ -40,7 +40,7 @@ proc write_deck {path runs} {
     set deck [open $path w]
     puts $deck "* zinshm model fit runs at $corner"
     puts $deck ".include $header"
-    foreach piece {network.spice testbench.spice tones.spice} {
+    foreach piece {network.spice routes.spice testbench.spice tones.spice} {
         puts $deck ".include $root/benches/$piece"
     }
     puts $deck ".include $netlist"
