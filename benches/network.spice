@@ -2,33 +2,35 @@
 
 * RF input: balun, series line, shunt coil
 * Every coil has Q = 10 at the band centre (61.5 GHz) as a series resistance. The balun's primary is
-* small on purpose, because its magnetizing inductance tunes out the pins' capacitance. The secondary
-* was tuned to the extracted core for the highest worst-case gain over RF 57 to 66 GHz and IF 7 GHz.
+* small on purpose, because its magnetizing inductance tunes out the pins' capacitance. The network
+* was tuned to the extracted core with its in-cell routes for the highest worst-case gain over RF 57
+* to 66 GHz and IF 7 GHz, with the IF droop at slow_hot kept under 2.8 dB. The routes carry most of
+* the series inductance, so the line is short.
 .subckt rf_network src rf_p rf_n gnd
-Lpri src pri 67.4p
-Rpri pri gnd 2.6
-Lsec sec_p sec_mid 105.5p
-Rsec sec_mid sec_n 4.08
+Lpri src pri 72.4p
+Rpri pri gnd 2.8
+Lsec sec_p sec_mid 95p
+Rsec sec_mid sec_n 3.67
 Kbal Lpri Lsec 0.8
 Cline1 sec_p gnd 1.3f
-Lline1 sec_p line_p 6.5p
-Rline1 line_p rf_p 0.25
+Lline1 sec_p line_p 1p
+Rline1 line_p rf_p 0.039
 Cline2 rf_p gnd 1.3f
 Cline3 sec_n gnd 1.3f
-Lline2 sec_n line_n 6.5p
-Rline2 line_n rf_n 0.25
+Lline2 sec_n line_n 1p
+Rline2 line_n rf_n 0.039
 Cline4 rf_n gnd 1.3f
-Lshunt rf_p shunt_mid 1.1n
-Rshunt shunt_mid rf_n 42.5
+Lshunt rf_p shunt_mid 0.8n
+Rshunt shunt_mid rf_n 30.9
 .ends rf_network
 
 * LO input: balun, series line, shunt coil
-* Q = 10 at 29.75 GHz. The core ends the LO in 283 ohm, so the balun steps 50 ohm up to that.
+* Q = 10 at 29.75 GHz. The core ends the LO in 458 ohm, so the balun steps 50 ohm up to that.
 .subckt lo_network src lo_p lo_n gnd
 Lpri src pri 300p
 Rpri pri gnd 5.61
-Lsec sec_p sec_mid 1.7n
-Rsec sec_mid sec_n 31.8
+Lsec sec_p sec_mid 3n
+Rsec sec_mid sec_n 56.1
 Kbal Lpri Lsec 0.8
 Cline1 sec_p gnd 9.3f
 Lline1 sec_p line_p 46.7p

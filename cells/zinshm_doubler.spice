@@ -13,11 +13,11 @@ XM1 e nbias gnd gnd sg13_lv_nmos w=400u l=1u ng=40 as=79p ad=76p ps=435.8u pd=41
 XC1 e gnd cap_cmim w=8u l=8u m=1   ; 0.1 pF, holds e through the 2fLO pulses
 
 * LO termination, centre-tapped
-* A higher termination gives more LO swing at the bases for the same power, and the gain still rose
-* with LO power at 200 ohm. 400 ohm gave 0.2 dB more, but the LO peaks then forward-biased the
-* base-collector junctions by 0.47 V and the followers reached 1.47 V at slow_cold.
-XR1 lo_p lo_bias gnd rppd w=2u l=0.8u b=0 m=1   ; 141 ohm, half of the 283 ohm differential load
-XR2 lo_n lo_bias gnd rppd w=2u l=0.8u b=0 m=1   ; mirror of XR1
+* A higher termination gives more LO swing at the bases for the same power, and the gain still rises
+* with LO power. The larger swing lifts node e further when the LO starts, so the IF followers need
+* the larger collector feed drop.
+XR1 lo_p lo_bias gnd rppd w=2u l=1.5u b=0 m=1   ; 229 ohm, half of the 458 ohm differential load
+XR2 lo_n lo_bias gnd rppd w=2u l=1.5u b=0 m=1   ; mirror of XR1
 XC2 lo_bias gnd cap_cmim w=20u l=20u m=1   ; 0.6 pF, common-mode ground at the tap
 
 .ends zinshm_doubler

@@ -5,7 +5,7 @@
 * feed all four collectors
 * The drop leaves room for c_p and c_n to dip when the LO starts, since col is held by its
 * decoupling and does not follow them.
-XRCF vcc col gnd rppd w=30u l=4.58u b=0 m=1     ; 42 ohm, drops about 0.5 V at 12.5 mA
+XRCF vcc col gnd rppd w=30u l=5u b=0 m=1        ; 46 ohm, drops about 0.57 V at 12.5 mA
 XCCF col gnd cap_cmim w=40u l=40u m=1           ; 2.4 pF, holds col quiet at IF and 2fLO
 
 * damp the input followers
@@ -43,8 +43,8 @@ XQP col b2_p e_p gnd npn13G2 Nx=4               ; 5 mA is half the peak-fT curre
 XQN col b2_n e_n gnd npn13G2 Nx=4               ; mirror of XQP
 
 * match the pins to 50 ohm
-XRMP e_p if_p gnd rppd w=10.25u l=0.5u b=0 m=1  ; 19.5 ohm, S22 -13.3 dB at fast_hot
-XRMN e_n if_n gnd rppd w=10.25u l=0.5u b=0 m=1  ; mirror of XRMP
+XRMP e_p if_p gnd rppd w=12.5u l=0.5u b=0 m=1   ; 16 ohm, more IF into the load, S22 -11.5 dB at fast_hot
+XRMN e_n if_n gnd rppd w=12.5u l=0.5u b=0 m=1   ; mirror of XRMP
 
 * drop the cascode drains
 * Each drain sits 0.26 V below its emitter, so that the cascode VDS stays below 1.32 V at fast_hot

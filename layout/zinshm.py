@@ -12,6 +12,7 @@ DOUBLER_EMITTERS = 8
 LOAD_LENGTH = 4.3
 DEGENERATION_LENGTH = 0.5
 DEGENERATION_WIDTH = 20
+LO_TERMINATION_LENGTH = 1.5
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
@@ -24,6 +25,10 @@ layout = pya.Layout()
 layout.technology_name = "sg13g2"
 top = layout.create_cell("zinshm")
 pcells = {}
+
+# Devices placed while a block is named extend that block's outline, for the layout picture.
+block = None
+outlines = {}
 
 
 # Draw shapes and place cells
@@ -59,7 +64,11 @@ def place(name, params, x, y, mirror=False):
         if cell is None:
             raise RuntimeError(f"no PCell {name}: set KLAYOUT_PATH to the kit's klayout folder")
         pcells[key] = cell
-    top.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DCplxTrans(1.0, 0, mirror, x, y)))
+    transformation = pya.DCplxTrans(1.0, 0, mirror, x, y)
+    top.insert(pya.DCellInstArray(pcells[key].cell_index(), transformation))
+    if block is not None and name != "via_stack":
+        extent = pcells[key].dbbox().transformed(transformation)
+        outlines[block] = outlines[block] + extent if block in outlines else extent
     return pcells[key]
 
 
@@ -333,6 +342,7 @@ DOUBLER_STRAPS = (4.6, 8.6, 12.6, 16.6)
 OUTER_LINK = 20.1
 
 # Place the RF pair
+block = "RF pair and loads"
 qr1 = npn(-10.6, 0.0, RF_PAIR_EMITTERS)
 qr2 = npn(10.6, 0.0, RF_PAIR_EMITTERS)
 pair = {-1: qr1, 1: qr2}
@@ -411,6 +421,7 @@ for row in (lower[0], lower[2], upper_rows[0], upper_rows[2]):
 vwire("Metal2", 0.0, lower[0][0], upper_rows[2][1], width=1.0)
 
 # Place the LO doubler under node x
+block = "doubler"
 y_doubler = lower[0][0] - HBT_CLEARANCE - 3.58
 qd1 = npn(-10.6, y_doubler, DOUBLER_EMITTERS)
 qd2 = npn(10.6, y_doubler, DOUBLER_EMITTERS)
@@ -433,6 +444,7 @@ for side, name in ((-1, "lo_p"), (1, "lo_n")):
     routes[name] = {"start": (y0 + y1) / 2, "cuts": cuts}
 
 # Draw the tail sink in two parts under the doubler
+block = "tail sink"
 # LVS merges the parallel parts back into one 400 um device.
 E_LINKS = (7.0, 10.6, 14.2)
 # The inner columns reach gnd through the source bars, so the LO routes pass between them on TopMetal1.
@@ -446,13 +458,16 @@ for side in (-1, 1):
         sbox("Metal2", side, centre - 0.5, drain_y - 0.3, centre + 0.5, doubler[side]["E"][1] + 0.1)
 hwire("Metal2", -7.0, 7.0, drain_y, width=0.6)
 
+block = "doubler"
+
 # Hold the bypass plate 1.64 um clear of the tail column's gnd stack on TopMetal1 (TM1.b)
 bypass = cmim(8.9, -28.0, 8, 8)
 cmim_top_tap(bypass, "up", offset=-2.3)
 cmim_bottom_tap(bypass, "right", bottom="TopMetal2", reach=3.3)
 
 # Terminate the LO at the base stacks, centre-tapped
-lo_terminations = {side: rppd(0.5 if side > 0 else -2.5, LO_STACK[1] - 1.7, 2, 0.8) for side in (-1, 1)}
+lo_terminations = {side: rppd(0.5 if side > 0 else -2.5, LO_STACK[1] - 0.9 - LO_TERMINATION_LENGTH, 2,
+                              LO_TERMINATION_LENGTH) for side in (-1, 1)}
 for side in (-1, 1):
     head = lo_terminations[side]["B"]
     box("Metal1", head[0], head[1], head[2], LO_STACK[1] + 0.1)
@@ -464,30 +479,35 @@ stack("Metal1", "Metal3", 0.0, lo_bias_y)
 for side, name in ((-1, "lo_p"), (1, "lo_n")):
     sbox("TopMetal1", side, LO_ROUTE[0], BOTTOM_EDGE, LO_ROUTE[1], LO_STACK[1])
     label(name, "TopMetal1", side * sum(LO_ROUTE) / 2, BOTTOM_EDGE + 0.4)
-    routes[name].update(end=BOTTOM_EDGE, width=LO_ROUTE[1] - LO_ROUTE[0], spacing=sum(LO_ROUTE),
-                        layer="TopMetal1", carrier=29.75e9)
+    routes[name].update(segments=[(BOTTOM_EDGE, routes[name]["start"], *LO_ROUTE)], layer="TopMetal1",
+                        carrier=29.75e9)
 
 # Stack the RF bases up to the RF routes
-# The stack fills the corner inside the pair, clear of the emitter's Metal3 below and beside it, and
-# stops short of the collector tap, whose coupling to the base costs gain at the slow corners.
-# Above the stack each route narrows to 1.64 um, which keeps it 3 um from the other route and
-# 1.64 um from its collector tap.
-RF_ROUTE = (1.5, 3.14)
-RF_STACK = (1.2, -1.75, 4.2, 1.0)
+block = "RF pair and loads"
+# The stack fills the corner inside the pair, clear of the emitter's Metal3 below and beside it. Its
+# height sets the resistance of the vias, which the input match feels far more than the stack's
+# coupling to the collector tap beside it.
+RF_STACK = (1.2, -1.75, 4.2, 2.7)
 for side, name in ((-1, "rf_p"), (1, "rf_n")):
     q = pair[side]
     inner = q["B"][2] if side < 0 else q["B"][0]
     sbox("Metal1", side, RF_STACK[2] - 0.1, q["B"][1], abs(inner) + 0.05, q["B"][3])
     x0, y0, x1, y1 = RF_STACK
-    cuts = tower(side, x0, y0, x1, y1, (0.82, y0, RF_ROUTE[1], y1 + 0.42))
+    cuts = tower(side, x0, y0, x1, y1, (0.82, y0, 3.14, y1 + 0.42))
     routes[name] = {"start": (y0 + y1) / 2, "cuts": cuts}
 
-# Run the RF routes to the top edge
+# Run the RF routes to the top edge, widening where TopMetal1 is free
+# Each segment is (bottom, top, inner edge, outer edge) on the n side. The first keeps 1.64 um from
+# the neutralization straps, the second from the neutralization capacitor's plate. The last steps
+# away from the axis, because the coupling between the two routes costs more gain than their
+# resistance.
+RF_SEGMENTS = [(RF_STACK[1], 4.66, 1.5, 3.14), (4.66, 8.6, 1.5, 5.89), (8.6, TOP_EDGE, 4.2, 12.0)]
 for side, name in ((-1, "rf_p"), (1, "rf_n")):
-    sbox("TopMetal1", side, RF_ROUTE[0], RF_STACK[1], RF_ROUTE[1], TOP_EDGE)
-    label(name, "TopMetal1", side * sum(RF_ROUTE) / 2, TOP_EDGE - 0.4)
-    routes[name].update(end=TOP_EDGE, width=RF_ROUTE[1] - RF_ROUTE[0], spacing=sum(RF_ROUTE),
-                        layer="TopMetal1", carrier=61.5e9)
+    for bottom, upper, inner, outer in RF_SEGMENTS:
+        sbox("TopMetal1", side, inner, bottom, outer, upper)
+    label(name, "TopMetal1", side * sum(RF_SEGMENTS[-1][2:]) / 2, TOP_EDGE - 0.4)
+    segments = [(max(bottom, routes[name]["start"]), upper, inner, outer) for bottom, upper, inner, outer in RF_SEGMENTS]
+    routes[name].update(segments=segments, layer="TopMetal1", carrier=61.5e9)
 
 # Run the collectors out to the base stoppers
 for side in (-1, 1):
@@ -521,7 +541,7 @@ for x0, x1 in ((2.56, 3.44), (-10.24, -7.2)):
 damping = {side: cmim(1.5 if side > 0 else -7.8, RF_STACK[1] - 7.3, 6.3, 6.3) for side in (-1, 1)}
 for side in (-1, 1):
     plate = damping[side]["top"]
-    sbox("TopMetal1", side, abs(plate[0] if side > 0 else plate[2]), plate[3] - 0.1, RF_ROUTE[1],
+    sbox("TopMetal1", side, abs(plate[0] if side > 0 else plate[2]), plate[3] - 0.1, RF_SEGMENTS[0][3],
          RF_STACK[1] + 0.1)
 box("Metal5", -1.1, RF_STACK[1] - 4.3, 1.1, RF_STACK[1] - 1.3)
 stack("Metal3", "Metal5", 0.0, RF_STACK[1] - 2.75)
@@ -576,6 +596,7 @@ for side in (-1, 1):
 
 
 # Define the IF buffer stages
+block = "IF buffer"
 RIGHT_EDGE, LEFT_EDGE = 193.0, -197.0
 CAP_ROW = 27.5
 TOP_GND = (CAP_ROW + 42.5, CAP_ROW + 46.5)
@@ -626,7 +647,7 @@ def level_shift(x, emitter_y, b2_y):
 
 def output_stage(x0, b2_x, b2_y, if_y, name):
     follower = npn(x0 + 8, 9.0, 4)
-    backmatch = rppd(x0 + 15.5, 8.5, 10.25, 0.5)
+    backmatch = rppd(x0 + 15.5, 8.5, 12.5, 0.5)
     drop = rppd(x0 + 3, 2.5, 10, 1.73)
     output_sink = sink(x0, SINK_Y, 500, 1, 50, rows=3, links=[x0 + 17.6, x0 + 20.4])
     cascode = mos("nmos", x0 + 32.0, SINK_Y, 100, 0.3, 4)
@@ -682,7 +703,7 @@ output_stage(106.0, b2_p_x, 7.86, 13.5, "if_p")
 output_stage(146.0, b2_n_x, 6.0, 9.28, "if_n")
 
 # Feed the follower collectors
-feed = rppd(107.0, 14.0, 30, 4.58)
+feed = rppd(107.0, 14.0, 30, 5)
 stack("Metal1", "Metal3", 110.0, centre_of(feed["A"])[1])
 vwire("Metal3", 110.0, centre_of(feed["A"])[1], COL_Y + 0.25)
 stack("Metal3", "Metal4", 110.0, COL_Y)
@@ -718,6 +739,7 @@ box("TopMetal2", 127.0, tap[1] - 1.0, RIGHT_EDGE, tap[1] + 3.0)
 vwire("TopMetal2", RIGHT_EDGE - 2.0, GND_STRAP[0], tap[1] + 3.0, width=4.0)
 
 # Build the rf_bias replica and divider
+block = "bias"
 LO_BIAS_Y, LO_BIAS_CAP_Y = -40.5, 24.5
 replica = npn(-50.0, 10.0, 1)
 box("Metal1", -51.8, 8.74, -50.9, 8.98)
@@ -926,6 +948,7 @@ hwire("Metal3", -149.85, 186.25, CAS_G_Y)
 hwire("Metal3", -110.72, 144.75, NBIAS_Y)
 
 # Draw the supply straps and ports
+block = None
 box("TopMetal2", LEFT_EDGE + 6.0, VCC_STRAP[0], RIGHT_EDGE - 6.0, VCC_STRAP[1])
 box("TopMetal2", LEFT_EDGE, GND_STRAP[0], RIGHT_EDGE, GND_STRAP[1])
 label("vcc", "TopMetal2", RIGHT_EDGE - 8.0, sum(VCC_STRAP) / 2)
@@ -933,9 +956,10 @@ label("gnd", "TopMetal2", RIGHT_EDGE - 2.0, sum(GND_STRAP) / 2)
 
 # Model the input routes
 # Magic extracts no inductance, so each route from its pin to the centre of its base stack is taken
-# as a straight bar. A bent route would add up its straight segments, each with the facing segment
-# of its neighbour, and leave out the coupling between its own segments. The base stack's vias
-# are counted in the resistance, since the kit gives Via1 to Via4 9 ohm a cut.
+# as one straight bar of its whole length, with the width that gives its squares, beside its
+# neighbour at the length-weighted mean spacing. A route that widens is drawn as segments of one
+# direction, so the squares add exactly. The base stack's vias are counted in the resistance, since
+# the kit gives Via1 to Via4 9 ohm a cut.
 ITF = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "parasitics", "itf", "sg13g2_typ.itf")
 ROUTE_MODEL = os.path.join(os.path.dirname(OUTPUT), "zinshm_routes.spice")
 
@@ -971,12 +995,16 @@ def skin_factor(sheet, thickness, frequency):
 
 def route_figures(route, metals, vias):
     thickness, sheet = metals[route["layer"]]
-    length, width = abs(route["end"] - route["start"]), route["width"]
-    squares = length / width
+    pieces = [(abs(upper - bottom), outer - inner, outer + inner) for bottom, upper, inner, outer in route["segments"]]
+    length = sum(piece[0] for piece in pieces)
+    squares = sum(piece[0] / piece[1] for piece in pieces)
+    spacing = sum(piece[0] * piece[2] for piece in pieces) / length
+    width = length / squares
     bar = sheet * squares * skin_factor(sheet, thickness, route["carrier"])
     stack_resistance = sum(vias[via] / count for via, count in route["cuts"].items())
     return {"length": length, "width": width, "squares": squares,
-            "l": bar_inductance(length, width, thickness), "m": mutual_inductance(length, route["spacing"]),
+            "widths": (min(piece[1] for piece in pieces), max(piece[1] for piece in pieces)),
+            "l": bar_inductance(length, width, thickness), "m": mutual_inductance(length, spacing),
             "bar": bar, "stack": stack_resistance, "r": bar + stack_resistance}
 
 
@@ -984,7 +1012,9 @@ metals, vias = kit_stack()
 figures = {name: route_figures(route, metals, vias) for name, route in routes.items()}
 for name in ("rf_p", "rf_n", "lo_p", "lo_n"):
     route, figure = routes[name], figures[name]
-    print(f"route {name}: {figure['length']:.2f} um of {figure['width']:.2f} um {route['layer']}, "
+    narrow, wide = figure["widths"]
+    widths = f"{narrow:.2f} um" if wide - narrow < 0.01 else f"{narrow:.2f} to {wide:.2f} um"
+    print(f"route {name}: {figure['length']:.2f} um of {widths} {route['layer']}, "
           f"{figure['squares']:.1f} sq, L {figure['l'] * 1e12:.1f} pH, M {figure['m'] * 1e12:.1f} pH, "
           f"L - M {(figure['l'] - figure['m']) * 1e12:.1f} pH, R {figure['r']:.2f} ohm at "
           f"{route['carrier'] / 1e9:g} GHz (bar {figure['bar']:.2f}, base stack {figure['stack']:.2f})")
@@ -999,6 +1029,12 @@ with open(ROUTE_MODEL, "w") as model:
     model.write("* zinshm input routes, written by layout/zinshm.py from the drawn routes\n")
     model.write(".param " + " ".join(values) + "\n")
 print(f"wrote {ROUTE_MODEL}")
+
+# Write the block outlines beside the GDS
+with open(os.path.join(os.path.dirname(OUTPUT), "zinshm_blocks.txt"), "w") as handle:
+    handle.write("# block outlines, written by layout/zinshm.py: name, then x0 y0 x1 y1 in um\n")
+    for name, extent in outlines.items():
+        handle.write(f"{name} {extent.left:.2f} {extent.bottom:.2f} {extent.right:.2f} {extent.top:.2f}\n")
 
 layout.write(OUTPUT)
 print(f"wrote {OUTPUT}")
