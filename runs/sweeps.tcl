@@ -42,11 +42,13 @@ proc read_file {path} {
 
 # Run one bench over one parameter at every corner, with signoff spreading the runs over its jobs.
 # Returns the console lines, which hold the reason for every run that failed.
-proc run_bench {name bench parameter values} {
+# Each entry of fixed, such as frf=65e9, holds another parameter of the bench for the whole sweep.
+proc run_bench {name bench parameter values {fixed {}}} {
     global config corners jobs commands console running
     set out build/sweeps/$name
     set listed [join [lmap value $values {format %g $value}] ,]
-    set command [list signoff sim $config $bench --corner [join $corners ,] \
+    set held [concat {*}[lmap setting $fixed {list --at $setting}]]
+    set command [list signoff sim $config $bench --corner [join $corners ,] {*}$held \
                      --at $parameter=$listed -j $jobs --out $out]
     lappend commands $command
     puts stderr "sweeps: [join $command]"
@@ -84,8 +86,8 @@ proc report_progress {out total} {
 
 # find the run folder of one corner and value
 proc run_folder {name bench corner parameter value} {
-    foreach folder [glob -nocomplain -type d build/sweeps/$name/spec/$bench/${corner}_${parameter}_*] {
-        set suffix [string range [file tail $folder] [string length "${corner}_${parameter}_"] end]
+    foreach folder [glob -nocomplain -type d build/sweeps/$name/spec/$bench/${corner}_*${parameter}_*] {
+        if {![regexp "^[list $corner]_(?:\[a-z\]+_\[-+.0-9e\]+_)?[list $parameter]_(\[^_\]+)\$" [file tail $folder] -> suffix]} { continue }
         if {[string is double -strict $suffix] && [same_value $suffix $value]} { return $folder }
     }
     return ""
@@ -94,7 +96,7 @@ proc run_folder {name bench corner parameter value} {
 # the console line that signoff printed for one run
 proc console_line {lines bench corner parameter value} {
     foreach line $lines {
-        if {[regexp "^[list $bench] [list $corner] [list $parameter]=(\\S+): (.*)\$" $line -> seen text]
+        if {[regexp "^[list $bench] [list $corner] (?:\\S+ )?[list $parameter]=(\\S+): (.*)\$" $line -> seen text]
                 && [string is double -strict $seen] && [same_value $seen $value]} {
             return $text
         }
@@ -109,7 +111,7 @@ proc read_run {folder} {
     if {$folder eq ""} { return [list $figures [list "no run folder"] 0] }
     set extracted 0
     if {[file exists $folder/cells.spice]
-            && [string match "*extracted by Magic*" [read_file $folder/cells.spice]]} {
+            && [regexp {(?n)^\* zinshm, extracted by } [read_file $folder/cells.spice]]} {
         set extracted 1
     }
     if {[file exists $folder/post.log]} {
@@ -189,6 +191,7 @@ proc single_rows {name bench parameter values drive_of lines} {
 
 # sweep drives
 proc lo_drive {plo} { return [point 60e9 29e9 -30 $plo] }
+proc lo7_drive {plo} { return [point 65e9 29e9 -30 $plo] }
 proc compression_drive {prf} { return [point 60e9 29e9 $prf 5] }
 proc rf_drive {frf} { return [point $frf [expr {($frf - 2e9) / 2}] -30 5] }
 proc check_drive {frf} { return [point $frf 29e9 -30 5] }
@@ -316,7 +319,7 @@ proc write_results {path title rows started} {
     foreach command $commands { puts $handle "run: [join $command]" }
     puts $handle "commit: [git_line]"
     puts $handle "date: [clock format $started -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
-    puts $handle "netlist: extracted by Magic from build/gds/zinshm.gds (capacitance only), as every run's cells.spice states"
+    puts $handle "netlist: extracted by Magic from build/gds/zinshm.gds (capacitance only), MOS fingers merged by layout/merge.tcl, as every run's cells.spice states, with the route model of benches/routes.spice"
     puts $handle "tools: [tools_line]"
     puts $handle "wall time: [format %.1f [expr {([clock seconds] - $started) / 60.0}]] min"
     puts $handle "failed: $failed of [llength $rows] points"
@@ -341,7 +344,9 @@ switch -- $sweep {
         set values [range -2 10 1]
         set lines [run_bench lo sweep_point plo $values]
         set rows [single_rows lo sweep_point plo $values lo_drive $lines]
-        set title "Conversion gain against LO available power, RF 60 GHz at -30 dBm, LO 29 GHz"
+        set lines [run_bench lo7 sweep_point plo $values {frf=65e9}]
+        set rows [concat $rows [single_rows lo7 sweep_point plo $values lo7_drive $lines]]
+        set title "Conversion gain against LO available power, RF 60 and 65 GHz (IF 2 and 7 GHz) at -30 dBm, LO 29 GHz"
         set path results/lo_sweep.csv
     }
     compression {
