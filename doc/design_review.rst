@@ -6,7 +6,11 @@ model files and working cases by hand. The table keeps each failing case, the fi
 plan or the design, and the row, test or run that covers it. The row on emitter wiring came from a
 second reading of the plan, taken after the first cut of the circuit existed. The seven rows after it
 came from a review of that first circuit, which ran single benches on the schematic to show each case.
-The last four came while the model, the sweeps and the noise estimate were built on the drawn core.
+The four after those came while the model, the sweeps and the noise estimate were built on the drawn
+core. The last fifteen came from a review of the drawn core, its extracted netlist and CI, and from a
+review of the plan beyond the specification (the route model, the merged netlist, the model's LO
+term, the quadrature pair and the low-power mode). Rows that belong to the quadrature pair or the
+low-power mode say so, since neither is built yet.
 
 .. list-table::
    :header-rows: 1
@@ -120,3 +124,63 @@ The last four came while the model, the sweeps and the noise estimate were built
      - minor
      - Each `make layout` runs with its own temporary folder.
      - the faults check of signoff/zinshm.toml
+   * - Magic extracts no inductance or wire resistance, and each RF pin reached its base over 26 um of 0.8 um Metal3 tapped along its length. With the routes added at the pins the worst-corner conversion gain over RF 57 to 66 GHz fell from 1.34 to 0.22 dB, and with their resistance three binding rows failed at slow_hot_fast_rc.
+     - serious
+     - The RF and LO routes run on TopMetal1 with every tap at the base end, `make layout` prints each route and writes its series resistance and inductance with the mutual, benches/routes.spice puts them between the bench network and the pins in every bench, and the bench networks were tuned again. The RF route counts its base stack of vias, 0.89 of its 1.17 ohm.
+     - every gain row and stability with the route model, runs/routes.md
+   * - CI took 37.9 minutes on a clean clone and 47.5 on another machine, because Magic's netlist simulates every finger and the model bench ran four decks beside signoff's own runs.
+     - serious
+     - Signoff simulates a netlist with the MOS fingers merged (layout/merge.tcl), the IF response is one seven-tone transient, and the model bench runs its decks one at a time.
+     - the CI wall time in each closing note, runs/merged_netlist.md
+   * - The model ignores the LO power and has no low-IF roll-off.
+     - minor
+     - Not built yet. It belongs with the quadrature pair, whose user drives the LO chain.
+     - (quadrature pair) runs/model.md when built
+   * - The datasheet's pin DC levels came from a run outside the project.
+     - minor
+     - The ramp bench prints every pin's DC level once the bias has settled, in every CI run.
+     - ramp bench, the datasheet's port table
+   * - The datasheet gave the LO range but not the least LO power at which every gain row holds.
+     - minor
+     - The LO sweep runs at IF 2 and 7 GHz, and the datasheet states the least LO power at the worst corner.
+     - results/lo_sweep.csv, `make lo-sweep`
+   * - The layout picture's labels overlapped, so the blocks could not be found.
+     - minor
+     - doc/plots.py draws the layers from the GDS and outlines and names each block from the outlines that the layout script writes.
+     - doc/layout.png
+   * - A PMOS reference splitter for the quadrature pair cannot hold the sg13_lv limit at 3.0 V or during a 100 ns ramp.
+     - serious
+     - A passive split through matched rppd ballasts (quadrature pair, not built yet).
+     - (quadrature pair) its imbalance, sg13_lv and ramp rows
+   * - The merged netlist goes stale under the planted faults if only the GDS is rebuilt.
+     - serious
+     - One target, `make netlist`, draws, extracts and merges, and every circuit fault builds with it. The merge refuses a netlist older than the GDS. The layout fault builds with `make layout`, because extraction refuses a layout that does not match its schematic.
+     - tests/test_merge.py, the fault entries
+   * - The route model understated the loss and put the taps on the wrong side of a lumped element.
+     - serious
+     - As for the route inductance above. The resistance includes a skin factor at the carrier and the base stack's vias.
+     - runs/routes.md
+   * - A low-IF zero in the model would model the bench's DC block, not the core.
+     - serious
+     - A separate output-coupling parameter (quadrature pair issue, not built yet).
+     - (quadrature pair) runs/model.md when built
+   * - The low-power mode fails its power row by construction and has no voltage rows.
+     - serious
+     - Power at most 55% of nominal, with supply, ramp and sg13_lv rows (low-power mode, not built yet).
+     - (low-power mode) its rows when built
+   * - 0.5 dB and 3 degrees of I/Q imbalance give only 28.2 dB of image rejection.
+     - minor
+     - 0.3 dB and 2 degrees (quadrature pair, not built yet).
+     - (quadrature pair) its rows when built
+   * - The pair's CI count left out the imbalance and leakage samples and the ramp.
+     - minor
+     - Budget recounted, on merged netlists (quadrature pair, not built yet).
+     - (quadrature pair) the CI wall time
+   * - A per-path gain referred to the bench divider's input loses its 3 dB.
+     - minor
+     - Each path is referred to its own core's RF port (quadrature pair, not built yet).
+     - (quadrature pair) its gain rows
+   * - Coupling through a shared supply cannot show with an ideal vcc at the pin.
+     - minor
+     - A lumped supply feed in the pair's benches (quadrature pair, not built yet).
+     - (quadrature pair) its imbalance rows

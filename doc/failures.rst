@@ -230,3 +230,46 @@ Layout fault that cannot reach a merged netlist
    failed instead of the fault being caught. That fault builds with ``make layout`` alone, since
    lvs reads the GDS and needs no merged netlist. The two circuit faults build with
    ``make netlist``, so they reach the netlist that is simulated.
+
+TopMetal1 notch at the collector taps
+   Two overlapping TopMetal1 boxes at each collector tap left inside corners 1.18 um apart, which
+   the kit's width check (TM1.a) measures across. One box now spans the whole tap pad and the
+   neutralization capacitor's plate.
+
+Neutralization strap shorting a planted fault
+   The first strap from rf_n to its neutralization capacitor ran on Metal4 through the row where
+   the load ties cross the axis. The clean core passed, but the load-on-wrong-collector fault then
+   shorted rf_n to c_p in LVS and DRC. Metal4 now stays off that row, and rf_n rises on Metal5
+   above it before it drops to Metal4.
+
+Tail ground stacks in the way of the LO routes
+   The tail sink's two inner substrate columns had TopMetal1 pads at 3.7 um either side of the
+   axis, which left 2.2 um for both LO routes. Those columns now reach gnd through the tail's Metal1
+   source bars and keep their substrate taps.
+
+Base stacks coupling to their own collectors
+   The first drawing of the TopMetal1 routes put a full via stack beside each collector tap, and
+   the mix bench lost 0.16 to 0.18 dB at the slow corners without any route model, from the added
+   base-to-own-collector capacitance. Shortening the stacks won most of it back on the mix bench
+   but raised each RF route's via resistance from 0.89 to 1.37 ohm. Once the route model was in
+   the benches, the resistance cost far more than the coupling, so the stacks are tall again.
+
+Gain rows failing once the routes were counted
+   With the TopMetal1 routes as first drawn (2.15 ohm and 7.9 pH a side in differential mode, commit
+   f375294) and the bench networks tuned for the core without routes, the IF-band gain fell to
+   -0.85 dB at slow_hot_fast_rc and -1.51 dB at slow_hot, and the droop at slow_hot reached 3.64 dB
+   (``signoff sim signoff/zinshm.toml ifresp`` at each corner). The via stacks and the routes'
+   coupling to each other were the causes. runs/margin.md gives the three attempts that followed.
+
+Wide RF routes coupling across the axis
+   Widening both RF routes to 11.5 um beside the axis cut their bar resistance from 0.78 to 0.25
+   ohm, but raised the capacitance between rf_p and rf_n from 2.9 to 3.7 fF, and setting that
+   capacitance alone back to 0.54 fF in the extracted netlist gave 0.4 dB more gain over the IF
+   band at slow_hot_fast_rc (scratch reruns of the signoff run folders with the netlist edited,
+   not kept). The wide part of each route now steps 4.2 um away from the axis, which leaves 2.9 fF.
+
+Larger LO swing lifting the IF followers
+   Raising the LO termination from 283 to 380 ohm took the IF input followers to 1.50 V
+   collector-emitter voltage at slow_cold, because node e rises further when the LO starts and
+   c_p and c_n dip further. The follower collector feed now drops 0.57 V instead of 0.5 V (46 in
+   place of 42 ohm), and with the termination at 458 ohm the supply bench gives 1.45 V at slow_cold.
