@@ -257,9 +257,10 @@ Base stacks coupling to their own collectors
 Gain rows failing once the routes were counted
    With the TopMetal1 routes as first drawn (2.15 ohm and 7.9 pH a side in differential mode, commit
    f375294) and the bench networks tuned for the core without routes, the IF-band gain fell to
-   -0.85 dB at slow_hot_fast_rc and -1.51 dB at slow_hot, and the droop at slow_hot reached 3.64 dB
-   (``signoff sim signoff/zinshm.toml ifresp`` at each corner). The via stacks and the routes'
-   coupling to each other were the causes. runs/margin.md gives the three attempts that followed.
+   -1.45 dB at slow_hot_fast_rc and -2.02 dB at slow_hot, the droop at slow_hot reached 3.42 dB, and
+   the gain at RF 66 GHz fell to -0.81 dB (``signoff sim signoff/zinshm.toml mix gain ifresp`` at
+   both corners). The via stacks and the routes' coupling to each other were the causes.
+   runs/margin.md gives the three attempts that followed.
 
 Wide RF routes coupling across the axis
    Widening both RF routes to 11.5 um beside the axis cut their bar resistance from 0.78 to 0.25
