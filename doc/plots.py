@@ -103,9 +103,18 @@ curves(axes, compression, "prf_dbm")
 save(plot, "compression.png", "results/compression_sweep.csv")
 
 lo = read_sweep("lo_sweep.csv")
-plot, axes = figure("Conversion gain against LO power, RF 60 GHz, extracted core", "LO available power (dBm)",
+plot, axes = figure("Conversion gain against LO power, LO 29 GHz, extracted core", "LO available power (dBm)",
                     "Conversion gain (dB)")
-curves(axes, lo, "plo_dbm")
+for f_if, line in ((2, "-"), (7, ":")):
+    rows = lo[np.abs(lo["if_ghz"] - f_if) < 1e-6]
+    for corner in sorted(set(rows["corner"])):
+        chosen = rows[(rows["corner"] == corner) & np.array([status == "ok" for status in rows["status"]])]
+        chosen = chosen[np.argsort(chosen["plo_dbm"])]
+        color, marker = STYLES.get(corner, ("0.3", "^"))
+        axes.plot(chosen["plo_dbm"], chosen["cg_db"], color=color, marker=marker, markersize=3, linewidth=1,
+                  linestyle=line, label=f"{corner}, IF {f_if} GHz")
+axes.axhline(0, color="0.2", linewidth=0.8, linestyle="--")
+axes.legend(fontsize=7)
 save(plot, "gain_lo.png", "results/lo_sweep.csv")
 
 # Draw the layout

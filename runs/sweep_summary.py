@@ -67,18 +67,36 @@ def gain_at(rows, key, value):
     return f"{found[0]:.2f} dB" if found else "failed"
 
 
+def least_lo_power(points):
+    """Lowest LO power from which every point up to the top of the sweep gives at least 0 dB."""
+    points = sorted(points, key=lambda row: row["plo_dbm"])
+    least = None
+    for row in reversed(points):
+        if row["cg_db"] < 0:
+            break
+        least = row
+    if least is None:
+        return "none in the sweep"
+    if least is points[0]:
+        return f"{least['plo_dbm']:+g} dBm or less"
+    return f"{least['plo_dbm']:+g} dBm"
+
+
 def lo_figures(rows, corner):
-    points = good(rows, corner)
-    if not points:
-        return {}
-    peak = max(points, key=lambda row: row["cg_db"])
-    where = f"LO {peak['plo_dbm']:+g} dBm"
-    if peak["plo_dbm"] == max(row["plo_dbm"] for row in points):
-        where += ", the top of the sweep"
-    return {"Gain at LO -2 dBm": gain_at(points, "plo_dbm", -2),
-            "Gain at LO +5 dBm": gain_at(points, "plo_dbm", 5),
-            "Gain at LO +10 dBm": gain_at(points, "plo_dbm", 10),
-            "Peak gain": f"{peak['cg_db']:.2f} dB at {where}"}
+    figures = {}
+    for f_if in sorted(set(row["if_ghz"] for row in good(rows, corner))):
+        points = good(rows, corner, if_ghz=f_if)
+        peak = max(points, key=lambda row: row["cg_db"])
+        where = f"LO {peak['plo_dbm']:+g} dBm"
+        if peak["plo_dbm"] == max(row["plo_dbm"] for row in points):
+            where += ", the top of the sweep"
+        figures.update({
+            f"Gain at LO -2 dBm, IF {f_if:g} GHz": gain_at(points, "plo_dbm", -2),
+            f"Gain at LO +5 dBm, IF {f_if:g} GHz": gain_at(points, "plo_dbm", 5),
+            f"Gain at LO +10 dBm, IF {f_if:g} GHz": gain_at(points, "plo_dbm", 10),
+            f"Peak gain, IF {f_if:g} GHz": f"{peak['cg_db']:.2f} dB at {where}",
+            f"Least LO power for 0 dB, IF {f_if:g} GHz": least_lo_power(points)})
+    return figures
 
 
 def if_figures(rows, corner):
