@@ -21,9 +21,10 @@ neutralise the pair, and a 10 fF shunt at each collector returns the RF and 2fLO
 
 Each RF-pair collector drives a two-stage emitter follower: a small input follower that adds about
 5 fF to the collector, a bypassed level shift, and an output follower with a cascoded 5 mA sink and
-a 19.5 ohm back-match. A mirror network fed from the 100 uA reference current biases every stage.
-The RF pins sit one VBE above vcc/2 through 1 kohm, and the LO pins end in 283 ohm differential,
-centre-tapped to lo_bias.
+a 16 ohm back-match. A mirror network fed from the 100 uA reference current biases every stage.
+The RF pins sit one VBE above vcc/2 through 1 kohm, and the LO pins end in 458 ohm differential,
+centre-tapped to lo_bias. Inside the cell each RF and LO pin reaches its base over a TopMetal1 route,
+with every tap at the base end.
 
 ::
 
@@ -39,9 +40,9 @@ centre-tapped to lo_bias.
 Ports
 -----
 
-The DC levels come from one 20 ns transient of the extracted core at tt with the LO and RF off,
-run outside the project on the netlist that ``make test`` extracted at commit c00853d, whose
-circuit and drawing are those of the results below.
+The DC levels are printed by the ramp bench (benches/ramp.sp) at tt once the bias has settled, 1 us
+after vcc and the reference start to ramp, with the LO and RF off, in the CI run of commit 6af00df
+on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -61,19 +62,19 @@ circuit and drawing are those of the results below.
    * - iref
      - input
      - 100 uA reference current, sourced into the pin
-     - 0.47 V
+     - 0.474 V
    * - rf_p, rf_n
      - input
      - differential RF, 57 to 66 GHz, biased inside the core
-     - 2.26 V
+     - 2.255 V
    * - lo_p, lo_n
      - input
-     - differential LO, 27.5 to 32 GHz, 283 ohm differential termination
-     - 1.08 V
+     - differential LO, 27.5 to 32 GHz, 458 ohm differential termination
+     - 1.077 V
    * - if_p, if_n
      - output
      - differential IF, back-matched to 50 ohm a side
-     - 1.38 V
+     - 1.381 V
 
 The RF, LO and IF pins carry DC, so you must couple them through a balun with a floating secondary
 or through DC blocks, as the benches below do.
@@ -100,9 +101,10 @@ Operating conditions
 Results
 -------
 
-Every row is taken at the five corners below, on the extracted core, from ``make test`` on commit
-c00b611 (``signoff run signoff/zinshm.toml``). The drawn core has zero DRC errors and LVS matches
-its 106 devices and 9 ports in the same run. Worst is the least favourable value over the corners.
+Every row is taken at the five corners below, on the extracted core with its route model, from
+``.ci/run`` on a clean clone of commit 6af00df (``signoff run signoff/zinshm.toml``). The drawn core
+has zero DRC errors and LVS matches its 106 devices and 9 ports in the same run. Worst is the least
+favourable value over the corners.
 
 .. list-table::
    :header-rows: 1
@@ -115,52 +117,52 @@ its 106 devices and 9 ports in the same run. Worst is the least favourable value
      - From
    * - Conversion gain, RF 60 GHz, IF 2 GHz, tt
      - at least 0 dB
-     - 6.30 dB
+     - 6.04 dB
      - tt
      - extracted
    * - Conversion gain, RF 60 GHz, IF 2 GHz, every corner
      - at least 0 dB
-     - 1.62 dB
+     - 1.44 dB
      - slow_hot_fast_rc
      - extracted
    * - Conversion gain, RF 57 to 66 GHz, IF 2 GHz
      - at least 0 dB
-     - 1.34 dB (RF 57 GHz)
+     - 0.68 dB (RF 66 GHz)
      - slow_hot_fast_rc
      - extracted
    * - Conversion gain, IF 1 to 7 GHz, LO 29 GHz
      - at least 0 dB
-     - 0.54 dB (IF 7 GHz)
+     - 0.11 dB (IF 7 GHz); 0.5 dB above the limit is the project's aim, missed at slow_hot_fast_rc and slow_hot
      - slow_hot_fast_rc
      - extracted
    * - Input 1 dB compression, RF 60 GHz
      - at least -18 dBm
-     - -12.1 dBm
+     - -11.3 dBm
      - fast_hot
      - extracted
    * - IF droop below the IF 2 GHz gain, IF 1 to 7 GHz
      - at most 3 dB
-     - 2.58 dB
+     - 2.77 dB
      - slow_hot
      - extracted
    * - IF peaking above the IF 2 GHz gain, IF 1 to 7 GHz
      - at most 1 dB
-     - 0.12 dB
-     - fast_hot
+     - 0.06 dB
+     - slow_hot
      - extracted
    * - IF output reflection, 1 to 7 GHz
      - at most -10 dB
-     - -13.2 dB
+     - -11.5 dB
      - fast_hot
      - extracted
    * - 2LO at the RF port over the LO power, 20 mismatch samples
      - at most -30 dB
-     - -44.3 dB
-     - tt, sample 10
+     - -41.3 dB
+     - tt, sample 3
      - extracted
    * - DC power, LO at +5 dBm
      - at most 85 mW
-     - 54.6 mW
+     - 55.0 mW
      - tt
      - extracted
    * - HBT collector-emitter voltage, swing included
@@ -180,22 +182,22 @@ its 106 devices and 9 ports in the same run. Worst is the least favourable value
      - extracted
    * - Reflection at any port, 1 to 200 GHz
      - at most 0 dB
-     - -0.33 dB
-     - slow_cold
+     - -0.60 dB
+     - slow_hot_fast_rc
      - extracted
    * - Model conversion gain against the transistors, RF 60 GHz
      - within 1 dB
-     - 0.016 dB
+     - 0.017 dB
      - slow_hot
      - model and extracted
    * - SSB noise figure, estimate (stretch goal)
      - at most 16 dB
-     - 20.8 dB (17.8 dB at tt), missed
+     - 21.3 dB (18.4 dB at tt), missed
      - slow_hot_fast_rc
      - extracted, estimate
    * - Conversion gain at tt, RF 57 to 66 GHz (stretch goal)
      - at least 3 dB
-     - 5.89 dB
+     - 5.29 dB
      - tt
      - extracted
 
@@ -203,8 +205,14 @@ Bench conditions
 ----------------
 
 Every figure comes from the benches in benches/, run by ``signoff`` on the netlist that Magic
-extracted from build/gds/zinshm.gds (capacitance only, no wire resistance or inductance), unless its
-row says model. The corners are tt (2.85 V, 27 C), slow_cold (ss, 2.7 V, -20 C, slow passives and
+extracted from build/gds/zinshm.gds (capacitance only, no wire resistance or inductance) with its
+MOS fingers merged, unless its row says model. Because the extraction gives no inductance or wire
+resistance, every bench puts a route model between its network and each RF and LO pin: the series
+resistance and inductance of the drawn route from the pin to its base, with the mutual inductance
+between the two routes of a pair, which ``make layout`` estimates from the drawing. Each RF route is
+1.17 ohm and 12.4 pH (8.2 pH less the mutual), each LO route 1.04 ohm and 20.6 pH (10.9 pH). These
+are estimates, not extracted values. The emitter paths of the RF pair and the IF routes carry no
+route model. The corners are tt (2.85 V, 27 C), slow_cold (ss, 2.7 V, -20 C, slow passives and
 HBTs), slow_hot (ss, 2.7 V, 85 C), fast_hot (ff, 3.0 V, 85 C, fast passives and HBTs) and
 slow_hot_fast_rc (ss, 2.7 V, 85 C, fast passives with slow HBTs). The 2LO leakage is taken on 20
 fixed-seed mismatch samples at tt.
@@ -220,13 +228,13 @@ power over the available RF power.
    * - Part
      - Value
    * - RF balun
-     - 67.4 pH primary, 105.5 pH floating secondary, coupling 0.8
+     - 72.4 pH primary, 95 pH floating secondary, coupling 0.8
    * - RF series line
-     - 6.5 pH with 1.3 fF at each end, a side
+     - 1 pH with 1.3 fF at each end, a side
    * - RF shunt coil
-     - 1.1 nH across rf_p and rf_n
+     - 0.8 nH across rf_p and rf_n
    * - LO balun
-     - 300 pH primary, 1.7 nH floating secondary, coupling 0.8
+     - 300 pH primary, 3 nH floating secondary, coupling 0.8
    * - LO series line
      - 46.7 pH with 9.3 fF at each end, a side
    * - LO shunt coil
@@ -293,7 +301,7 @@ lo2_db, on the output lo2_dbm. The output ready is unknown until the parameters 
 Every parameter is a plusarg (+zinshm_gain_db, +zinshm_center, +zinshm_slope_db, +zinshm_curve_db,
 +zinshm_pole, +zinshm_compression, +zinshm_lo2_db), and the model stops when one is missing. The
 model bench, model/bench.tcl, fits them at each corner from eight transistor runs of the extracted
-core, in four decks that run side by side, and writes them to parameters.txt in its run folder.
+core, in four decks that run one after another, and writes them to parameters.txt in its run folder.
 Gain against RF comes from RF 58, 62 and 66 GHz at IF 2 GHz, the pole from IF 7 GHz against that
 curve, and lo2_db from an LO-only run. The third-order term is set so that the model's 1 dB point
 equals the core's, read between the gain drops at -12 and -8 dBm. The bench then runs
@@ -317,48 +325,48 @@ while the model bench reads the drops at RF 62 GHz against -30 dBm.
      - Compression bench
      - 2LO level
    * - tt
-     - 6.294 dB
-     - 6.304 dB
-     - 0.010 dB
-     - 11.9 GHz
-     - -11.4 dBm
-     - -11.1 dBm
-     - -66.8 dB
-   * - slow_cold
-     - 5.324 dB
-     - 5.338 dB
-     - 0.014 dB
-     - 9.2 GHz
-     - -10.1 dBm
-     - -9.6 dBm
-     - -67.4 dB
-   * - slow_hot
-     - 3.361 dB
-     - 3.377 dB
-     - 0.016 dB
-     - 8.7 GHz
+     - 6.027 dB
+     - 6.040 dB
+     - 0.013 dB
+     - 13.0 GHz
      - -10.5 dBm
      - -9.9 dBm
-     - -68.3 dB
-   * - fast_hot
-     - 6.368 dB
-     - 6.375 dB
-     - 0.007 dB
-     - 15.7 GHz
-     - -12.2 dBm
-     - -12.1 dBm
-     - -66.5 dB
-   * - slow_hot_fast_rc
-     - 1.615 dB
-     - 1.621 dB
-     - 0.006 dB
-     - 13.1 GHz
-     - -9.8 dBm
+     - -68.1 dB
+   * - slow_cold
+     - 4.819 dB
+     - 4.835 dB
+     - 0.016 dB
+     - 9.7 GHz
+     - -8.8 dBm
+     - -8.5 dBm
+     - -68.7 dB
+   * - slow_hot
+     - 2.907 dB
+     - 2.924 dB
+     - 0.017 dB
+     - 9.4 GHz
      - -9.2 dBm
-     - -69.2 dB
+     - -8.9 dBm
+     - -68.5 dB
+   * - fast_hot
+     - 6.420 dB
+     - 6.431 dB
+     - 0.011 dB
+     - 18.2 GHz
+     - -11.6 dBm
+     - -11.3 dBm
+     - -67.5 dB
+   * - slow_hot_fast_rc
+     - 1.433 dB
+     - 1.441 dB
+     - 0.008 dB
+     - 15.2 GHz
+     - -8.7 dBm
+     - -8.3 dBm
+     - -69.0 dB
 
 The 2LO level at a nominal corner comes from the drawn core's own asymmetry. Mismatch raises it,
-to -44.3 dB in the worst of 20 samples at tt.
+to -41.3 dB in the worst of 20 samples at tt.
 
 Power-up
 --------
@@ -379,10 +387,12 @@ Limitations
 - The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are
   silent in transient, so the noise bench takes .noise with the RF pair at its average bias and
   combines it with the conversion gain of a transient.
-- The extraction gives capacitance only. The drawn path from each RF-pair emitter through its
-  degeneration to node x is 5.5 to 5.9 um. With 4.7 pH added in series with each emitter, every
-  gain row still holds at slow_hot_fast_rc, the least being 0.41 dB at IF 7 GHz
-  (runs/emitter_inductance.md).
+- The extraction gives capacitance only. The RF and LO routes carry a route model estimated from
+  the drawing, which runs/routes.md varies from nothing to 1.5 times its value. The drawn path from
+  each RF-pair emitter through its degeneration to node x (5.5 to 5.9 um) carries none. With 4.7 pH
+  added in series with each emitter, the gain fell by at most 0.13 dB before the routes were
+  counted (runs/emitter_inductance.md), which is more than the 0.11 dB that the IF-band row has
+  left at slow_hot_fast_rc.
 - The model's gain does not follow the LO power. It is fitted at +5 dBm, and the core's gain changes
   by about 0.25 dB (tt) to 0.3 dB (slow_hot_fast_rc) per dB of LO power there (results/lo_sweep.csv).
 - The model's compression is third order, with its 1 dB point set to the core's. The core's gain

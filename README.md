@@ -24,52 +24,79 @@ network fed by a 100 uA reference current biases the whole core. The core is dra
 
 ## Results
 
-Figures from `make test` on commit c00b611, run on 2026-12-22 with signoff 1.6c: `signoff run
-signoff/zinshm_core.toml` (the drawn core) and `signoff run signoff/zinshm.toml` (every row), over
-the corners tt, slow_cold, slow_hot, fast_hot and slow_hot_fast_rc, with the 2LO leakage on 20
-fixed-seed mismatch samples at tt. Every transistor figure is extracted: signoff simulated the
-netlist that Magic extracted from build/gds/zinshm.gds (capacitance only, no wire resistance or
-inductance), and none comes from the schematic. The two model rows come from the real-number model,
-fitted at each corner to the same extracted netlist.
+Figures from `.ci/run` (which calls `make test`) on a clean clone of commit 6af00df, run on
+2026-12-22 with signoff 1.6c: `signoff run signoff/zinshm_core.toml` (the drawn core) and `signoff
+run signoff/zinshm.toml` (every row), over the corners tt, slow_cold, slow_hot, fast_hot and
+slow_hot_fast_rc, with the 2LO leakage on 20 fixed-seed mismatch samples at tt. Every transistor
+figure is extracted: signoff simulated the netlist that Magic extracted from build/gds/zinshm.gds
+(capacitance only), with its MOS fingers merged by layout/merge.tcl, and none comes from the
+schematic. The two model rows come from the real-number model, fitted at each corner to the same
+netlist.
+
+Every bench carries a route model of the core's RF and LO routes, because the extraction gives no
+inductance or wire resistance. It is an estimate from the drawing: `make layout` prints each route's
+length, width, squares, inductance (the partial inductance of a straight bar less the mutual of its
+neighbour) and resistance (the kit's typical sheet resistance with a skin factor at the carrier,
+plus the base stack's vias), and writes them to build/gds/zinshm_routes.spice, which
+benches/routes.spice puts between the bench network and the pins.
+
+| Route, a side | Length | Width, TopMetal1 | Inductance, less the mutual | Resistance |
+|---|---|---|---|---|
+| rf_p, rf_n | 24.5 um | 1.64 to 7.8 um | 12.4 pH, 8.2 pH | 1.17 ohm at 61.5 GHz (0.89 ohm of it the base stack) |
+| lo_p, lo_n | 34.9 um | 4.0 um | 20.6 pH, 10.9 pH | 1.04 ohm at 29.75 GHz (0.70 ohm of it the base stack) |
 
 The drawn core (60,294 um2) has zero DRC errors, and LVS matches its 106 devices and 9 ports.
-Its own function row gives 1.62 dB at worst, at slow_hot_fast_rc. The
+Its own function row gives 1.44 dB at worst, at slow_hot_fast_rc. The
 [datasheet](doc/datasheet.rst) gives the ports, the operating conditions, the curves and the model.
 
 ![The drawn core, made by doc/plots.py](doc/layout.png)
 
 | Row | Limit | Worst | At | From | Status |
 |---|---|---|---|---|---|
-| function_tt (conversion gain, RF 60 GHz) | at least 0 dB | 6.30 dB | tt | extracted | met |
-| function | at least 0 dB | 1.62 dB | slow_hot_fast_rc | extracted | met |
-| conversion_gain, RF 57 to 66 GHz | at least 0 dB | 1.34 dB | slow_hot_fast_rc | extracted | met |
-| conversion_gain_if_band, IF 1 to 7 GHz | at least 0 dB | 0.54 dB | slow_hot_fast_rc | extracted | met |
-| ip1db | at least -18 dBm | -12.1 dBm | fast_hot | extracted | met |
-| if_bandwidth (droop, IF 1 to 7 GHz) | at most 3 dB | 2.58 dB | slow_hot | extracted | met |
-| if_peaking | at most 1 dB | 0.12 dB | fast_hot | extracted | met |
-| if_return_loss | at most -10 dB | -13.2 dB | fast_hot | extracted | met |
-| lo2_leakage, 20 mismatch samples | at most -30 dB | -44.3 dB | tt, sample 10 | extracted | met |
-| power | at most 85 mW | 54.6 mW | tt | extracted | met |
+| function_tt (conversion gain, RF 60 GHz) | at least 0 dB | 6.04 dB | tt | extracted | met |
+| function | at least 0 dB | 1.44 dB | slow_hot_fast_rc | extracted | met |
+| conversion_gain, RF 57 to 66 GHz | at least 0 dB | 0.68 dB | slow_hot_fast_rc | extracted | met |
+| conversion_gain_if_band, IF 1 to 7 GHz | at least 0 dB | 0.11 dB | slow_hot_fast_rc | extracted | met |
+| ip1db | at least -18 dBm | -11.3 dBm | fast_hot | extracted | met |
+| if_bandwidth (droop, IF 1 to 7 GHz) | at most 3 dB | 2.77 dB | slow_hot | extracted | met |
+| if_peaking | at most 1 dB | 0.06 dB | slow_hot | extracted | met |
+| if_return_loss | at most -10 dB | -11.5 dB | fast_hot | extracted | met |
+| lo2_leakage, 20 mismatch samples | at most -30 dB | -41.3 dB | tt, sample 3 | extracted | met |
+| power | at most 85 mW | 55.0 mW | tt | extracted | met |
 | vce_max | at most 1.5 V | 1.26 V | fast_hot | extracted | met |
-| stability | at most 0 dB | -0.33 dB | slow_cold | extracted | met |
-| model_agreement (model against transistors, RF 60 GHz) | at most 1 dB | 0.016 dB | slow_hot | model and extracted | met |
-| model_gain (own row, the model's own gain at RF 60 GHz) | at least 0 dB | 6.29 dB | tt | model | met |
+| stability | at most 0 dB | -0.60 dB | slow_hot_fast_rc | extracted | met |
+| model_agreement (model against transistors, RF 60 GHz) | at most 1 dB | 0.017 dB | slow_hot | model and extracted | met |
+| model_gain (own row, the model's own gain at RF 60 GHz) | at least 0 dB | 6.03 dB | tt | model | met |
 | vce_every_corner (own row) | at most 1.5 V | 1.45 V | slow_cold | extracted | met |
 | lv_mos_voltage (own row) | at most 1.32 V | 1.05 V | fast_hot | extracted | met |
 | vce_ramp (own row, vcc and the reference from 0 in 100 ns) | at most 1.5 V | 1.38 V | slow_cold | extracted | met |
 | lv_mos_voltage_ramp (own row) | at most 1.32 V | 1.22 V | slow_cold | extracted | met |
-| noise_figure (stretch, an estimate) | at most 16 dB | 20.8 dB | slow_hot_fast_rc | extracted | missed |
-| gain_typical (stretch) | at least 3 dB | 5.89 dB | tt | extracted | met |
+| function_margin (own row) | at least 0.5 dB | 1.44 dB | slow_hot_fast_rc | extracted | met |
+| conversion_gain_margin (own row) | at least 0.5 dB | 0.68 dB | slow_hot_fast_rc | extracted | met |
+| if_band_margin (own row) | at least 0.5 dB | 0.11 dB | slow_hot_fast_rc | extracted | missed, listed open |
+| noise_figure (stretch, an estimate) | at most 16 dB | 21.3 dB | slow_hot_fast_rc | extracted | missed |
+| gain_typical (stretch) | at least 3 dB | 5.29 dB | tt | extracted | met |
 
-The extraction gives no inductance. The drawn path from each RF-pair emitter through its
-degeneration to node x is 5.5 to 5.9 um of wide metal. With a bound of 4.7 pH added in series with
-each emitter, every gain row still holds at slow_hot_fast_rc, the least being 0.41 dB at IF 7 GHz
-(runs/emitter_inductance.md).
+The three margin rows hold the gain rows 0.5 dB above the specification's 0 dB, for what the route
+estimate leaves out. The IF-band margin is missed at slow_hot_fast_rc and slow_hot (0.14 dB). Most
+of the route's cost is the resistance of the via stack from each RF-pair base up to TopMetal1, which
+the floorplan leaves no room to enlarge; runs/margin.md records the three attempts and what each
+lever gave. runs/routes.md gives every gain row and stability with the routes left out, as drawn and
+at 1.5 times the estimate. The emitter paths from each RF-pair emitter through its degeneration to
+node x are 5.5 to 5.9 um of wide metal and carry no route model, because they lie inside the
+extracted netlist. A bound of 4.7 pH in each emitter cost at most 0.13 dB before the routes were
+counted (runs/emitter_inductance.md), which is more than the 0.11 dB left on the IF-band row, so
+that row is not shown to hold with the emitter inductance added.
 
-The planted faults were run in the same `make test`: load_length_slip fails function_tt,
-degeneration_ten_times drops the model's own gain to -3.31 dB and fails model_gain, and
-qr2_emitter_count fails LVS, as they must. load_on_wrong_collector stays a listed miss, because its
+The planted faults were run in the same CI run: load_length_slip fails function_tt (-6.53 dB),
+degeneration_ten_times drops the model's own gain to -3.14 dB and fails model_gain, and
+qr2_emitter_count fails LVS, as they must. The two circuit faults build with `make netlist`, so they
+reach the merged netlist that is simulated. load_on_wrong_collector stays a listed miss, because its
 record never settles and signoff counts that as a crash, not a catch.
+
+The CI run took 13.5 minutes on 8 cores, 9.5 of them in the spec group of signoff/zinshm.toml.
+runs/merged_netlist.md compares every row on the merged netlist with Magic's finger-by-finger
+netlist at tt and slow_hot_fast_rc.
 
 The lv_mos_voltage row bounds the gate-source, gate-drain, drain-source and gate-bulk voltages of
 every sg13_lv device. It does not bound the drain and source junctions to the bulk, which are
@@ -93,7 +120,7 @@ You need the tools below on PATH and the IHP SG13G2 PDK under `$PDK_ROOT`.
 | ngspice 45 with the kit's OSDI models | every bench |
 | KLayout 0.30 with the kit's PCells | drawing the core (layout/zinshm.py) |
 | Python 3 with numpy | the extractors in measure/ |
-| Tcl 8.6 | the model bench, the sweeps and the crossing runs |
+| Tcl 8.6 | the netlist merge, the model bench, the sweeps and the crossing runs |
 | Icarus Verilog 13 (iverilog -g2012, vvp) | the real-number model and its testbench |
 | matplotlib | the datasheet plots (`make plots`), outside CI |
 | make | the commands below |
@@ -110,7 +137,12 @@ core, the whole `signoff run` of both configurations, and the list of open items
 `make layout` draws the core into build/gds/zinshm.gds. It also prints the length, width, inductance
 and resistance of each RF and LO route inside the core, and writes them to
 build/gds/zinshm_routes.spice as one `.param` line for the benches, since the extraction sees
-capacitance only. `make plots` redraws the datasheet's plots and doc/layout.png from results/ and
+capacitance only. `make netlist` draws the core, extracts it with `signoff extract
+layout/extract.toml zinshm` and merges the MOS fingers into build/merged/zinshm.spice with
+layout/merge.tcl, which refuses an extraction older than the GDS. That merged netlist is what both
+configurations sign off, and every target that simulates builds it first, as does every circuit
+fault. To run a bench on Magic's own netlist, finger by finger, add `-D
+netlist=build/extracted/zinshm.spice` to `signoff sim`. `make plots` redraws the datasheet's plots and doc/layout.png from results/ and
 the drawn core. `make crossings` runs the block benches at the crossings of runs/crossings.md and
 writes its tables to build/crossings.md. Neither plots nor crossings is part of CI.
 
@@ -128,29 +160,30 @@ that is not. `.ci/run` installs what it uses and calls `make test`.
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: zinshm_doubler, zinshm_rfpair, zinshm_ifbuf, zinshm_bias, and zinshm.spice that assembles them (the wire loads come from the extracted layout) |
-| benches/ | the ngspice decks that signoff runs (mix, gain, compression, ifresp, leakage, supply, ramp, s22, stability, noise), the shared testbench pieces (testbench.spice, tones.spice, if_ports.spice), the bench networks, the block benches block_bias and block_ifbuf, which no row uses (run one with `signoff sim signoff/zinshm.toml block_bias --corner tt`), and the sweep benches sweep_point, sweep_rf and sweep_if of runs/sweeps.toml |
+| benches/ | the ngspice decks that signoff runs (mix, gain, compression, ifresp, leakage, supply, ramp, s22, stability, noise), the shared testbench pieces (testbench.spice, tones.spice, if_ports.spice), the route model (routes.spice), the bench networks, ifresp_single (the IF response as seven single-tone runs, to compare with ifresp), the block benches block_bias and block_ifbuf, which no row uses (run one with `signoff sim signoff/zinshm.toml block_bias --corner tt`), and the sweep benches sweep_point, sweep_rf and sweep_if of runs/sweeps.toml |
 | measure/ | the numpy extractors that turn transient records into figures |
-| tests/ | the extractor and model tests, their inputs in tests/cases/ (the model's deliberate test bugs among them), and the planted faults in tests/faults/ |
-| layout/ | zinshm.py, the script that draws the core from the kit's PCells |
+| tests/ | the extractor, merge and model tests, their inputs in tests/cases/ (the model's deliberate test bugs among them), and the planted faults in tests/faults/ |
+| layout/ | zinshm.py, the script that draws the core from the kit's PCells and writes the route model and block outlines, merge.tcl, which merges the extracted MOS fingers, and extract.toml, the configuration that `signoff extract` reads |
 | model/ | the real-number model zinshm.sv, its self-checking testbench tb_zinshm.sv, and bench.tcl, the model bench that fits the model to the extracted core at each corner |
 | signoff/ | the copies of the locked limits, the configurations zinshm_core.toml (the drawn core: DRC, LVS, extraction, mix) and zinshm.toml (every row, on the extracted core), and the pending list |
-| runs/ | the recorded attempts at missed rows, the crossing runs and their configuration, the emitter inductance run, and the sweep driver with its configuration |
+| runs/ | the recorded attempts at missed rows (margin.md with the second attempt's patch), the route and merged-netlist runs, the crossing runs and their configuration, the emitter inductance run, and the sweep driver with its configuration |
 | results/ | the recorded sweeps of conversion gain and their summary, from runs/sweeps.tcl |
 | doc/ | the datasheet with its plots, plots.py that draws them, the design review table, and the notes on design failures |
 
 ## Bench conditions
 
 The RF and LO baluns, series lines and shunt coils are lumped models with a Q of 10 at their band
-centre (61.5 GHz and 29.75 GHz), in benches/network.spice, outside the IP. Sources and loads are
+centre (61.5 GHz and 29.75 GHz), in benches/network.spice, outside the IP. They were tuned to the
+extracted core with its route model, which sits between them and the pins. Sources and loads are
 50 ohm. The IF loads are 50 ohm per side to ground through 10 pF DC blocks, and the IF power is taken
 from their differential voltage. The reference current is 100 uA from vcc with 1 Mohm in parallel.
 
 | Part | Value |
 |---|---|
-| RF balun | 67.4 pH primary, 105.5 pH floating secondary, coupling 0.8 |
-| RF series line | 6.5 pH with 1.3 fF at each end, a side |
-| RF shunt coil | 1.1 nH across rf_p and rf_n |
-| LO balun | 300 pH primary, 1.7 nH floating secondary, coupling 0.8 |
+| RF balun | 72.4 pH primary, 95 pH floating secondary, coupling 0.8 |
+| RF series line | 1 pH with 1.3 fF at each end, a side |
+| RF shunt coil | 0.8 nH across rf_p and rf_n |
+| LO balun | 300 pH primary, 3 nH floating secondary, coupling 0.8 |
 | LO series line | 46.7 pH with 9.3 fF at each end, a side |
 | LO shunt coil | 2 nH across lo_p and lo_n |
 
