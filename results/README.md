@@ -4,12 +4,13 @@ The files here hold the conversion gain of the extracted core against LO power, 
 power, at tt and at slow_hot_fast_rc, the corner where the conversion gain rows are lowest. They are
 too long for CI and feed the datasheet's plots. Each sweep is run by `runs/sweeps.tcl`, which calls
 `signoff sim runs/sweeps.toml` with three jobs, so every point runs in its own folder on the netlist
-that Magic extracted from build/gds/zinshm.gds, and then collects the figures that the benches'
-extractors printed.
+that Magic extracted from build/gds/zinshm.gds with its MOS fingers merged, with the route model of
+benches/routes.spice at the pins, and then collects the figures that the benches' extractors
+printed.
 
 | File | Swept | Held | Bench | Command |
 |---|---|---|---|---|
-| lo_sweep.csv | LO available power, -2 to +10 dBm in 1 dB steps | RF 60 GHz at -30 dBm, LO 29 GHz | sweep_point, 5 ns | `make lo-sweep` |
+| lo_sweep.csv | LO available power, -2 to +10 dBm in 1 dB steps | RF 60 and 65 GHz (IF 2 and 7 GHz) at -30 dBm, LO 29 GHz | sweep_point, 5 ns | `make lo-sweep` |
 | if_sweep.csv | IF 0.5 to 10 GHz in 0.25 GHz steps (RF 58.5 to 68 GHz) | LO 29 GHz at +5 dBm | sweep_if, 10 ns, and sweep_point | `make if-sweep` |
 | rf_sweep.csv | RF 57 to 66 GHz in 1 GHz steps | RF -30 dBm, LO (RF - 2 GHz) / 2 at +5 dBm | sweep_rf, 6 ns | `make rf-sweep` |
 | compression_sweep.csv | RF available power, -40, -30, -24, then -20 to -4 dBm in 2 dB steps | RF 60 GHz, LO 29 GHz at +5 dBm | sweep_point, 5 ns | `make compression-sweep` |
@@ -73,3 +74,9 @@ build/sweeps/SWEEP/spec/BENCH/, and none of them is committed.
 
 After a change to the design, rerun the sweeps on a clean commit and commit the files here, so the
 run records name that commit.
+
+The sweeps of this version ran on the circuit, benches and layout of commit 6af00df, which is the
+commit of the CI run that the README gives. The records of lo_sweep and rf_sweep name commit 4ec4348
+with uncommitted changes: after 6af00df, 4ec4348 changes only documents, runs/ records and the
+summary writer runs/sweep_summary.py, and the
+uncommitted changes were to README.md and doc/datasheet.rst.

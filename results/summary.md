@@ -5,14 +5,20 @@ Every figure is taken on the extracted core.
 
 ## lo_sweep.csv
 
-`tclsh runs/sweeps.tcl lo` on commit 7027a79, 2026-12-22 05:03 UTC, 20.9 min of wall time, 0 of 26 points failed.
+`tclsh runs/sweeps.tcl lo` on commit 4ec4348 with uncommitted changes, 2026-12-22 18:55 UTC, 9.3 min of wall time, 0 of 52 points failed.
 
 | Figure | tt | slow_hot_fast_rc |
 |---|---|---|
-| Gain at LO -2 dBm | 3.61 dB | -1.76 dB |
-| Gain at LO +5 dBm | 6.30 dB | 1.62 dB |
-| Gain at LO +10 dBm | 7.15 dB | 2.62 dB |
-| Peak gain | 7.15 dB at LO +10 dBm, the top of the sweep | 2.62 dB at LO +10 dBm, the top of the sweep |
+| Gain at LO -2 dBm, IF 2 GHz | 3.54 dB | -1.91 dB |
+| Gain at LO +5 dBm, IF 2 GHz | 6.04 dB | 1.44 dB |
+| Gain at LO +10 dBm, IF 2 GHz | 6.62 dB | 2.31 dB |
+| Peak gain, IF 2 GHz | 6.67 dB at LO +9 dBm | 2.31 dB at LO +10 dBm, the top of the sweep |
+| Least LO power for 0 dB, IF 2 GHz | -2 dBm or less | +2 dBm |
+| Gain at LO -2 dBm, IF 7 GHz | 2.01 dB | -3.23 dB |
+| Gain at LO +5 dBm, IF 7 GHz | 4.50 dB | 0.12 dB |
+| Gain at LO +10 dBm, IF 7 GHz | 5.04 dB | 0.96 dB |
+| Peak gain, IF 7 GHz | 5.11 dB at LO +9 dBm | 0.96 dB at LO +10 dBm, the top of the sweep |
+| Least LO power for 0 dB, IF 7 GHz | -2 dBm or less | +5 dBm |
 
 ## if_sweep.csv
 
@@ -39,12 +45,12 @@ Every figure is taken on the extracted core.
 
 ## rf_sweep.csv
 
-`tclsh runs/sweeps.tcl rf` on commit 7027a79, 2026-12-22 05:42 UTC, 28.7 min of wall time, 0 of 20 points failed.
+`tclsh runs/sweeps.tcl rf` on commit 4ec4348 with uncommitted changes, 2026-12-22 18:55 UTC, 4.8 min of wall time, 0 of 20 points failed.
 
 | Figure | tt | slow_hot_fast_rc |
 |---|---|---|
-| Lowest gain, RF 57 to 66 GHz | 5.89 dB at 57 GHz | 1.34 dB at 57 GHz |
-| Highest gain, RF 57 to 66 GHz | 6.39 dB at 62 GHz | 1.67 dB at 62 GHz |
+| Lowest gain, RF 57 to 66 GHz | 5.29 dB at 66 GHz | 0.68 dB at 66 GHz |
+| Highest gain, RF 57 to 66 GHz | 6.04 dB at 59 GHz | 1.47 dB at 59 GHz |
 
 ## compression_sweep.csv
 
