@@ -78,5 +78,6 @@ run records name that commit.
 The sweeps of this version ran on the circuit, benches and layout of commit 6af00df, which is the
 commit of the CI run that the README gives. The records of lo_sweep and rf_sweep name commit 4ec4348
 with uncommitted changes: after 6af00df, 4ec4348 changes only documents, runs/ records and the
-summary writer runs/sweep_summary.py, and the
-uncommitted changes were to README.md and doc/datasheet.rst.
+summary writer runs/sweep_summary.py, and the uncommitted changes were to README.md and
+doc/datasheet.rst. The records of if_sweep and compression_sweep name commit fe8a0b7, which differs
+from 6af00df in the same files and in results/.

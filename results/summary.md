@@ -22,26 +22,26 @@ Every figure is taken on the extracted core.
 
 ## if_sweep.csv
 
-`tclsh runs/sweeps.tcl if` on commit 7027a79, 2026-12-22 05:24 UTC, 18.0 min of wall time, 0 of 82 points failed.
+`tclsh runs/sweeps.tcl if` on commit fe8a0b7, 2026-12-22 19:13 UTC, 3.5 min of wall time, 2 of 82 points failed.
 
 | Figure | tt | slow_hot_fast_rc |
 |---|---|---|
-| Gain at IF 2 GHz | 6.30 dB | 1.62 dB |
-| Gain at IF 0.5 GHz | 5.62 dB | 0.95 dB |
-| Upper 3 dB point | 9.95 GHz | above 10 GHz |
-| Droop, IF 1 to 7 GHz | 1.22 dB | 1.08 dB |
+| Gain at IF 2 GHz | 6.04 dB | 1.44 dB |
+| Gain at IF 0.5 GHz | 5.41 dB | failed |
+| Upper 3 dB point | 9.34 GHz | 9.72 GHz |
+| Droop, IF 1 to 7 GHz | 1.54 dB | 1.33 dB |
 | Peaking, IF 1 to 7 GHz | 0.00 dB | 0.00 dB |
 
-- group 1 at tt: strongest free bin (0.25 GHz) 60.6 dB below the weakest line
-- group 2 at tt: strongest free bin (3.5 GHz) 59.1 dB below the weakest line
-- group 3 at tt: strongest free bin (6.75 GHz) 59.1 dB below the weakest line
-- group 1 at slow_hot_fast_rc: strongest free bin (0.25 GHz) 63.0 dB below the weakest line
-- group 2 at slow_hot_fast_rc: strongest free bin (3.5 GHz) 65.1 dB below the weakest line
-- group 3 at slow_hot_fast_rc: strongest free bin (6.75 GHz) 64.7 dB below the weakest line
+- group 1 at tt: strongest free bin (0.25 GHz) 63.0 dB below the weakest line
+- group 2 at tt: strongest free bin (3.5 GHz) 62.2 dB below the weakest line
+- group 3 at tt: strongest free bin (6.75 GHz) 61.5 dB below the weakest line
+- group 1 at slow_hot_fast_rc: strongest free bin (0.25 GHz) 65.5 dB below the weakest line
+- group 2 at slow_hot_fast_rc: strongest free bin (0.5 GHz) 65.4 dB below the weakest line
+- group 3 at slow_hot_fast_rc: strongest free bin (2.75 GHz) 63.6 dB below the weakest line
 - IF 2 GHz at tt: multi-tone -0.003 dB from the single tone (agrees)
-- IF 6 GHz at tt: multi-tone -0.003 dB from the single tone (agrees)
-- IF 2 GHz at slow_hot_fast_rc: multi-tone -0.002 dB from the single tone (agrees)
-- IF 6 GHz at slow_hot_fast_rc: multi-tone -0.006 dB from the single tone (agrees)
+- IF 6 GHz at tt: multi-tone -0.007 dB from the single tone (agrees)
+- IF 2 GHz at slow_hot_fast_rc: multi-tone -0.003 dB from the single tone (agrees)
+- IF 6 GHz at slow_hot_fast_rc: multi-tone -0.008 dB from the single tone (agrees)
 
 ## rf_sweep.csv
 
@@ -54,10 +54,10 @@ Every figure is taken on the extracted core.
 
 ## compression_sweep.csv
 
-`tclsh runs/sweeps.tcl compression` on commit 7027a79, 2026-12-22 06:10 UTC, 14.2 min of wall time, 0 of 24 points failed.
+`tclsh runs/sweeps.tcl compression` on commit fe8a0b7, 2026-12-22 19:13 UTC, 4.5 min of wall time, 0 of 24 points failed.
 
 | Figure | tt | slow_hot_fast_rc |
 |---|---|---|
-| Gain at RF -40 dBm | 6.29 dB | 1.62 dB |
-| IP1dB | -11.1 dBm | -9.2 dBm |
+| Gain at RF -40 dBm | 6.03 dB | 1.44 dB |
+| IP1dB | -9.9 dBm | -8.3 dBm |
 
