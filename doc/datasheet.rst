@@ -248,10 +248,11 @@ Curves
 ------
 
 The curves below come from the recorded sweeps in results/, made by ``make rf-sweep``,
-``make if-sweep``, ``make compression-sweep`` and ``make lo-sweep`` on the extracted core at tt and
-at slow_hot_fast_rc, the corner where the gain rows are lowest. Each file has a run record beside
-it that names the command and the commit (7027a79, which differs from c00b611 only in the model bench and the build scripts), and results/summary.md gives their main
-figures. The plots are drawn by doc/plots.py from those files.
+``make if-sweep``, ``make compression-sweep`` and ``make lo-sweep`` on the extracted core with its
+route model at tt and at slow_hot_fast_rc, the corner where the gain rows are lowest. Each file has
+a run record beside it that names the command and the commit, and results/summary.md gives their
+main figures. Every sweep ran on the circuit, benches and layout of commit 6af00df, which the
+results above come from (results/README.md). The plots are drawn by doc/plots.py from those files.
 
 .. list-table::
    :header-rows: 1
@@ -260,24 +261,36 @@ figures. The plots are drawn by doc/plots.py from those files.
      - tt
      - slow_hot_fast_rc
    * - Gain, RF 57 to 66 GHz at IF 2 GHz
-     - 5.89 to 6.39 dB
-     - 1.34 to 1.67 dB
+     - 5.29 to 6.04 dB
+     - 0.68 to 1.47 dB
    * - IF droop, 1 to 7 GHz, LO 29 GHz
-     - 1.22 dB
-     - 1.08 dB
+     - 1.54 dB
+     - 1.33 dB
    * - IF upper 3 dB point
-     - 9.95 GHz
-     - above 10 GHz
+     - 9.34 GHz
+     - 9.72 GHz
    * - Input 1 dB compression, RF 60 GHz
-     - -11.1 dBm
-     - -9.2 dBm
-   * - Gain at LO -2, +5 and +10 dBm
-     - 3.61, 6.30, 7.15 dB
-     - -1.76, 1.62, 2.62 dB
+     - -9.9 dBm
+     - -8.3 dBm
+   * - Gain at LO -2, +5 and +10 dBm, IF 2 GHz
+     - 3.54, 6.04, 6.62 dB
+     - -1.91, 1.44, 2.31 dB
+   * - Gain at LO -2, +5 and +10 dBm, IF 7 GHz
+     - 2.01, 4.50, 5.04 dB
+     - -3.23, 0.12, 0.96 dB
+   * - Least LO power for at least 0 dB, IF 2 GHz
+     - -2 dBm or less
+     - +2 dBm
+   * - Least LO power for at least 0 dB, IF 7 GHz
+     - -2 dBm or less
+     - +5 dBm
 
-The gain still rises at +10 dBm of LO, and at slow_hot_fast_rc it stays above 0 dB down to about
-+1 dBm, so the LO has about 4 dB of margin under its +5 dBm. The IF sweep drives 13 RF tones at once
-at -40 dBm each, and agrees with single-tone runs at IF 2 and 6 GHz within 0.01 dB (results/README.md).
+At the worst corner every gain row holds from +2 dBm of LO at IF 2 GHz, but at IF 7 GHz only from
++5 dBm, so the LO must be at least its nominal +5 dBm for the IF band to hold its 0 dB. The gain
+still rises up to about +9 dBm of LO. The IF sweep drives 13 RF tones at once at -40 dBm each, and
+agrees with single-tone runs at IF 2 and 6 GHz within 0.01 dB (results/if_sweep.txt). Its two
+lowest points at slow_hot_fast_rc, IF 0.5 and 0.75 GHz, were refused as unsettled (0.05 dB between
+the last two windows) and are recorded as failed.
 
 .. image:: gain_rf.png
 .. image:: if_response.png
@@ -394,10 +407,10 @@ Limitations
   counted (runs/emitter_inductance.md), which is more than the 0.11 dB that the IF-band row has
   left at slow_hot_fast_rc.
 - The model's gain does not follow the LO power. It is fitted at +5 dBm, and the core's gain changes
-  by about 0.25 dB (tt) to 0.3 dB (slow_hot_fast_rc) per dB of LO power there (results/lo_sweep.csv).
+  by about 0.22 dB (tt) to 0.29 dB (slow_hot_fast_rc) per dB of LO power there (results/lo_sweep.csv).
 - The model's compression is third order, with its 1 dB point set to the core's. The core's gain
   first rises by up to 0.09 dB (at -18 dBm) and then falls faster than a cubic, so at tt the model
-  gives 0.42 dB more compression than the transistors at -14 dBm and 0.57 dB less at -8 dBm (the
-  model's term of 1.51 per mW at tt against results/compression_sweep.csv).
+  gives 0.43 dB more compression than the transistors at -14 dBm and 0.22 dB less at -8 dBm (the
+  model's term of 1.23 per mW at tt against results/compression_sweep.csv).
 - The 2LO level of the model is the level at nominal matching. Mismatch raises it (see the 2LO
   leakage row).
