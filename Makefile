@@ -17,7 +17,7 @@ layout:
 	@scratch=$$(mktemp -d); TMPDIR=$$scratch $(KLAYOUT) -r layout/zinshm.py; status=$$?; rm -rf $$scratch; exit $$status
 
 # netlist that signoff simulates: the core drawn, extracted by signoff and its MOS fingers merged
-# Every planted fault builds with this target too, so that the fault reaches the merged netlist.
+# Every circuit fault builds with this target too, so that the fault reaches the merged netlist.
 netlist: layout
 	rm -f build/extracted/zinshm.spice build/merged/zinshm.spice
 	signoff extract layout/extract.toml zinshm
