@@ -2,6 +2,7 @@
 # Datasheet plots
 
 import os
+import subprocess
 import sys
 
 import matplotlib
@@ -48,7 +49,6 @@ def recorded_commit(source):
 
 def drawn_commit():
     """The commit whose layout script drew the GDS, as git gives it now."""
-    import subprocess
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True, check=True).stdout.strip()
     changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "layout", "cells"],
@@ -67,7 +67,7 @@ def save(plot, name, source, commit=None):
     print(f"plots: wrote {os.path.relpath(path, ROOT)}")
 
 
-def curves(axes, table, x_column, chosen=None):
+def curves(axes, table, x_column, chosen=None, label="", linestyle="-"):
     """One line per corner through the points that passed, a cross at each failed point."""
     for corner in sorted(set(table["corner"])):
         rows = table[table["corner"] == corner]
@@ -77,10 +77,10 @@ def curves(axes, table, x_column, chosen=None):
         passed = np.array([status == "ok" for status in rows["status"]])
         color, marker = STYLES.get(corner, ("0.3", "^"))
         axes.plot(rows[x_column][passed], rows["cg_db"][passed], color=color, marker=marker,
-                  markersize=3, linewidth=1, label=corner)
+                  markersize=3, linewidth=1, linestyle=linestyle, label=f"{corner}{label}")
         if not passed.all():
             axes.plot(rows[x_column][~passed], np.zeros((~passed).sum()), "x", color=color,
-                      label=f"{corner}, failed")
+                      label=f"{corner}{label}, failed")
     axes.axhline(0, color="0.2", linewidth=0.8, linestyle="--")
     axes.legend(fontsize=7)
 
@@ -105,16 +105,9 @@ save(plot, "compression.png", "results/compression_sweep.csv")
 lo = read_sweep("lo_sweep.csv")
 plot, axes = figure("Conversion gain against LO power, LO 29 GHz, extracted core", "LO available power (dBm)",
                     "Conversion gain (dB)")
-for f_if, line in ((2, "-"), (7, ":")):
-    rows = lo[np.abs(lo["if_ghz"] - f_if) < 1e-6]
-    for corner in sorted(set(rows["corner"])):
-        chosen = rows[(rows["corner"] == corner) & np.array([status == "ok" for status in rows["status"]])]
-        chosen = chosen[np.argsort(chosen["plo_dbm"])]
-        color, marker = STYLES.get(corner, ("0.3", "^"))
-        axes.plot(chosen["plo_dbm"], chosen["cg_db"], color=color, marker=marker, markersize=3, linewidth=1,
-                  linestyle=line, label=f"{corner}, IF {f_if} GHz")
-axes.axhline(0, color="0.2", linewidth=0.8, linestyle="--")
-axes.legend(fontsize=7)
+for f_if, linestyle in ((2, "-"), (7, ":")):
+    curves(axes, lo, "plo_dbm", chosen=lambda rows, f_if=f_if: np.abs(rows["if_ghz"] - f_if) < 1e-6,
+           label=f", IF {f_if} GHz", linestyle=linestyle)
 save(plot, "gain_lo.png", "results/lo_sweep.csv")
 
 # Draw the layout
