@@ -13,7 +13,7 @@ Brf rf_src 0 V = pwl(time, 0, 0, 4n, 0, 4.1n, {arf}, 1, {arf}) * sin(2*pi*{frf}*
 
 .control
 define vmos(d, g, s, b) max(max(abs(d - s), abs(g - s)), max(abs(g - d), abs(g - b)))
-save vcc vvcc#branch xdut.x xdut.c_p xdut.c_n xdut.nbias xdut.cas_g xdut.rf_bias xdut.lo_bias
+save vcc vvcc#branch lo_base_p lo_base_n xdut.x xdut.c_p xdut.c_n xdut.nbias xdut.cas_g xdut.rf_bias xdut.lo_bias
 + xdut.xdoubler.e xdut.xrfpair.ep xdut.xrfpair.en
 + xdut.xifbuf.col xdut.xifbuf.e_p xdut.xifbuf.e_n xdut.xifbuf.d_p xdut.xifbuf.d_n xdut.xifbuf.s_p xdut.xifbuf.s_n
 + xdut.xifbuf.e1_p xdut.xifbuf.e1_n xdut.xifbuf.d1_p xdut.xifbuf.d1_n xdut.xifbuf.s1_p xdut.xifbuf.s1_n
@@ -42,6 +42,10 @@ let vce = max(vce, vecmax(v(vcc) - v(xdut.xbias.lo_feed)))
 let vce = max(vce, vecmax(v(xdut.xbias.lo_gate) - v(xdut.xbias.lo_cascode)))
 let vce_max_v = vce
 
+* doubler base above its collector (node x), from t = 0
+* The LO swing is bounded by this forward bias, which grows as the doubler nears saturation.
+let doubler_vbc_max_v = max(vecmax(v(lo_base_p) - v(xdut.x)), vecmax(v(lo_base_n) - v(xdut.x)))
+
 * sg13_lv terminal voltages from t = 0
 let mos = vecmax(vmos(v(xdut.xdoubler.e), v(xdut.nbias), 0, 0))
 let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.d_p), v(xdut.cas_g), v(xdut.xifbuf.s_p), 0)))
@@ -60,6 +64,6 @@ let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_gate), v(xdut.xbias.lo_gate), v(x
 let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_top), v(xdut.xbias.lo_gate), v(xdut.xbias.lo_output_source), v(xdut.xbias.lo_output_source))))
 let vmos_max_v = mos
 
-print pdc_mw vce_max_v vmos_max_v
+print pdc_mw vce_max_v vmos_max_v doubler_vbc_max_v
 .endc
 .end
