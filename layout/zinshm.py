@@ -117,6 +117,32 @@ def tower(side, x0, y0, x1, y1, top):
     return counts
 
 
+def region_of(boxes, side=1):
+    region = pya.Region()
+    for x0, y0, x1, y1 in boxes:
+        region.insert(pya.DBox(side * x0, y0, side * x1, y1).to_itype(layout.dbu))
+    return region.merged()
+
+
+def cut_grid(via, side, area, size, pitch, origin):
+    """Cuts on a grid from origin wherever a whole cut lies in area (a region on the n side); returns their centres."""
+    bounds = area.bbox().to_dtype(layout.dbu)
+    first_x = origin[0] + math.ceil((bounds.left + size / 2 - origin[0]) / pitch[0] - 1e-6) * pitch[0]
+    first_y = origin[1] + math.ceil((bounds.bottom + size / 2 - origin[1]) / pitch[1] - 1e-6) * pitch[1]
+    centres = []
+    x = first_x
+    while x + size / 2 <= bounds.right + 1e-6:
+        y = first_y
+        while y + size / 2 <= bounds.top + 1e-6:
+            cell = pya.DBox(snap(x - size / 2), snap(y - size / 2), snap(x + size / 2), snap(y + size / 2))
+            if (pya.Region(cell.to_itype(layout.dbu)) - area).is_empty():
+                sbox(via, side, cell.left, cell.bottom, cell.right, cell.top)
+                centres.append((snap(x), snap(y)))
+            y += pitch[1]
+        x += pitch[0]
+    return centres
+
+
 def label(name, layer, x, y):
     number, _ = LAYERS[layer]
     top.shapes(layout.layer(number, 25)).insert(pya.DText(name, x, y))
@@ -340,6 +366,12 @@ HBT_CLEARANCE = 0.3
 X_FINGERS = [2.6 * index for index in range(1, 8)]
 DOUBLER_STRAPS = (4.6, 8.6, 12.6, 16.6)
 OUTER_LINK = 20.1
+RF_STACK = (0.95, -2.5, 4.2, 3.12)
+RF_STACK_UPPER = -2.54
+RF_STACK_REACH, RF_STACK_CORNER = 4.8, 0.3
+RF_TOP_METAL = (1.0, 5.64)
+COLLECTOR_TAP = 8.1
+DAMPING_Y = -9.65
 
 # Place the RF pair
 block = "RF pair and loads"
@@ -400,8 +432,10 @@ for side in (-1, 1):
     emitter_metal3(q)
     e_x0, e_x1 = abs(q["E"][0 if side > 0 else 2]), abs(q["E"][2 if side > 0 else 0])
     sbox("Metal3", side, e_x0, -2.0, e_x1, q["E"][1])
-    sbox("Metal3", side, 0.8, below[1][0], 20.4, -2.0)
-    sbox("Metal3", side, max(e_x0, 6.2), q["E"][3], e_x1, 3.0)
+    # Keep the corner inside the pair free for the base stack
+    sbox("Metal3", side, 0.8, below[1][0], 20.4, RF_STACK[1] - 0.22)
+    sbox("Metal3", side, RF_STACK_REACH + 0.25, RF_STACK[1] - 0.3, 20.4, -2.0)
+    sbox("Metal3", side, max(e_x0, COLLECTOR_TAP + 0.6), q["E"][3], e_x1, 3.0)
     sbox("Metal3", side, 4.65, 3.0, 20.4, above[1][1])
 
     # Report the drawn emitter paths
@@ -441,7 +475,11 @@ routes = {}
 for side, name in ((-1, "lo_p"), (1, "lo_n")):
     x0, y0, x1, y1 = LO_STACK
     cuts = tower(side, x0, y0, x1, y1, (LO_ROUTE[0], y0 - 0.42, LO_ROUTE[1], y1))
-    routes[name] = {"start": (y0 + y1) / 2, "cuts": cuts}
+    chain = ["TopMetal1", "Metal5", "Metal4", "Metal3", "Metal2", "Metal1"]
+    vias = ["TopVia1", "Via4", "Via3", "Via2", "Via1"]
+    network = {"cuts": [(via, lower, upper, cuts[via]) for via, upper, lower in zip(vias, chain, chain[1:])],
+               "bars": [], "source": "TopMetal1", "sinks": [("Metal1", 1.0)]}
+    routes[name] = {"start": (y0 + y1) / 2, "network": network}
 
 # Draw the tail sink in two parts under the doubler
 block = "tail sink"
@@ -484,24 +522,74 @@ for side, name in ((-1, "lo_p"), (1, "lo_n")):
 
 # Stack the RF bases up to the RF routes
 block = "RF pair and loads"
-# The stack fills the corner inside the pair, clear of the emitter's Metal3 below and beside it. Its
-# height sets the resistance of the vias, which the input match feels far more than the stack's
-# coupling to the collector tap beside it.
-RF_STACK = (1.2, -1.75, 4.2, 2.7)
+# The stack fills the corner inside the pair and reaches out under the base strip to the emitter's
+# Metal3, with a tall Metal1 link onto the strip. Metal5 and TopMetal1 keep above the damping
+# capacitor's bottom plate and run on over the HBT's inner end, clear of the collector tap. The stack
+# stops 0.9 um above the degeneration, because a deeper one couples the base to node x and the
+# damping capacitors, and that costs the input match about as much as its extra cuts give back.
 for side, name in ((-1, "rf_p"), (1, "rf_n")):
     q = pair[side]
-    inner = q["B"][2] if side < 0 else q["B"][0]
-    sbox("Metal1", side, RF_STACK[2] - 0.1, q["B"][1], abs(inner) + 0.05, q["B"][3])
+    strip = sorted(abs(value) for value in (q["B"][0], q["B"][2]))
     x0, y0, x1, y1 = RF_STACK
-    cuts = tower(side, x0, y0, x1, y1, (0.82, y0, 3.14, y1 + 0.42))
-    routes[name] = {"start": (y0 + y1) / 2, "cuts": cuts}
+    corner = (x1, y0, RF_STACK_REACH, RF_STACK_CORNER)
+    link = (x1, q["B"][1] - 0.5, strip[0] + 0.2, q["B"][3])
+    metals = {"Metal1": [RF_STACK, corner, link], "Metal2": [RF_STACK, corner], "Metal3": [RF_STACK, corner],
+              "Metal4": [RF_STACK, corner], "Metal5": [(x0, RF_STACK_UPPER, RF_TOP_METAL[1] - 0.32, y1)],
+              "TopMetal1": [(RF_TOP_METAL[0], RF_STACK_UPPER - 0.32, RF_TOP_METAL[1], y1 + 0.42)]}
+    for metal, boxes in metals.items():
+        for shape in boxes:
+            sbox(metal, side, *shape)
+
+    # Fill every overlap with cuts on one grid
+    # Large arrays keep 0.29 um between rows, as V1.b1 to V4.b1 ask in one direction only.
+    levels = [("Via1", "Metal1", "Metal2"), ("Via2", "Metal2", "Metal3"), ("Via3", "Metal3", "Metal4"),
+              ("Via4", "Metal4", "Metal5"), ("TopVia1", "Metal5", "TopMetal1")]
+    cuts = {}
+    for via, lower, upper in levels[:4]:
+        area = region_of(metals[lower]).sized(-60) & region_of(metals[upper]).sized(-60)
+        cuts[via] = cut_grid(via, side, area, 0.19, (0.41, 0.48), (x0 + 0.155, y0 + 0.155))
+    area = region_of(metals["Metal5"]).sized(-100) & region_of(metals["TopMetal1"]).sized(-420)
+    cuts["TopVia1"] = cut_grid("TopVia1", side, area, 0.42, (0.84, 0.84),
+                               (RF_TOP_METAL[0] + 0.63, RF_STACK_UPPER + 0.31))
+
+    # Describe the stack for the route model
+    # Each metal is one node inside the stack and a rail of 0.1 um cells beyond it, as wide as the
+    # metal is tall in the cell. The base current leaves at the start of the PCell's strip.
+    step = 0.1
+    cells = int(math.ceil((strip[0] - x1) / step)) + 1
+    where = lambda x: -1 if x < x1 else min(cells - 1, int((x - x1) / step))
+    node = lambda metal, index: metal if index < 0 else f"{metal}.{index}"
+    heights = {}
+    for metal, boxes in metals.items():
+        region = region_of(boxes)
+        for index in range(cells):
+            column = pya.DBox(x1 + index * step, -50, x1 + (index + 1) * step, 50).to_itype(layout.dbu)
+            area = (region & pya.Region(column)).area() * layout.dbu ** 2
+            if area > 1e-6:
+                heights[(metal, index)] = area / step
+    bars = []
+    for (metal, index), height in heights.items():
+        if index == 0:
+            bars.append((metal, metal, node(metal, 0), step / 2, height))
+        if (metal, index + 1) in heights:
+            bars.append((metal, node(metal, index), node(metal, index + 1), step,
+                         min(height, heights[(metal, index + 1)])))
+    counts = {}
+    for via, lower, upper in levels:
+        for x, _ in cuts[via]:
+            key = (via, node(lower, where(x)), node(upper, where(x)))
+            counts[key] = counts.get(key, 0) + 1
+    network = {"cuts": [(via, a, b, count) for (via, a, b), count in counts.items()], "bars": bars,
+               "source": "TopMetal1", "sinks": [(node("Metal1", where(strip[0])), 1.0)]}
+    start = sum(y for _, y in cuts["TopVia1"]) / len(cuts["TopVia1"])
+    routes[name] = {"start": start, "network": network}
 
 # Run the RF routes to the top edge, widening where TopMetal1 is free
 # Each segment is (bottom, top, inner edge, outer edge) on the n side. The first keeps 1.64 um from
 # the neutralization straps, the second from the neutralization capacitor's plate. The last steps
 # away from the axis, because the coupling between the two routes costs more gain than their
 # resistance.
-RF_SEGMENTS = [(RF_STACK[1], 4.66, 1.5, 3.14), (4.66, 8.6, 1.5, 5.89), (8.6, TOP_EDGE, 4.2, 12.0)]
+RF_SEGMENTS = [(RF_STACK_UPPER, 4.66, RF_TOP_METAL[0], RF_TOP_METAL[1]), (4.66, 8.6, 1.5, 5.89), (8.6, TOP_EDGE, 4.2, 12.0)]
 for side, name in ((-1, "rf_p"), (1, "rf_n")):
     for bottom, upper, inner, outer in RF_SEGMENTS:
         sbox("TopMetal1", side, inner, bottom, outer, upper)
@@ -510,13 +598,14 @@ for side, name in ((-1, "rf_p"), (1, "rf_n")):
     routes[name].update(segments=segments, layer="TopMetal1", carrier=61.5e9)
 
 # Run the collectors out to the base stoppers
+# The neutralization tap sits out on the collector strip, so that the base stack's TopMetal1 can
+# take five columns of TopVia1 and the base keeps away from its own collector.
 for side in (-1, 1):
     q = pair[side]
     outer = q["C"][0] if side < 0 else q["C"][2]
     sbox("Metal1", side, abs(outer) - 0.05, 1.02, 22.38, 1.46)
-    sbox("Metal1", side, 5.25, 1.02, max(5.95, abs(q["C"][0 if side > 0 else 2]) + 0.05), 1.46)
-    sbox("Metal1", side, 5.25, 1.02, 5.95, 2.51)
-    stack("Metal1", "TopMetal1", side * 5.6, 2.2)
+    sbox("Metal1", side, COLLECTOR_TAP - 0.35, 1.02, COLLECTOR_TAP + 0.35, 2.51)
+    stack("Metal1", "TopMetal1", side * COLLECTOR_TAP, 2.2)
     stack("Metal1", "TopMetal1", side * 17.6, 1.24)
 C_P_TAP, C_N_TAP = (-17.6, 1.24), (17.6, 1.24)
 
@@ -528,7 +617,7 @@ neutral = {side: cmim(7.6 if side > 0 else -10.05, 4.4, 2.45, 2.45) for side in 
 for side in (-1, 1):
     plate = neutral[side]["top"]
     outer = abs(plate[2] if side > 0 else plate[0])
-    sbox("TopMetal1", side, 4.78, 1.38, outer, 3.02)
+    sbox("TopMetal1", side, COLLECTOR_TAP - 0.82, 1.38, outer, 3.02)
     sbox("TopMetal1", side, outer - 2.52, 1.38, outer, plate[1] + 0.1)
 sbox("Metal5", -1, 2.5, RF_STACK[3] - 0.1, 3.5, 5.4)
 box("Metal5", -3.5, 4.9, 7.3, 5.4)
@@ -538,14 +627,14 @@ for x0, x1 in ((2.56, 3.44), (-10.24, -7.2)):
     cut_array("Via4", 1, x0, 3.86, x1, 4.24, 0.19, 0.29)
 
 # Place the common-mode damping capacitors under the base stacks
-damping = {side: cmim(1.5 if side > 0 else -7.8, RF_STACK[1] - 7.3, 6.3, 6.3) for side in (-1, 1)}
+damping = {side: cmim(1.5 if side > 0 else -7.8, DAMPING_Y, 6.3, 6.3) for side in (-1, 1)}
 for side in (-1, 1):
     plate = damping[side]["top"]
     sbox("TopMetal1", side, abs(plate[0] if side > 0 else plate[2]), plate[3] - 0.1, RF_SEGMENTS[0][3],
-         RF_STACK[1] + 0.1)
-box("Metal5", -1.1, RF_STACK[1] - 4.3, 1.1, RF_STACK[1] - 1.3)
-stack("Metal3", "Metal5", 0.0, RF_STACK[1] - 2.75)
-vwire("Metal3", 0.0, RF_STACK[1] - 2.75, 11.9, width=0.6)
+         RF_STACK_UPPER + 0.1)
+box("Metal5", -1.1, DAMPING_Y + 3.0, 1.1, DAMPING_Y + 6.0)
+stack("Metal3", "Metal5", 0.0, DAMPING_Y + 4.55)
+vwire("Metal3", 0.0, DAMPING_Y + 4.55, 11.9, width=0.6)
 
 # Bias the bases through the damping resistor
 damper = rppd(-2.0, 12.3, 4, 0.88)
@@ -955,11 +1044,11 @@ label("vcc", "TopMetal2", RIGHT_EDGE - 8.0, sum(VCC_STRAP) / 2)
 label("gnd", "TopMetal2", RIGHT_EDGE - 2.0, sum(GND_STRAP) / 2)
 
 # Model the input routes
-# Magic extracts no inductance, so each route from its pin to the centre of its base stack is taken
+# Magic extracts no inductance, so each route from its pin to the middle of its base stack is taken
 # as one straight bar of its whole length, with the width that gives its squares, beside its
 # neighbour at the length-weighted mean spacing. A route that widens is drawn as segments of one
-# direction, so the squares add exactly. The base stack's vias are counted in the resistance, since
-# the kit gives Via1 to Via4 9 ohm a cut.
+# direction, so the squares add exactly. The base stack's cuts and plates are counted in the
+# resistance, since the kit gives Via1 to Via4 9 ohm a cut.
 ITF = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "parasitics", "itf", "sg13g2_typ.itf")
 ROUTE_MODEL = os.path.join(os.path.dirname(OUTPUT), "zinshm_routes.spice")
 
@@ -993,6 +1082,47 @@ def skin_factor(sheet, thickness, frequency):
     return ratio / (1 - math.exp(-ratio))
 
 
+def solve(conductances, source, sinks):
+    """Mean drop from source to the sinks (ohm) for 1 A that the sinks draw in the given shares."""
+    nodes = sorted({node for a, b, _ in conductances for node in (a, b)} - {source})
+    index = {node: position for position, node in enumerate(nodes)}
+    size = len(nodes)
+    matrix = [[0.0] * (size + 1) for _ in range(size)]
+    for a, b, g in conductances:
+        for one, other in ((a, b), (b, a)):
+            if one == source:
+                continue
+            matrix[index[one]][index[one]] += g
+            if other != source:
+                matrix[index[one]][index[other]] -= g
+    for node, share in sinks:
+        matrix[index[node]][size] -= share
+
+    # Eliminate with partial pivoting, the source held at 0 V
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(matrix[row][column]))
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        for row in range(column + 1, size):
+            factor = matrix[row][column] / matrix[column][column]
+            if factor:
+                for position in range(column, size + 1):
+                    matrix[row][position] -= factor * matrix[column][position]
+    voltages = [0.0] * size
+    for row in reversed(range(size)):
+        known = sum(matrix[row][position] * voltages[position] for position in range(row + 1, size))
+        voltages[row] = (matrix[row][size] - known) / matrix[row][row]
+    return -sum(share * voltages[index[node]] for node, share in sinks)
+
+
+def stack_resistance(network, metals, vias, carrier):
+    """Resistance of a base stack from its TopMetal1 to its base contacts, every cut and plate counted."""
+    conductances = [(a, b, count / vias[via]) for via, a, b, count in network["cuts"]]
+    for layer, a, b, length, width in network["bars"]:
+        thickness, sheet = metals[layer]
+        conductances.append((a, b, width / (sheet * length * skin_factor(sheet, thickness, carrier))))
+    return solve(conductances, network["source"], network["sinks"])
+
+
 def route_figures(route, metals, vias):
     thickness, sheet = metals[route["layer"]]
     pieces = [(abs(upper - bottom), outer - inner, outer + inner) for bottom, upper, inner, outer in route["segments"]]
@@ -1001,11 +1131,11 @@ def route_figures(route, metals, vias):
     spacing = sum(piece[0] * piece[2] for piece in pieces) / length
     width = length / squares
     bar = sheet * squares * skin_factor(sheet, thickness, route["carrier"])
-    stack_resistance = sum(vias[via] / count for via, count in route["cuts"].items())
+    stack = stack_resistance(route["network"], metals, vias, route["carrier"])
     return {"length": length, "width": width, "squares": squares,
             "widths": (min(piece[1] for piece in pieces), max(piece[1] for piece in pieces)),
             "l": bar_inductance(length, width, thickness), "m": mutual_inductance(length, spacing),
-            "bar": bar, "stack": stack_resistance, "r": bar + stack_resistance}
+            "bar": bar, "stack": stack, "r": bar + stack}
 
 
 metals, vias = kit_stack()
