@@ -125,7 +125,7 @@ def region_of(boxes, side=1):
 
 
 def cut_grid(via, side, area, size, pitch, origin):
-    """Cuts on a grid from origin wherever a whole cut lies in area (a region on the n side); returns their centres."""
+    """Cuts on a grid from origin wherever a whole cut fits in area (n side); returns their centres."""
     bounds = area.bbox().to_dtype(layout.dbu)
     first_x = origin[0] + math.ceil((bounds.left + size / 2 - origin[0]) / pitch[0] - 1e-6) * pitch[0]
     first_y = origin[1] + math.ceil((bounds.bottom + size / 2 - origin[1]) / pitch[1] - 1e-6) * pitch[1]
@@ -538,8 +538,9 @@ for side, name in ((-1, "rf_p"), (1, "rf_n")):
     # The PCell's 0.24 um strip alone is 2.2 ohm at the carrier from its inner end to its six fingers,
     # 0.35 ohm with the plate. The route model stops at the start of the strip and sees neither.
     plate = (x1, y0, strip[1], q["B"][3])
-    metals = {"Metal1": [RF_STACK, corner, link, plate], "Metal2": [RF_STACK, corner], "Metal3": [RF_STACK, corner],
-              "Metal4": [RF_STACK, corner], "Metal5": [(x0, RF_STACK_UPPER, RF_TOP_METAL[1] - 0.32, y1)],
+    metals = {"Metal1": [RF_STACK, corner, link, plate], "Metal2": [RF_STACK, corner],
+              "Metal3": [RF_STACK, corner], "Metal4": [RF_STACK, corner],
+              "Metal5": [(x0, RF_STACK_UPPER, RF_TOP_METAL[1] - 0.32, y1)],
               "TopMetal1": [(RF_TOP_METAL[0], RF_STACK_UPPER - 0.32, RF_TOP_METAL[1], y1 + 0.42)]}
     for metal, boxes in metals.items():
         for shape in boxes:
@@ -594,7 +595,7 @@ for side, name in ((-1, "rf_p"), (1, "rf_n")):
 # the neutralization straps, the second from the neutralization capacitor's plate. The last steps
 # away from the axis, because the coupling between the two routes costs more gain than their
 # resistance.
-RF_SEGMENTS = [(RF_STACK_UPPER, 4.66, RF_TOP_METAL[0], RF_TOP_METAL[1]), (4.66, 8.6, 1.5, 5.89), (8.6, TOP_EDGE, 4.2, 12.0)]
+RF_SEGMENTS = [(RF_STACK_UPPER, 4.66, *RF_TOP_METAL), (4.66, 8.6, 1.5, 5.89), (8.6, TOP_EDGE, 4.2, 12.0)]
 for side, name in ((-1, "rf_p"), (1, "rf_n")):
     for bottom, upper, inner, outer in RF_SEGMENTS:
         sbox("TopMetal1", side, inner, bottom, outer, upper)
@@ -1120,7 +1121,7 @@ def solve(conductances, source, sinks):
 
 
 def stack_resistance(network, metals, vias, carrier):
-    """Resistance of a base stack from its TopMetal1 to its base contacts, every cut and plate counted."""
+    """Resistance of a base stack from its TopMetal1 to the base, every cut and plate counted."""
     conductances = [(a, b, count / vias[via]) for via, a, b, count in network["cuts"]]
     for layer, a, b, length, width in network["bars"]:
         thickness, sheet = metals[layer]
