@@ -5,19 +5,20 @@
 * feed all four collectors
 * The drop leaves room for c_p and c_n to dip when the LO starts, since col is held by its
 * decoupling and does not follow them.
-XRCF vcc col gnd rppd w=30u l=5u b=0 m=1        ; 46 ohm, drops about 0.57 V at 12.5 mA
+XRCF vcc col gnd rppd w=30u l=6u b=0 m=1        ; 55 ohm, drops about 0.69 V at 12.5 mA
 XCCF col gnd cap_cmim w=40u l=40u m=1           ; 2.4 pF, holds col quiet at IF and 2fLO
 
 * damp the input followers
 * The input follower drives a high-impedance, capacitive node, which makes its input resistance
-* negative from about 1.5 to 10 GHz. The stopper must cover about -170 ohm at fast_hot.
-XRBP c_p b_p gnd rppd w=1u l=4.35u b=0 m=1      ; 1.2 kohm, covers -170 ohm with margin
-XRBN c_n b_n gnd rppd w=1u l=4.35u b=0 m=1      ; mirror of XRBP
+* negative from about 1.5 to 10 GHz. The stopper must cover about -170 ohm at fast_hot, and a larger
+* one forms a pole with the follower's input that adds to the IF droop.
+XRBP c_p b_p gnd rppd w=1u l=2.05u b=0 m=1      ; 600 ohm, covers -170 ohm, 0.7 dB less droop than 1.2 kohm
+XRBN c_n b_n gnd rppd w=1u l=2.05u b=0 m=1      ; mirror of XRBP
 
 * follow c_p and c_n
 * A small input follower keeps the load at c_p near 5 fF. An Nx=4 follower alone adds about
 * 14 fF, most of it its own base-collector capacitance.
-XQ1P col b_p e1_p gnd npn13G2 Nx=2              ; 1.3 mA, about 5 fF at c_p with its stopper
+XQ1P col b_p e1_p gnd npn13G2 Nx=2              ; 1.3 mA, about 11 fF at c_p with its stopper
 XQ1N col b_n e1_n gnd npn13G2 Nx=2              ; mirror of XQ1P
 
 * sink 1.5 mA per input follower

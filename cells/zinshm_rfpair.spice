@@ -3,8 +3,8 @@
 .subckt zinshm_rfpair vcc rf_p rf_n c_p c_n x rf_bias gnd
 
 * switched-transconductance pair
-XQ1 c_p rf_p ep gnd npn13G2 Nx=6   ; 4.8 ohm own emitter resistance, less collector capacitance than Nx=8
-XQ2 c_n rf_n en gnd npn13G2 Nx=6   ; mirror of XQ1
+XQ1 c_p rf_p ep gnd npn13G2 Nx=5   ; 5.7 ohm own emitter resistance, less collector capacitance and a flatter IF than Nx=6
+XQ2 c_n rf_n en gnd npn13G2 Nx=5   ; mirror of XQ1
 
 * emitter degeneration, 2.5 ohm a side
 XR1 ep x gnd rppd w=20u l=0.5u b=0 m=1   ; four 10 ohm bars in parallel
@@ -19,12 +19,12 @@ XR8 en x gnd rppd w=20u l=0.5u b=0 m=1
 * cross-coupled neutralization
 * Each capacitor feeds the opposite collector back to the base, which cancels most of the Miller
 * current through the pair's own base-collector capacitance at RF.
-XC4 c_n rf_p cap_cmim w=2.45u l=2.45u m=1   ; 9 fF, the best gain of 5.7, 7.6 and 9 fF, stable at every corner
-XC5 c_p rf_n cap_cmim w=2.45u l=2.45u m=1   ; mirror of XC4
+XC4 c_n rf_p cap_cmim w=2.6u l=2.6u m=1   ; 10 fF, the best gain of 8, 9 and 10 fF with Nx=5
+XC5 c_p rf_n cap_cmim w=2.6u l=2.6u m=1   ; mirror of XC4
 
 * collector loads
-XR9 vcc c_p gnd rppd w=4u l=4.3u b=0 m=1    ; 300 ohm, 0.6 V drop at 2 mA
-XR10 vcc c_n gnd rppd w=4u l=4.3u b=0 m=1   ; mirror of XR9
+XR9 vcc c_p gnd rppd w=4u l=4.75u b=0 m=1   ; 330 ohm, 0.66 V drop at 2 mA
+XR10 vcc c_n gnd rppd w=4u l=4.75u b=0 m=1  ; mirror of XR9
 XC6 c_p vcc cap_cmim w=2.5u l=2.5u m=1   ; 10 fF, shunts RF and 2fLO at the collector, keeps the IF pole above 10 GHz
 XC7 c_n vcc cap_cmim w=2.5u l=2.5u m=1   ; mirror of XC6
 

@@ -7,9 +7,10 @@ import pya
 
 OUTPUT = "build/gds/zinshm.gds"
 
-RF_PAIR_EMITTERS = 6
+RF_PAIR_EMITTERS = 5
 DOUBLER_EMITTERS = 8
-LOAD_LENGTH = 4.3
+LOAD_LENGTH = 4.75
+STOPPER_LENGTH = 2.05
 DEGENERATION_LENGTH = 0.5
 DEGENERATION_WIDTH = 20
 LO_TERMINATION_LENGTH = 1.5
@@ -368,7 +369,8 @@ DOUBLER_STRAPS = (4.6, 8.6, 12.6, 16.6)
 OUTER_LINK = 20.1
 RF_STACK = (0.95, -2.5, 4.2, 3.12)
 RF_STACK_UPPER = -2.54
-RF_STACK_REACH, RF_STACK_CORNER = 4.8, 0.3
+# The stack reaches under the base strip to 0.25 um short of the emitter strip's Metal2
+RF_STACK_REACH, RF_STACK_CORNER = 10.6 - 1.85 * (RF_PAIR_EMITTERS - 1) / 2 - 0.925 - 0.25, 0.3
 RF_TOP_METAL = (1.0, 5.64)
 COLLECTOR_TAP = 8.1
 DAMPING_Y = -9.65
@@ -619,7 +621,7 @@ C_P_TAP, C_N_TAP = (-17.6, 1.24), (17.6, 1.24)
 # Each capacitor sits beside its own collector tap, and its bottom plate runs back to the opposite
 # base stack. The two straps cross, which is why rf_p runs on Metal5 and rf_n drops to Metal4. Metal4 is
 # kept clear of the load ties' row, so that a load tied across the axis crosses no other net.
-neutral = {side: cmim(7.6 if side > 0 else -10.05, 4.4, 2.45, 2.45) for side in (-1, 1)}   # XC4 right, XC5 left
+neutral = {side: cmim(7.6 if side > 0 else -10.2, 4.4, 2.6, 2.6) for side in (-1, 1)}   # XC4 right, XC5 left
 for side in (-1, 1):
     plate = neutral[side]["top"]
     outer = abs(plate[2] if side > 0 else plate[0])
@@ -659,7 +661,8 @@ vwire("Metal4", 0.0, 14.0, RF_BIAS_Y + 0.25)
 loads, stoppers, shunts = {}, {}, {}
 for side in (-1, 1):
     loads[side] = rppd(23.4 if side > 0 else -27.4, 1.5, 4, LOAD_LENGTH)
-    stoppers[side] = rppd(21.4 if side > 0 else -22.4, 0.9 - 4.35, 1, 4.35)
+    stoppers[side] = rppd(21.4 if side > 0 else -22.4, 0.9 - 4.35, 1, STOPPER_LENGTH)
+    sbox("Metal1", side, 21.42, 0.9 - 4.35 + STOPPER_LENGTH + 0.13, 22.38, 1.46)
     shunts[side] = cmim(15.75 + 0.6 if side > 0 else -19.45 + 0.6, 4.65 + 0.6, 2.5, 2.5)
     sbox("TopMetal1", side, 16.78, 0.42, 18.42, 6.5)
     vcc_tap = cmim_bottom_tap(shunts[side], "up", bottom="TopMetal2", reach=2.2)
@@ -798,7 +801,7 @@ output_stage(106.0, b2_p_x, 7.86, 13.5, "if_p")
 output_stage(146.0, b2_n_x, 6.0, 9.28, "if_n")
 
 # Feed the follower collectors
-feed = rppd(107.0, 14.0, 30, 5)
+feed = rppd(107.0, 14.0, 30, 6)
 stack("Metal1", "Metal3", 110.0, centre_of(feed["A"])[1])
 vwire("Metal3", 110.0, centre_of(feed["A"])[1], COL_Y + 0.25)
 stack("Metal3", "Metal4", 110.0, COL_Y)
