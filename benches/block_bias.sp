@@ -8,7 +8,7 @@ VSUPPLY vcc 0 {vdd}
 IREF vcc iref 100u
 RREF vcc iref 1meg
 
-X1 vcc 0 iref nbias cas_g rf_bias lo_bias zinshm_bias
+X1 vcc 0 iref nbias cas_g rf_bias lo_bias power_down zinshm_bias
 
 * gate loads of the sinks and cascodes
 * The cascode channels sit on the sink drains, so this load channel is held at 0.45 V. Its gate then draws the
@@ -31,6 +31,7 @@ save vcc iref nbias cas_g rf_bias lo_bias probe_base vsupply#branch
 + x1.half
 + x1.lo_sink x1.lo_cascode x1.lo_gate x1.lo_top x1.lo_mid x1.lo_foot x1.lo_collector x1.lo_follower_sink
 + x1.lo_input_source x1.lo_output_source x1.lo_feed
++ power_down x1.lo_floor
 
 echo "running transient"
 tran 5p 16n
@@ -86,10 +87,13 @@ let vce = max(vce, vecmax(v(x1.lo_mid) - v(x1.lo_foot)))
 let vce = max(vce, vecmax(v(x1.lo_collector) - v(lo_bias)))
 let vce = max(vce, vecmax(v(vcc) - v(x1.lo_feed)))
 let vce = max(vce, vecmax(v(x1.lo_gate) - v(x1.lo_cascode)))
+let vce = max(vce, vecmax(v(x1.lo_floor)))
 
 * largest sg13_lv voltage between gate, drain, source and bulk over the run
 let mos = vecmax(abs(v(nbias)))
 let mos = max(mos, vecmax(abs(v(x1.lo_sink))))
+let mos = max(mos, vecmax(abs(v(power_down))))
+let mos = max(mos, vecmax(abs(v(power_down) - v(nbias))))
 let mos = max(mos, vecmax(abs(v(x1.lo_sink) - v(nbias))))
 let mos = max(mos, vecmax(abs(v(cas_g))))
 let mos = max(mos, vecmax(abs(v(cas_g) - v(x1.lo_sink))))

@@ -26,7 +26,7 @@ XMREF nbias nbias 0 0 sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=
 VCAS cas_src 0 dc {cas_v}
 RCAS cas_src cas_g 2k
 
-XDUT vcc c_p c_n if_p if_n nbias cas_g 0 zinshm_ifbuf
+XDUT vcc c_p c_n if_p if_n nbias cas_g 0 0 zinshm_ifbuf
 
 * load each pin with 10 pF and 50 ohm, the port source in series
 VOP if_p ip dc 0
@@ -153,6 +153,7 @@ foreach emitter e_p e_n e1_p e1_n
   let vce_max_v = max(vce_max_v, vecmax(vce))
   let vce_min_v = min(vce_min_v, vecmin(vce))
 end
+let vce_max_v = max(vce_max_v, vecmax(v(xdut.sink_gate)))
 set vce_max_v = $&vce_max_v
 set vce_min_v = $&vce_min_v
 
@@ -161,9 +162,9 @@ define vmos(d, g, s, b) max(max(abs(d - s), abs(g - s)), max(abs(g - d), abs(g -
 let mos_max_v = vecmax(vmos(v(nbias), v(nbias), 0, 0))
 foreach side p n
   let mos_max_v = max(mos_max_v, vecmax(vmos(v(xdut.d_$side), v(cas_g), v(xdut.s_$side), 0)))
-  let mos_max_v = max(mos_max_v, vecmax(vmos(v(xdut.s_$side), v(nbias), 0, 0)))
+  let mos_max_v = max(mos_max_v, vecmax(vmos(v(xdut.s_$side), v(xdut.sink_gate), 0, 0)))
   let mos_max_v = max(mos_max_v, vecmax(vmos(v(xdut.d1_$side), v(cas_g), v(xdut.s1_$side), 0)))
-  let mos_max_v = max(mos_max_v, vecmax(vmos(v(xdut.s1_$side), v(nbias), 0, 0)))
+  let mos_max_v = max(mos_max_v, vecmax(vmos(v(xdut.s1_$side), v(xdut.sink_gate), 0, 0)))
 end
 set mos_max_v = $&mos_max_v
 

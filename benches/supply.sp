@@ -20,6 +20,7 @@ save vcc vvcc#branch xdut.x xdut.c_p xdut.c_n xdut.nbias xdut.cas_g xdut.rf_bias
 + xdut.xbias.half xdut.xbias.lo_top xdut.xbias.lo_mid xdut.xbias.lo_foot xdut.xbias.lo_collector
 + xdut.xbias.lo_sink xdut.xbias.lo_cascode xdut.xbias.lo_gate xdut.xbias.lo_follower_sink
 + xdut.xbias.lo_input_source xdut.xbias.lo_output_source xdut.xbias.lo_feed
++ xdut.power_down xdut.xbias.lo_floor xdut.xifbuf.sink_gate
 tran 0.25p 5.5n 0 0.25p
 
 * power with the LO at +5 dBm, over 29 whole LO periods
@@ -40,19 +41,23 @@ let vce = max(vce, vecmax(v(xdut.xbias.lo_mid) - v(xdut.xbias.lo_foot)))
 let vce = max(vce, vecmax(v(xdut.xbias.lo_collector) - v(xdut.lo_bias)))
 let vce = max(vce, vecmax(v(vcc) - v(xdut.xbias.lo_feed)))
 let vce = max(vce, vecmax(v(xdut.xbias.lo_gate) - v(xdut.xbias.lo_cascode)))
+let vce = max(vce, vecmax(v(xdut.xbias.lo_floor)))
+let vce = max(vce, vecmax(v(xdut.xifbuf.sink_gate)))
 let vce_max_v = vce
 
 * sg13_lv terminal voltages from t = 0
 let mos = vecmax(vmos(v(xdut.xdoubler.e), v(xdut.nbias), 0, 0))
 let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.d_p), v(xdut.cas_g), v(xdut.xifbuf.s_p), 0)))
 let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.d_n), v(xdut.cas_g), v(xdut.xifbuf.s_n), 0)))
-let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.s_p), v(xdut.nbias), 0, 0)))
-let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.s_n), v(xdut.nbias), 0, 0)))
+let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.s_p), v(xdut.xifbuf.sink_gate), 0, 0)))
+let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.s_n), v(xdut.xifbuf.sink_gate), 0, 0)))
 let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.d1_p), v(xdut.cas_g), v(xdut.xifbuf.s1_p), 0)))
 let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.d1_n), v(xdut.cas_g), v(xdut.xifbuf.s1_n), 0)))
-let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.s1_p), v(xdut.nbias), 0, 0)))
-let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.s1_n), v(xdut.nbias), 0, 0)))
+let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.s1_p), v(xdut.xifbuf.sink_gate), 0, 0)))
+let mos = max(mos, vecmax(vmos(v(xdut.xifbuf.s1_n), v(xdut.xifbuf.sink_gate), 0, 0)))
 let mos = max(mos, vecmax(vmos(v(xdut.nbias), v(xdut.nbias), 0, 0)))
+let mos = max(mos, vecmax(vmos(0, v(xdut.nbias), 0, 0)))
+let mos = max(mos, vecmax(vmos(v(xdut.power_down), v(xdut.nbias), 0, 0)))
 let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_sink), v(xdut.nbias), 0, 0)))
 let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_cascode), v(xdut.cas_g), v(xdut.xbias.lo_sink), 0)))
 let mos = max(mos, vecmax(vmos(v(xdut.xbias.lo_follower_sink), v(xdut.nbias), 0, 0)))

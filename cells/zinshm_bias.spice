@@ -1,11 +1,14 @@
 * zinshm bias network
 
-.subckt zinshm_bias vcc gnd iref nbias cas_g rf_bias lo_bias
+.subckt zinshm_bias vcc gnd iref nbias cas_g rf_bias lo_bias power_down
 
 * reference diode
 * A subcircuit cannot give one net two port names, so iref reaches the diode through a small rppd.
 XRIN iref nbias gnd rppd w=4u l=1u b=0 m=1                                                         ; 8 mV at 100 uA
 XMREF nbias nbias gnd gnd sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u m=1     ; one 10 um finger, the finger of every mirror sink
+* The IF sink gates sit behind XRSG in the IF buffer, so XMCB stands in for their gate capacitance and
+* holds nbias against the tail's kick when the LO starts.
+XMCB gnd nbias gnd gnd sg13_lv_nmos w=96u l=12.5u ng=4 as=25.44p ad=18.24p ps=146.12u pd=97.52u m=1 ; 1200 um2 of gate, drain and source at gnd
 XCNB nbias gnd cap_cmim w=30u l=30u m=1                                                            ; 1.4 pF
 
 * cas_g divider, 7 of 20 units
@@ -70,5 +73,19 @@ XRLF lo_bias lo_follower_sink gnd rppd w=1u l=11.5u b=0 m=1                     
 XMLF lo_follower_sink nbias gnd gnd sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u m=1 ; 4 units, 205 uA
 XCLB1 lo_bias gnd cap_cmim w=40u l=40u m=1                                                         ; 2.4 pF
 XCLB2 lo_bias gnd cap_cmim w=40u l=40u m=1                                                         ; 2.4 pF
+
+* power-down detector
+* power_down rises to one VBE when XMPD sinks less than XRPD feeds, below about half the reference. In that
+* state XQPL keeps the lo_bias stack running and XQPG in the IF buffer holds the IF sinks off. The detector
+* leaves it only above about two thirds of the reference, because the clamp draws from nbias through XRSG.
+XMPD power_down nbias gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u m=1 ; 1 unit, 51 uA at the full reference
+XRPD vcc power_down gnd rppd w=0.5u l=28.5u b=7 m=1                                                   ; 120 kohm, 16 uA into the switches at typical
+
+* lo_bias stack with the reference absent
+* XMLO holds vcc less lo_top, which stays under 1.32 V at fast_hot only with more than about half the stack
+* current, so XQPL draws the current of XMLR while the reference is absent.
+XQPL lo_floor power_down gnd gnd npn13G2 Nx=1                                                     ; saturated, in place of XMLR
+XRPL lo_sink lo_floor gnd rppd w=0.5u l=10.3u b=1 m=1                                             ; 11 kohm, 45 uA at typical, 58 uA at fast_hot
+XRLB lo_follower_sink gnd gnd rppd w=0.5u l=19u b=3 m=1                                           ; 40 kohm, keeps the follower on and XMLF's drain near 1 V, 11 uA in operation
 
 .ends zinshm_bias

@@ -11,6 +11,7 @@ XM1 e nbias gnd gnd sg13_lv_nmos w=400u l=1u ng=40 as=79p ad=76p ps=435.8u pd=41
 * The bypass draws its charge through the RF-pair loads when the LO starts, so c_p and c_n dip
 * by its charge times the load. 2 pF dipped them by 0.8 V, and 0.1 pF costs under 0.1 dB of gain.
 XC1 e gnd cap_cmim w=8u l=8u m=1   ; 0.1 pF, holds e through the 2fLO pulses
+XR3 e gnd gnd rppd w=0.5u l=12.5u b=2 m=1   ; 20 kohm, holds e with the tail off, 13 uA in operation
 
 * LO termination, centre-tapped
 * A higher termination gives more LO swing at the bases for the same power, and the gain still rises

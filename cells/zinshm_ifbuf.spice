@@ -1,6 +1,6 @@
 * zinshm IF buffer
 
-.subckt zinshm_ifbuf vcc c_p c_n if_p if_n nbias cas_g gnd
+.subckt zinshm_ifbuf vcc c_p c_n if_p if_n nbias cas_g power_down gnd
 
 * feed all four collectors
 * The drop leaves room for c_p and c_n to dip when the LO starts, since col is held by its
@@ -25,8 +25,8 @@ XRD1P e1_p d1_p gnd rppd w=4u l=4.35u b=0 m=1   ; 300 ohm, hides the cascode dra
 XRD1N e1_n d1_n gnd rppd w=4u l=4.35u b=0 m=1   ; mirror of XRD1P
 XMC1P d1_p cas_g s1_p gnd sg13_lv_nmos w=30u l=0.3u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u m=1   ; small drain, the input follower's load
 XMC1N d1_n cas_g s1_n gnd sg13_lv_nmos w=30u l=0.3u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u m=1   ; mirror of XMC1P
-XMS1P s1_p nbias gnd gnd sg13_lv_nmos w=150u l=1u ng=15 as=30p ad=30p ps=166u pd=166u m=1       ; 15 times the reference
-XMS1N s1_n nbias gnd gnd sg13_lv_nmos w=150u l=1u ng=15 as=30p ad=30p ps=166u pd=166u m=1       ; 15 times the reference
+XMS1P s1_p sink_gate gnd gnd sg13_lv_nmos w=150u l=1u ng=15 as=30p ad=30p ps=166u pd=166u m=1       ; 15 times the reference
+XMS1N s1_n sink_gate gnd gnd sg13_lv_nmos w=150u l=1u ng=15 as=30p ad=30p ps=166u pd=166u m=1       ; 15 times the reference
 
 * shift the output bases up
 * The divider from vcc puts b2 near c_p, so the output followers keep the cascoded sinks' headroom.
@@ -55,8 +55,29 @@ XRSN e_n d_n gnd rppd w=10u l=1.73u b=0 m=1     ; mirror of XRSP
 * sink 5 mA per output follower
 XMCP d_p cas_g s_p gnd sg13_lv_nmos w=100u l=0.3u ng=4 as=26.5p ad=19p ps=152.1u pd=101.5u m=1   ; 5 mA needs no more, and the emitter sees little drain capacitance
 XMCN d_n cas_g s_n gnd sg13_lv_nmos w=100u l=0.3u ng=4 as=26.5p ad=19p ps=152.1u pd=101.5u m=1   ; mirror of XMCP
-XMSP s_p nbias gnd gnd sg13_lv_nmos w=500u l=1u ng=50 as=98p ad=95p ps=539.6u pd=519u m=1     ; 50 times the reference
-XMSN s_n nbias gnd gnd sg13_lv_nmos w=500u l=1u ng=50 as=98p ad=95p ps=539.6u pd=519u m=1     ; 50 times the reference
+XMSP s_p sink_gate gnd gnd sg13_lv_nmos w=500u l=1u ng=50 as=98p ad=95p ps=539.6u pd=519u m=1     ; 50 times the reference
+XMSN s_n sink_gate gnd gnd sg13_lv_nmos w=500u l=1u ng=50 as=98p ad=95p ps=539.6u pd=519u m=1     ; 50 times the reference
 XCCG cas_g gnd cap_cmim w=20u l=20u m=1         ; 0.6 pF, local decoupling next to the cascodes
+
+* gate the sinks off with the reference absent
+* XRSG lets XQPG hold the sink gates at gnd without taking the whole reference, and it makes the sinks
+* follow the tail when the reference arrives, so c_p and c_n have dropped before the followers draw.
+XRSG nbias sink_gate gnd rppd w=0.5u l=23u b=0 m=1          ; 12 kohm, about 120 ns with the sink gates
+XQPG sink_gate power_down gnd gnd npn13G2 Nx=1              ; saturated with the reference absent
+
+* hold each stack with the sinks off
+* c_p and c_n then sit at vcc and the follower emitters rise toward it. Each stack is split at its cascode
+* source, and the input followers keep a bleed current, so that the cascode gates hold under 1.32 V
+* to their drains at fast_hot.
+XRPA1P d1_p s1_p gnd rppd w=0.5u l=24u b=3 m=1              ; 51 kohm, across XMC1P
+XRPB1P s1_p gnd gnd rppd w=0.5u l=24u b=3 m=1               ; 51 kohm, across XMS1P, 7 uA in operation
+XRPA1N d1_n s1_n gnd rppd w=0.5u l=24u b=3 m=1              ; mirror of XRPA1P
+XRPB1N s1_n gnd gnd rppd w=0.5u l=24u b=3 m=1               ; mirror of XRPB1P
+XRE1P e1_p gnd gnd rppd w=0.5u l=12.5u b=2 m=1              ; 20 kohm, 70 uA in operation and 100 uA with the reference absent
+XRE1N e1_n gnd gnd rppd w=0.5u l=12.5u b=2 m=1              ; mirror of XRE1P
+XRPAP d_p s_p gnd rppd w=0.5u l=4.2u b=16 m=1               ; 43 kohm, across XMCP
+XRPBP s_p gnd gnd rppd w=0.5u l=4.2u b=16 m=1               ; 43 kohm, across XMSP
+XRPAN d_n s_n gnd rppd w=0.5u l=4.2u b=16 m=1               ; mirror of XRPAP
+XRPBN s_n gnd gnd rppd w=0.5u l=4.2u b=16 m=1               ; mirror of XRPBP
 
 .ends zinshm_ifbuf

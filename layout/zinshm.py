@@ -75,7 +75,7 @@ def place(name, params, x, y, mirror=False):
 def stack(bottom, upper, x, y):
     # Keep 2 x 2 cuts: a single row leaves Metal3 and Metal4 under minimum area
     place("via_stack", {"b_layer": bottom, "t_layer": upper, "vn_columns": 2, "vn_rows": 2,
-                        "vt1_columns": 1, "vt1_rows": 1, "vt2_columns": 1, "vt2_rows": 1}, x, y)
+                        "vt1_columns": 1, "vt1_rows": 1, "vt2_columns": 1, "vt2_rows": 1}, snap(x), snap(y))
 
 
 def via_row(via, x0, x1, y, pitch=0.48):
@@ -156,6 +156,22 @@ def rppd(x, y, width, length):
         "B": (x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43),
         "outline": (x - 0.2, y - 0.61, x + width + 0.2, y + length + 0.61),
     }
+
+
+def meander(x, y, width, length, bends):
+    """rppd folded into bends + 1 stripes from (x, y) upwards; returns its heads, A left of B."""
+    cell = place("rppd", {"w": f"{width}u", "l": f"{length}u", "b": bends}, x, y)
+    heads = []
+    shapes = cell.begin_shapes_rec(layout.layer(8, 0))
+    while not shapes.at_end():
+        head = shapes.shape().dbbox().transformed(shapes.dtrans()).moved(x, y)
+        heads.append((head.left, head.bottom, head.right, head.top))
+        shapes.next()
+    if len(heads) != 2:
+        raise RuntimeError(f"rppd with {bends} bends has {len(heads)} Metal1 heads, not 2")
+    heads.sort()
+    outline = cell.dbbox().moved(x, y)
+    return {"A": heads[0], "B": heads[1], "outline": (outline.left, outline.bottom, outline.right, outline.top)}
 
 
 def centre_of(terminal):
@@ -626,6 +642,21 @@ def input_sink(x0, emitter_y):
         via_row("Via2", x0 + 5.6, x0 + 6.4, drain_y)
     vwire("Metal3", x0 + 6.0, current_sink["drains"][0] - 0.3, centre_of(cascode["S"])[1], width=1.0)
 
+    # Divide the stack from d1 to gnd at s1 beside the cascode
+    upper = meander(x0 + 7.2, -11.0, 0.5, 24, 3)
+    lower = meander(x0 + 10.7, -11.0, 0.5, 24, 3)
+    top_x, top_y = centre_of(upper["A"])
+    cut("Via1", top_x, top_y)
+    vwire("Metal2", top_x, top_y - 0.15, -4.35, width=0.3)
+    hwire("Metal2", d1[0] - 0.15, top_x + 0.15, -4.5, width=0.3)
+    stack("Metal1", "Metal3", x0 + 6.0, -12.7)
+    box("Metal1", x0 + 6.0, -12.85, lower["A"][2], -12.55)
+    box("Metal1", upper["B"][0], -12.85, upper["B"][2], upper["B"][3])
+    box("Metal1", lower["A"][0], -12.85, lower["A"][2], lower["A"][3])
+    column = (x0 + 8 * 1.38 + 1.3, current_sink["top"])
+    box("Metal1", lower["B"][0], column[1] - 0.15, lower["B"][2], lower["B"][3])
+    return column
+
 
 def level_shift(x, emitter_y, b2_y):
     """XRU from vcc and XRH from e1 meet at b2 at their lower heads."""
@@ -677,6 +708,19 @@ def output_stage(x0, b2_x, b2_y, if_y, name):
     stack("Metal1", "Metal3", x0 + 35.7, centre_of(cascode["G"])[1])
     vwire("Metal3", x0 + 35.7, CAS_G_Y - 0.25, centre_of(cascode["G"])[1], width=0.7)
 
+    # Divide the stack from d to gnd at s inside the d route
+    upper = meander(x0 + 6.5, -4.6, 0.5, 4.2, 16)
+    lower = meander(x0 + 19.5, -4.6, 0.5, 4.2, 16)
+    cut("Via1", *centre_of(upper["B"]))
+    s_y = centre_of(upper["A"])[1]
+    cut("Via1", centre_of(upper["A"])[0], s_y)
+    hwire("Metal2", centre_of(upper["A"])[0] - 0.15, x0 + 31.4, s_y, width=0.3)
+    box("Metal1", lower["B"][0], lower["A"][1], lower["B"][2], lower["B"][3])
+    cut("Via1", centre_of(lower["B"])[0], s_y)
+    stack("Metal2", "Metal3", x0 + 31.4, s_y)
+    vwire("Metal3", x0 + 31.4, centre_of(cascode["S"])[1], s_y)
+    box("Metal1", lower["A"][0], output_sink["top"] - 0.3, lower["A"][2], lower["A"][3])
+
     # Tie the collector to col, the base to b2
     box("Metal1", x0 + 0.95, follower["C"][1], follower["C"][0] + 0.05, follower["C"][3])
     stack("Metal1", "Metal3", x0 + 1.3, 10.24)
@@ -695,9 +739,19 @@ def output_stage(x0, b2_x, b2_y, if_y, name):
     label(name, "Metal4", RIGHT_EDGE - 0.5, if_y)
 
 
-input_sink(44.0, E1_P_Y)
+def e1_bleed(x, emitter_y, column):
+    """rppd from e1, reached down the shift capacitor's tap at x, to the input sink's right column."""
+    bleed = meander(x - 1.61, -2.0, 0.5, 12.5, 2)
+    head = centre_of(bleed["B"])
+    stack("Metal1", "Metal3", head[0], head[1])
+    vwire("Metal3", head[0], head[1], emitter_y)
+    box("Metal1", bleed["A"][0], column[1] - 0.15, bleed["A"][2], bleed["A"][3])
+    box("Metal1", column[0] + 0.08, column[1] - 0.15, bleed["A"][2], column[1] + 0.15)
+
+
+column_p = input_sink(44.0, E1_P_Y)
 b2_p_x = level_shift(67.0, E1_P_Y, 7.86)
-input_sink(75.0, E1_N_Y)
+column_n = input_sink(75.0, E1_N_Y)
 b2_n_x = level_shift(98.0, E1_N_Y, 6.0)
 output_stage(106.0, b2_p_x, 7.86, 13.5, "if_p")
 output_stage(146.0, b2_n_x, 6.0, 9.28, "if_n")
@@ -721,11 +775,13 @@ cmim_top_tap(shift_p, "down", bottom="Metal3", offset=b2_p_x - 64.0)
 tap = cmim_bottom_tap(shift_p, "down", bottom="Metal3", offset=-4.0)
 vwire("Metal3", tap[0], E1_P_Y, tap[1])
 stack("Metal3", "Metal4", tap[0], E1_P_Y)
+e1_bleed(tap[0], E1_P_Y, column_p)
 shift_n = cmim(86.0, CAP_ROW, 40, 40)
 cmim_top_tap(shift_n, "down", bottom="Metal3", offset=b2_n_x - 106.0)
 tap = cmim_bottom_tap(shift_n, "down", bottom="Metal3", offset=-14.0)
 vwire("Metal3", tap[0], E1_N_Y, tap[1])
 stack("Metal3", "Metal4", tap[0], E1_N_Y)
+e1_bleed(tap[0], E1_N_Y, column_n)
 feed_cap = cmim(128.0, CAP_ROW, 40, 40)
 tap = cmim_top_tap(feed_cap, "down", bottom="Metal3", offset=2.0)
 vwire("Metal3", tap[0], COL_Y, tap[1])
@@ -943,9 +999,104 @@ tap = cmim_bottom_tap(cas_g_cap, "up", bottom="TopMetal2", reach=2.2)
 box("TopMetal2", LEFT_EDGE, tap[1] - 1.0, tap[0] + 1.0, tap[1] + 3.0)
 vwire("TopMetal2", LEFT_EDGE + 2.0, GND_STRAP[0], tap[1] + 3.0, width=4.0)
 
+# Hold nbias against the tail's kick with gate capacitance
+# The IF sink gates, which used to hold nbias, now hang behind XRSG. Their drain bar is tied to the
+# right column, so the device is a capacitor to gnd.
+hold = sink(-178.0, -11.5, 96, 12.5, 4)
+hwire("Metal2", hold["D"][2] - 0.1, -124.53, centre_of(hold["D"])[1], width=0.6)
+cut("Via1", -124.68, centre_of(hold["D"])[1])
+
+# Sense the reference beside its diode
+sense = mos("nmos", -107.0, -37.0, 5, 1, 1)
+cut("Via1", -106.16, centre_of(sense["G"])[1])
+vwire("Metal2", -106.16, NBIAS_Y, centre_of(sense["G"])[1] + 0.13, width=0.3)
+stack("Metal2", "Metal3", -106.16, NBIAS_Y)
+box("Metal1", sense["S"][0], sense["S"][1], sense["S"][0] + 0.3, tap_y + 0.92)
+box("Metal1", -109.1, tap_y + 0.08, sense["S"][2], tap_y + 0.92)
+sense_drain = centre_of(sense["D"])
+stack("Metal2", "Metal4", sense_drain[0], sense_drain[1])
+POWER_DOWN_Y = -41.0
+vwire("Metal4", sense_drain[0], POWER_DOWN_Y, sense_drain[1])
+
+# Pull power_down up from vcc
+pull_up = meander(-121.5, -11.0, 0.5, 28.5, 7)
+vcc_head = centre_of(pull_up["B"])
+stack("Metal1", "TopMetal2", vcc_head[0], vcc_head[1])
+vwire("TopMetal2", vcc_head[0], vcc_head[1] - 1.0, VCC_STRAP[0] + 1.0, width=2.0)
+detector_head = centre_of(pull_up["A"])
+cut("Via1", *detector_head)
+vwire("Metal2", detector_head[0], POWER_DOWN_Y, detector_head[1] + 0.15, width=0.3)
+stack("Metal2", "Metal4", detector_head[0], POWER_DOWN_Y)
+
+# Bleed the lo_bias follower sink to gnd
+bleed = meander(-56.8, -33.5, 0.5, 19, 3)
+hwire("Metal2", -61.5, centre_of(bleed["A"])[0] + 0.15, centre_of(bleed["A"])[1], width=0.3)
+cut("Via1", *centre_of(bleed["A"]))
+LO_GND = (-52.0, -35.6)
+box("Metal1", bleed["B"][0], LO_GND[1] - 0.3, bleed["B"][2], bleed["B"][3])
+box("Metal1", bleed["B"][0], LO_GND[1] - 0.3, LO_GND[0], LO_GND[1] + 0.3)
+stack("Metal1", "TopMetal2", *LO_GND)
+
+# Draw lo_sink's floor current from a switch beside the follower
+floor = meander(-53.2, -33.0, 0.5, 10.3, 1)
+floor_switch = npn(-47.0, -27.0, 1)
+sink_head = centre_of(floor["B"])
+cut("Via1", *sink_head)
+hwire("Metal2", sink_head[0] - 0.15, -50.45, sink_head[1], width=0.3)
+stack("Metal2", "Metal4", -50.8, sink_head[1])
+stack("Metal2", "Metal4", -91.9, -32.4)
+vwire("Metal4", -50.8, sink_head[1], -32.15, width=0.7)
+hwire("Metal4", -92.25, -50.45, -32.4)
+floor_head = centre_of(floor["A"])
+cut("Via1", *floor_head)
+vwire("Metal2", floor_head[0], -36.75, floor_head[1] + 0.15, width=0.3)
+hwire("Metal2", floor_head[0] - 0.15, -48.35, -36.6, width=0.3)
+vwire("Metal2", -48.5, -36.75, centre_of(floor_switch["C"])[1] + 0.15, width=0.3)
+box("Metal1", -48.7, floor_switch["C"][1], floor_switch["C"][0] + 0.05, floor_switch["C"][3])
+cut("Via1", -48.5, centre_of(floor_switch["C"])[1])
+stack("Metal2", "TopMetal2", *centre_of(floor_switch["E"]))
+box("TopMetal2", -53.0, centre_of(floor_switch["E"])[1] - 1.0, -46.0, centre_of(floor_switch["E"])[1] + 1.0)
+box("Metal1", floor_switch["B"][2] - 0.05, floor_switch["B"][1], -42.25, floor_switch["B"][3])
+stack("Metal1", "Metal4", -42.6, centre_of(floor_switch["B"])[1])
+vwire("Metal4", -42.6, POWER_DOWN_Y, centre_of(floor_switch["B"])[1])
+
+# Clamp the IF sink gates beside the tail sink
+block = "IF buffer"
+gate_resistor = rppd(26.0, -37.5, 0.5, 23)
+clamp = npn(34.5, -27.0, 1)
+SINK_GATE_X = 29.0
+nbias_head = centre_of(gate_resistor["A"])
+cut("Via1", *nbias_head)
+vwire("Metal2", nbias_head[0], NBIAS_Y, nbias_head[1] + 0.15, width=0.3)
+stack("Metal2", "Metal3", nbias_head[0], NBIAS_Y)
+gate_head = centre_of(gate_resistor["B"])
+cut("Via1", *gate_head)
+hwire("Metal2", gate_head[0] - 0.15, SINK_GATE_X + 0.15, gate_head[1], width=0.3)
+vwire("Metal2", SINK_GATE_X, NBIAS_Y, gate_head[1] + 0.15, width=0.3)
+stack("Metal2", "Metal3", SINK_GATE_X, NBIAS_Y)
+box("Metal1", SINK_GATE_X - 0.15, clamp["C"][1], clamp["C"][0] + 0.05, clamp["C"][3])
+cut("Via1", SINK_GATE_X, centre_of(clamp["C"])[1])
+stack("Metal2", "TopMetal2", *centre_of(clamp["E"]))
+vwire("TopMetal2", centre_of(clamp["E"])[0], GND_STRAP[1] - 0.5, centre_of(clamp["E"])[1], width=2.0)
+box("Metal1", clamp["B"][2] - 0.05, clamp["B"][1], 38.45, clamp["B"][3])
+stack("Metal1", "Metal4", 38.8, centre_of(clamp["B"])[1])
+vwire("Metal4", 38.8, POWER_DOWN_Y, centre_of(clamp["B"])[1])
+
+# Bleed node e to gnd beside the tail sink
+block = "tail sink"
+e_y = -21.0
+e_bleed = meander(22.3, e_y - 13.72, 0.5, 12.5, 2)
+cut("Via1", *centre_of(e_bleed["B"]))
+hwire("Metal2", E_LINKS[2] - 0.5, centre_of(e_bleed["B"])[0] + 0.15, e_y, width=0.3)
+box("Metal1", 5.2 + 10 * 1.38 + 1.38, e_bleed["A"][1], e_bleed["A"][2], e_bleed["A"][3])
+
 # Run the trunks under the gnd strap
+# nbias stops short of the IF sinks, whose gates take sink_gate through XRSG, and power_down runs on
+# Metal4 from its pull-up to the clamp.
 hwire("Metal3", -149.85, 186.25, CAS_G_Y)
-hwire("Metal3", -110.72, 144.75, NBIAS_Y)
+hwire("Metal3", -179.85, nbias_head[0] + 0.35, NBIAS_Y)
+hwire("Metal3", SINK_GATE_X - 0.35, 144.75, NBIAS_Y)
+hwire("Metal4", detector_head[0] - 0.35, 39.15, POWER_DOWN_Y)
 
 # Draw the supply straps and ports
 block = None
