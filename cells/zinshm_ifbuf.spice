@@ -66,15 +66,15 @@ XRSG nbias sink_gate gnd rppd w=0.5u l=23u b=0 m=1          ; 12 kohm, about 120
 XQPG sink_gate power_down gnd gnd npn13G2 Nx=1              ; saturated with the reference absent
 
 * hold each stack with the sinks off
-* c_p and c_n then sit at vcc and the follower emitters rise toward it. Each stack is split at its cascode
-* source, and the input followers keep a bleed current, so that the cascode gates hold under 1.32 V
-* to their drains at fast_hot.
-XRPA1P d1_p s1_p gnd rppd w=0.5u l=24u b=3 m=1              ; 51 kohm, across XMC1P
-XRPB1P s1_p gnd gnd rppd w=0.5u l=24u b=3 m=1               ; 51 kohm, across XMS1P, 7 uA in operation
-XRPA1N d1_n s1_n gnd rppd w=0.5u l=24u b=3 m=1              ; mirror of XRPA1P
-XRPB1N s1_n gnd gnd rppd w=0.5u l=24u b=3 m=1               ; mirror of XRPB1P
-XRE1P e1_p gnd gnd rppd w=0.5u l=12.5u b=2 m=1              ; 20 kohm, 70 uA in operation and 100 uA with the reference absent
-XRE1N e1_n gnd gnd rppd w=0.5u l=12.5u b=2 m=1              ; mirror of XRE1P
+* c_p and c_n then sit at vcc and the follower emitters rise toward it. Each stack is split at its
+* cascode source, the input stacks from col, which carries no IF, and the input followers keep a bleed
+* current, so that the cascode gates hold under 1.32 V to their drains at fast_hot.
+XRPA1P col s1_p gnd rppd w=0.5u l=27.2u b=6 m=1             ; 100 kohm, 20 uA into s1_p in operation
+XRPB1P s1_p gnd gnd rppd w=0.5u l=21.4u b=5 m=1             ; 68 kohm, holds s1_p near 1.1 V at fast_hot with the sink leaking
+XRPA1N col s1_n gnd rppd w=0.5u l=27.2u b=6 m=1             ; mirror of XRPA1P
+XRPB1N s1_n gnd gnd rppd w=0.5u l=21.4u b=5 m=1             ; mirror of XRPB1P
+XRE1P e1_p gnd gnd rppd w=0.5u l=10.1u b=2 m=1              ; 16.5 kohm, 85 uA in operation and 125 uA with the reference absent
+XRE1N e1_n gnd gnd rppd w=0.5u l=10.1u b=2 m=1              ; mirror of XRE1P
 XRPAP d_p s_p gnd rppd w=0.5u l=4.2u b=16 m=1               ; 43 kohm, across XMCP
 XRPBP s_p gnd gnd rppd w=0.5u l=4.2u b=16 m=1               ; 43 kohm, across XMSP
 XRPAN d_n s_n gnd rppd w=0.5u l=4.2u b=16 m=1               ; mirror of XRPAP

@@ -642,20 +642,7 @@ def input_sink(x0, emitter_y):
         via_row("Via2", x0 + 5.6, x0 + 6.4, drain_y)
     vwire("Metal3", x0 + 6.0, current_sink["drains"][0] - 0.3, centre_of(cascode["S"])[1], width=1.0)
 
-    # Divide the stack from d1 to gnd at s1 beside the cascode
-    upper = meander(x0 + 7.2, -11.0, 0.5, 24, 3)
-    lower = meander(x0 + 10.7, -11.0, 0.5, 24, 3)
-    top_x, top_y = centre_of(upper["A"])
-    cut("Via1", top_x, top_y)
-    vwire("Metal2", top_x, top_y - 0.15, -4.35, width=0.3)
-    hwire("Metal2", d1[0] - 0.15, top_x + 0.15, -4.5, width=0.3)
-    stack("Metal1", "Metal3", x0 + 6.0, -12.7)
-    box("Metal1", x0 + 6.0, -12.85, lower["A"][2], -12.55)
-    box("Metal1", upper["B"][0], -12.85, upper["B"][2], upper["B"][3])
-    box("Metal1", lower["A"][0], -12.85, lower["A"][2], lower["A"][3])
-    column = (x0 + 8 * 1.38 + 1.3, current_sink["top"])
-    box("Metal1", lower["B"][0], column[1] - 0.15, lower["B"][2], lower["B"][3])
-    return column
+    return x0 + 8 * 1.38 + 1.3, current_sink["top"]
 
 
 def level_shift(x, emitter_y, b2_y):
@@ -739,14 +726,33 @@ def output_stage(x0, b2_x, b2_y, if_y, name):
     label(name, "Metal4", RIGHT_EDGE - 0.5, if_y)
 
 
-def e1_bleed(x, emitter_y, column):
-    """rppd from e1, reached down the shift capacitor's tap at x, to the input sink's right column."""
-    bleed = meander(x - 1.61, -2.0, 0.5, 12.5, 2)
+def input_dividers(x0, x, emitter_y, column):
+    """col to s1 and s1 to gnd, and e1 to gnd down the shift capacitor's tap at x, beside the input cascode."""
+    # Divide col to gnd at s1
+    upper = meander(x0 + 7.2, -11.0, 0.5, 27.2, 6)
+    lower = meander(x + 1.2, -11.0, 0.5, 21.4, 5)
+    col_head = centre_of(upper["B"])
+    stack("Metal1", "Metal3", *col_head)
+    vwire("Metal3", col_head[0], col_head[1], COL_Y)
+    stack("Metal3", "Metal4", col_head[0], COL_Y)
+    stack("Metal1", "Metal3", x0 + 6.0, -12.7)
+    box("Metal1", x0 + 6.0, -12.85, upper["A"][2], -12.55)
+    box("Metal1", upper["A"][0], -12.85, upper["A"][2], upper["A"][3])
+    s1_head = centre_of(lower["A"])
+    cut("Via1", *s1_head)
+    vwire("Metal2", s1_head[0], -12.85, s1_head[1] + 0.15, width=0.3)
+    hwire("Metal2", x0 + 6.0, s1_head[0] + 0.15, -12.7, width=0.3)
+
+    # Bleed e1 to gnd
+    bleed = meander(x - 1.61, -2.0, 0.5, 10.1, 2)
     head = centre_of(bleed["B"])
     stack("Metal1", "Metal3", head[0], head[1])
     vwire("Metal3", head[0], head[1], emitter_y)
+
+    # Tie both to the input sink's right column
     box("Metal1", bleed["A"][0], column[1] - 0.15, bleed["A"][2], bleed["A"][3])
-    box("Metal1", column[0] + 0.08, column[1] - 0.15, bleed["A"][2], column[1] + 0.15)
+    box("Metal1", lower["B"][0], column[1] - 0.15, lower["B"][2], lower["B"][3])
+    box("Metal1", column[0] + 0.08, column[1] - 0.15, lower["B"][2], column[1] + 0.15)
 
 
 column_p = input_sink(44.0, E1_P_Y)
@@ -775,13 +781,13 @@ cmim_top_tap(shift_p, "down", bottom="Metal3", offset=b2_p_x - 64.0)
 tap = cmim_bottom_tap(shift_p, "down", bottom="Metal3", offset=-4.0)
 vwire("Metal3", tap[0], E1_P_Y, tap[1])
 stack("Metal3", "Metal4", tap[0], E1_P_Y)
-e1_bleed(tap[0], E1_P_Y, column_p)
+input_dividers(44.0, tap[0], E1_P_Y, column_p)
 shift_n = cmim(86.0, CAP_ROW, 40, 40)
 cmim_top_tap(shift_n, "down", bottom="Metal3", offset=b2_n_x - 106.0)
 tap = cmim_bottom_tap(shift_n, "down", bottom="Metal3", offset=-14.0)
 vwire("Metal3", tap[0], E1_N_Y, tap[1])
 stack("Metal3", "Metal4", tap[0], E1_N_Y)
-e1_bleed(tap[0], E1_N_Y, column_n)
+input_dividers(75.0, tap[0], E1_N_Y, column_n)
 feed_cap = cmim(128.0, CAP_ROW, 40, 40)
 tap = cmim_top_tap(feed_cap, "down", bottom="Metal3", offset=2.0)
 vwire("Metal3", tap[0], COL_Y, tap[1])
