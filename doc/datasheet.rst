@@ -94,7 +94,7 @@ Operating conditions
    * - LO
      - +5 dBm available from 50 ohm, 27.5 to 32 GHz, tuned to hold the IF at 2 GHz (29 GHz for RF 60 GHz)
    * - Reference current
-     - 100 uA into iref, present no later than vcc
+     - 100 uA into iref; below about half of it the core is powered down (Power-up)
    * - IF load
      - 50 ohm a side through DC blocks
 
@@ -384,12 +384,23 @@ to -41.3 dB in the worst of 20 samples at tt.
 Power-up
 --------
 
-The reference current must be present no later than vcc rises. With vcc ramped from 0 in 100 ns
-and the reference ramped with it, every HBT stays under 1.5 V collector to emitter and every
-sg13_lv device under 1.32 V at every corner (own rows vce_ramp and lv_mos_voltage_ramp). If the
-reference arrives 500 ns after vcc, nbias sits near 0.13 V until then and the IF input cascodes
-reach 1.78 V and the lo_bias follower 1.73 V at fast_hot (one run of the ramp bench with a delayed
-reference on the extracted core of commit d8fc41f, outside the project).
+With vcc ramped from 0 in 100 ns and the reference ramped with it, every HBT stays under 1.5 V
+collector to emitter and every sg13_lv device under 1.32 V at every corner (own rows vce_ramp and
+lv_mos_voltage_ramp).
+
+You power the core down by removing its reference current. Below about half of the 100 uA (38 to
+51 uA over the corners) a detector beside the reference diode holds the IF sinks off and keeps the
+lo_bias stack running. The core then draws 1.6 mA at tt (1.3 to 1.9 mA over the corners), and it
+returns to operation once the reference passes 57 to 71 uA. The power-down bench ramps vcc from 0
+in 100 ns with the LO and RF off and reads three cases from t = 0: the iref pin open, the bench's
+1 Mohm alone on it, and the 100 uA stepped on once vcc has settled. In each, no HBT passes 1.5 V
+and no sg13_lv device 1.32 V at any corner (the six vce_powerdown and lv_mos_voltage_powerdown
+rows). The worst corner is fast_hot, with 1.33 V and 1.28 V for the open pin and for 1 Mohm alone,
+and 1.41 V (the doubler while lo_bias settles) and 1.28 V for the late reference, from ``signoff
+sim signoff/zinshm.toml powerdown --corner tt,slow_cold,slow_hot,fast_hot,slow_hot_fast_rc -j 2``
+on the extracted core of commit 66f26d3. The thresholds and the current come from runs outside the
+project on the same netlist: a reference swept from 0 to 100 uA and back, in which no HBT passes
+1.42 V and no sg13_lv device 1.27 V, and the bench with each copy's supply current read at its end.
 
 Switching the LO from off straight to +5 dBm is safe: the supply bench does this at every corner
 and the rows vce_max and vce_every_corner hold with it.

@@ -274,3 +274,48 @@ Larger LO swing lifting the IF followers
    collector-emitter voltage at slow_cold, because node e rises further when the LO starts and
    c_p and c_n dip further. The follower collector feed now drops 0.57 V instead of 0.5 V (46 in
    place of 42 ohm), and with the termination at 458 ohm the supply bench gives 1.45 V at slow_cold.
+
+Reference absent or late
+   With the reference source at 0 and vcc at 3.0 V at fast_hot, an IF input cascode reached 1.78 V
+   drain to source and the lo_bias follower 1.73 V collector to emitter, and with the pin open node
+   e, the follower sink sources and the lo_bias sink were held only by leakage. A reference swept
+   slowly from 0 to 100 uA showed more: at fast_hot XMLO passed 1.32 V below about 40 uA, the doubler
+   passed 1.5 V below about 20 uA and the input cascodes 1.32 V below about 30 uA, because every drop
+   that keeps these devices in their limits scales with the mirror currents. Bleeds alone could not
+   hold XMLO, which needs more than half the stack current. A detector beside the reference diode now
+   keeps the lo_bias stack running and holds the IF sinks off below about half the reference, each IF
+   cascode stack is divided at its cascode source, and node e, e1 and the lo_bias follower sink have
+   bleeds. The power-down bench gives 1.41 V and 1.28 V at worst (``signoff sim signoff/zinshm.toml
+   powerdown`` at every corner, commit 66f26d3).
+
+IF sinks rising with the tail
+   With the detector clamping nbias itself through 25 kohm, the IF sinks came up together with the
+   tail when the reference was stepped on, while c_p and c_n were still near vcc, and an input
+   cascode reached 1.40 V drain to source at fast_hot. With the bench's 1 Mohm alone, the 25 kohm
+   held nbias at 63 mV, and the input sinks' leakage pulled s1 down far enough for 1.44 V. The IF
+   sinks now take their gates from nbias through XRSG, and XQPG holds those gates at gnd, so the
+   sinks are fully off in power-down and follow the tail by about 120 ns when the reference arrives.
+
+Switched dividers after the detector lets go
+   The first dividers had their lower resistors switched off with the detector. After the detector
+   let go, the upper resistor pulled s1 up to d1 while the IF sinks were still coming up behind
+   XRSG, and an input sink reached 1.86 V drain to source at fast_hot. The dividers are now passive.
+
+Follower left without current
+   With only the dividers across the input stacks, the level shift fed about 45 uA into e1, the
+   input follower turned off and e1 rose to 2.57 V at fast_hot, 1.51 V above cas_g. Each input
+   follower now has a 16.5 kohm bleed from e1 to gnd.
+
+Tail kick no longer held by the IF sink gates
+   Once the IF sink gates hung behind XRSG, nbias lost about three quarters of its gate capacitance,
+   the tail's kick when the LO starts moved nbias by 14 mV in place of 4 mV, and the supply bench's
+   largest VCE at slow_cold rose from 1.437 V to 1.460 V on the schematic. XMCB, 1200 um2 of gate
+   on nbias, brings it back to 1.437 V.
+
+Divider capacitance on the IF path
+   The first input dividers ran from d1, and their rppd capacitance sat on the input follower's load.
+   The IF-band gain at IF 7 GHz at slow_hot_fast_rc fell from 0.11 to -0.0003 dB on the extracted
+   core, under the locked 0 dB (``signoff sim signoff/zinshm.toml ifresp --corner
+   slow_hot_fast_rc``). The input dividers now run from col, which carries no IF, and the row gives
+   0.0745 dB at commit 66f26d3. The e1 bleeds, the output dividers and the IF sinks' delay behind
+   XRSG still cost about 0.04 dB there.
