@@ -160,7 +160,7 @@ that is not. `.ci/run` installs what it uses and calls `make test`.
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: zinshm_doubler, zinshm_rfpair, zinshm_ifbuf, zinshm_bias, and zinshm.spice that assembles them (the wire loads come from the extracted layout) |
-| benches/ | the ngspice decks that signoff runs (mix, gain, compression, ifresp, leakage, supply, ramp, s22, stability, noise), the shared testbench pieces (testbench.spice, tones.spice, if_ports.spice), the route model (routes.spice), the bench networks, ifresp_single (the IF response as seven single-tone runs, to compare with ifresp), the block benches block_bias and block_ifbuf, which no row uses (run one with `signoff sim signoff/zinshm.toml block_bias --corner tt`), and the sweep benches sweep_point, sweep_rf and sweep_if of runs/sweeps.toml |
+| benches/ | the ngspice decks that signoff runs (mix, gain, compression, ifresp, leakage, supply, ramp, powerdown, s22, stability, noise), the shared testbench pieces (testbench.spice, tones.spice, if_ports.spice), the route model (routes.spice), the bench networks, ifresp_single (the IF response as seven single-tone runs, to compare with ifresp), the block benches block_bias and block_ifbuf, which no row uses (run one with `signoff sim signoff/zinshm.toml block_bias --corner tt`), and the sweep benches sweep_point, sweep_rf and sweep_if of runs/sweeps.toml |
 | measure/ | the numpy extractors that turn transient records into figures |
 | tests/ | the extractor, merge and model tests, their inputs in tests/cases/ (the model's deliberate test bugs among them), and the planted faults in tests/faults/ |
 | layout/ | zinshm.py, the script that draws the core from the kit's PCells and writes the route model and block outlines, merge.tcl, which merges the extracted MOS fingers, and extract.toml, the configuration that `signoff extract` reads |
