@@ -35,8 +35,8 @@ XC1 rf_bias gnd cap_cmim w=20u l=20u m=1   ; 0.6 pF, ground for the bias tap
 
 * The differential signal sees only the two capacitors, since cm_rf is a virtual ground for it, while
 * the common mode sees the resistor too and is damped.
-XC2 rf_p cm_rf cap_cmim w=6.3u l=6.3u m=1   ; 60 fF, passes 10 GHz common mode
-XC3 rf_n cm_rf cap_cmim w=6.3u l=6.3u m=1   ; mirror of XC2
+XC2 rf_p cm_rf cap_cmim w=5.75u l=5.75u m=1   ; 50 fF, passes 10 GHz common mode, and less base capacitance for the match than 60 fF
+XC3 rf_n cm_rf cap_cmim w=5.75u l=5.75u m=1   ; mirror of XC2
 XR13 cm_rf rf_bias gnd rppd w=4u l=0.88u b=0 m=1   ; 75 ohm common-mode damping
 
 .ends zinshm_rfpair

@@ -651,10 +651,12 @@ for x0, x1 in ((2.56, 3.44), (-10.24, -7.2)):
     cut_array("Via4", 1, x0, 3.86, x1, 4.24, 0.19, 0.29)
 
 # Place the common-mode damping capacitors under the base stacks
-damping = {side: cmim(1.5 if side > 0 else -7.8, DAMPING_Y, 6.3, 6.3) for side in (-1, 1)}
+damping = {side: cmim(1.5 if side > 0 else -7.25, DAMPING_Y + 0.55, 5.75, 5.75) for side in (-1, 1)}
 for side in (-1, 1):
     plate = damping[side]["top"]
-    sbox("TopMetal1", side, abs(plate[0] if side > 0 else plate[2]), plate[3] - 0.1, RF_SEGMENTS[0][3],
+    # Start at the MIM's own edge, because the PCell draws a narrower top plate on caps of 5.1 to 6 um
+    mim = [value + margin for value, margin in zip(damping[side]["bottom"], (0.6, 0.6, -0.6, -0.6))]
+    sbox("TopMetal1", side, abs(mim[0] if side > 0 else mim[2]), plate[3] - 0.1, RF_SEGMENTS[0][3],
          RF_STACK_UPPER + 0.1)
 box("Metal5", -1.1, DAMPING_Y + 3.0, 1.1, DAMPING_Y + 6.0)
 stack("Metal3", "Metal5", 0.0, DAMPING_Y + 4.55)
