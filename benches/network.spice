@@ -4,24 +4,24 @@
 * Every coil has Q = 10 at the band centre (61.5 GHz) as a series resistance. The balun's primary is
 * small on purpose, because its magnetizing inductance tunes out the pins' capacitance. The network
 * was tuned to the extracted core with its in-cell routes for the highest worst-case gain over RF 57
-* to 66 GHz and IF 7 GHz, with the IF droop at slow_hot kept under 2.8 dB. The routes carry most of
-* the series inductance, so the line is short.
+* to 66 GHz and IF 1 to 7 GHz at slow_hot_fast_rc, with the IF droop at slow_hot and slow_cold held
+* under 1.93 dB. The routes carry most of the series inductance, so the line is short.
 .subckt rf_network src rf_p rf_n gnd
-Lpri src pri 72.4p
-Rpri pri gnd 2.8
-Lsec sec_p sec_mid 95p
-Rsec sec_mid sec_n 3.67
+Lpri src pri 52.9p
+Rpri pri gnd 2.04
+Lsec sec_p sec_mid 87.7p
+Rsec sec_mid sec_n 3.39
 Kbal Lpri Lsec 0.8
 Cline1 sec_p gnd 1.3f
-Lline1 sec_p line_p 1p
-Rline1 line_p rf_p 0.039
+Lline1 sec_p line_p 1.89p
+Rline1 line_p rf_p 0.073
 Cline2 rf_p gnd 1.3f
 Cline3 sec_n gnd 1.3f
-Lline2 sec_n line_n 1p
-Rline2 line_n rf_n 0.039
+Lline2 sec_n line_n 1.89p
+Rline2 line_n rf_n 0.073
 Cline4 rf_n gnd 1.3f
-Lshunt rf_p shunt_mid 0.8n
-Rshunt shunt_mid rf_n 30.9
+Lshunt rf_p shunt_mid 0.793n
+Rshunt shunt_mid rf_n 30.6
 .ends rf_network
 
 * LO input: balun, series line, shunt coil
