@@ -11,8 +11,9 @@ echo "" > records.txt
 
 * step the available RF power
 * Each run lasts 5 ns, because near -8 dBm the drive shifts the bias, and 4 ns left the IF power
-* drifting by 0.05 dB between the last two windows at slow_cold.
-foreach power -40 -20 -16 -14 -12 -10 -8
+* drifting by 0.05 dB between the last two windows at slow_cold. The steps reach -4 dBm, because the
+* 1 dB point lies above -8 dBm at slow_hot_fast_rc.
+foreach power -40 -14 -12 -10 -8 -6 -4
   alterparam prf = $power
   reset
   tran 0.25p 5n 0 0.25p

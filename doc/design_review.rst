@@ -9,8 +9,10 @@ came from a review of that first circuit, which ran single benches on the schema
 The four after those came while the model, the sweeps and the noise estimate were built on the drawn
 core. The last fifteen came from a review of the drawn core, its extracted netlist and CI, and from a
 review of the plan beyond the specification (the route model, the merged netlist, the model's LO
-term, the quadrature pair and the low-power mode). Rows that belong to the quadrature pair or the
-low-power mode say so, since neither is built yet.
+term, the quadrature pair and the low-power mode). The ten after those came from a review of the
+routed core, its waveforms and single benches at other LO powers, route scales and emitter
+inductances, and from a reading of the plan's section on margin by design. Rows that belong to the
+quadrature pair or the low-power mode say so, since neither is built yet.
 
 .. list-table::
    :header-rows: 1
@@ -184,3 +186,43 @@ low-power mode say so, since neither is built yet.
      - minor
      - A lumped supply feed in the pair's benches (quadrature pair, not built yet).
      - (quadrature pair) its imbalance rows
+   * - LO tolerance. At slow_hot_fast_rc the lowest gain over IF 1 to 7 GHz was -0.20 dB at LO +4 dBm and -0.56 dB at +3 dBm, so a source 1 dB below nominal failed a locked row.
+     - serious
+     - Gain margin from the design: an RF pair of five emitters with 330 ohm loads and 10 fF neutralization, 600 ohm follower stoppers, 50 fF common-mode damping capacitors and larger RF base stacks, then the RF bench network tuned again. The three gain rows run again at LO +3 dBm at every corner.
+     - function_lo3, conversion_gain_lo3, if_band_lo3, runs/margin.md
+   * - The IF droop held 2.77 dB against 3 dB at slow_hot, and the IF-band gain 0.11 dB at the worst corner.
+     - serious
+     - The IF path alone lost 2.98 dB from IF 2 to 7 GHz at slow_hot, 2.21 dB of it at the collector node and 0.68 dB in the stopper and the input follower. Five emitters in place of six take collector capacitance off, the 600 ohm stopper takes most of the stopper's pole away, and the network was tuned with the droop held under 1.93 dB at slow_hot and slow_cold.
+     - if_droop_margin, if_band_margin, runs/margin.md
+   * - Power-down. With the reference source at 0 and vcc at 3.0 V at fast_hot, an HBT reached 1.73 V and an sg13_lv device 1.78 V.
+     - serious
+     - A detector beside the reference diode keeps the lo_bias stack running and holds the IF sinks off below about half the reference, the IF cascode stacks are divided at their sources, and node e, e1 and the lo_bias follower sink have bleeds.
+     - the six power-down rows (benches/powerdown.sp)
+   * - The datasheet gave the least LO power from a sweep at RF 60 GHz only, while RF 66 GHz fell below 0 dB at +3 dBm.
+     - minor
+     - The LO sweep also runs at RF 66 GHz, IF 2 GHz, and the datasheet states the least LO power for each gain row at its worst frequency.
+     - results/lo_sweep.csv, `make lo-sweep`
+   * - The crossings were last run before the LO termination, follower feed and back-match changed, and the ramp bench was not among them.
+     - minor
+     - The crossings run again on the final design, with the supply, ramp and power-down benches.
+     - runs/crossings.md, `make crossings`
+   * - The plan claimed that every gain row holds with the route model at 1.5 times, while its own record gave -0.34 dB on the IF-band row there.
+     - serious
+     - Stated as a target of the margin work and run again on the final design.
+     - runs/routes.md
+   * - More LO swing is no lever at slow_cold, where each doubler base already rises above node x at its peak.
+     - serious
+     - The supply bench prints the doubler's highest base-collector voltage (doubler_vbc_max_v) at every corner. The LO termination was left at 458 ohm, since 700 ohm with the LO balun scaled gave less gain at the worst corner.
+     - supply bench, doubler_vbc_max_v
+   * - A larger bypass at node e trades gain for VCE at the LO start, and a resonant bypass needs an inductance that neither ngspice nor Magic sees.
+     - serious
+     - The bypass stays at 0.1 pF. Three times that gave only 0.08 dB at IF 7 GHz at slow_hot_fast_rc in a scratch run.
+     - vce_every_corner, stability
+   * - The power-down state was undefined as first written: the bench's 1 Mohm still feeds 2.6 uA with the source at 0, and with the pin open several nodes were held only by leakage and gmin.
+     - serious
+     - Every such node has a DC path on chip, and the power-down bench judges the pin open, the 1 Mohm alone and a reference stepped on after vcc.
+     - the six power-down rows
+   * - A zero in the follower path cannot take 0.8 dB off the droop.
+     - minor
+     - The collector node and the RF base route were taken as the levers. At slow_hot the stopper's pole with the input follower held 0.68 dB of the IF path's droop, more than the 0.16 dB measured at typical, so the stopper was also cut from 1.2 kohm to 600 ohm, which the follower's negative input resistance allows at every corner.
+     - if_droop_margin, stability

@@ -319,3 +319,44 @@ Divider capacitance on the IF path
    slow_hot_fast_rc``). The input dividers now run from col, which carries no IF, and the row gives
    0.0745 dB at commit 66f26d3. The e1 bleeds, the output dividers and the IF sinks' delay behind
    XRSG still cost about 0.04 dB there.
+
+Less degeneration, less gain
+   Halving the RF pair's degeneration to 1.25 ohm a side lowered the lowest gain over IF 1 to 7 GHz
+   at slow_hot_fast_rc from 0.11 to -0.46 dB, and to -0.85 dB with the RF network tuned again. At
+   60 GHz the pair's input is mostly capacitive, and less degeneration lowers the real part that the
+   route's resistance and the network's Q load. Raising it to 3.75 ohm cost 0.2 dB as well, so
+   2.5 ohm was kept.
+
+Collector shunt taken out
+   Without the 10 fF shunts the IF droop at slow_hot_fast_rc fell from 1.31 to 0.98 dB, but the
+   gain at IF 2 GHz fell by 0.9 dB, half of it at the input through the pair's Miller current and
+   half at the collector. With the network tuned for equal droop it was still 0.2 dB worse, so the
+   shunts stay.
+
+Bias resistors at 2 kohm
+   Doubling the RF base bias resistors to 2 kohm gave 0.06 dB more gain, but the common-mode
+   reflection at the RF pins rose from -0.68 to -0.36 dB at slow_hot and to -0.20 dB at
+   slow_hot_fast_rc, because the bias resistors damp the common mode near 10 GHz. They stay at
+   1 kohm.
+
+Neutralization at 12 fF
+   With the five-emitter pair, 12 fF of neutralization gave 0.1 dB more than 10 fF at the worst
+   corner, but the differential reflection at the RF pins rose to -0.05 dB at slow_cold. 10 fF
+   gives -0.46 dB there.
+
+Follower VCE with 330 ohm loads
+   The larger load drop lowers c_p and c_n, and with them the follower emitters, while the follower
+   collectors stay where their feed puts them. The supply bench at slow_cold read 1.565 V. The
+   collector feed went from 46 to 55 ohm, which gives 1.48 V on a scratch netlist before the
+   power-down paths.
+
+Common-mode damper away from 75 ohm
+   With 40 fF damping capacitors, a 37 ohm damper took the RF common-mode reflection to -0.02 dB
+   at slow_hot_fast_rc, and a 160 ohm damper held it at -0.56 dB but cost about 1 dB of gain, since
+   the common-mode path also ends the 2fLO at the bases. With 40 fF and 75 ohm the reflection was
+   -0.25 dB. The design keeps 75 ohm with 50 fF, which gives -0.42 dB.
+
+Damping capacitor top plate
+   At 5.75 um the kit's MIM PCell draws its TopMetal1 plate 0.355 um inside the MIM, and the RF
+   route's TopMetal1 then sat 0.49 um from the uncovered MIM edge (MIM.e). The TopMetal1 link from
+   each damping capacitor now starts at the MIM's own edge.

@@ -5,12 +5,17 @@
 # source and drain nets, length and width become one device with m fingers and the summed junction
 # areas, which simulates about three times faster. Every other line, wire capacitance included, is
 # copied as it is.
+# Wire capacitors under 0.1 fF between two signal nets are split into one to gnd at each end, which
+# keeps every net's capacitance and took about 40% off a transient: the sparse solve fills in with
+# every coupling, and hundreds of tiny ones cost more than they move (0.007 dB of gain at tt).
 # The count goes in m, not ng, because PSP takes an ng device as one multi-finger transistor with
 # its own junction and stress geometry, which moved the gain at tt by 0.06 dB from Magic's fingers,
 # while m keeps each finger's own and gives the same figures.
 
 set mos_models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
 set area_keys {ad as pd ps}
+set ground gnd
+set coupling_floor 1e-16
 set suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 
 proc fail {message} {
@@ -65,13 +70,26 @@ foreach line [split [read $handle] "\n"] {
 }
 close $handle
 if {[lsearch -regexp $lines {^\.ends}] < 0} { fail "$input has no .ends, so it is cut short" }
+set header [lsearch -inline -regexp $lines {^\.subckt}]
+if {$ground ni [regexp -all -inline {\S+} $header]} { fail "$input has no $ground port" }
 
 # Group the MOS fingers, keeping the first line of each group as its place in the output
 set order {}
 set fingers 0
+set split 0
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
     set model [lsearch -inline -exact -nocase $mos_models [lindex $words 5]]
+
+    # Split a small coupling capacitor to gnd at both ends
+    if {[string match -nocase c* [lindex $words 0]] && [llength $words] == 4} {
+        lassign $words name first second text
+        if {$ground ni [list $first $second] && [value $text] < $coupling_floor} {
+            lappend order [list line "${name}a $first $ground $text"] [list line "${name}b $second $ground $text"]
+            incr split
+            continue
+        }
+    }
     if {![string match -nocase x* [lindex $words 0]] || $model eq ""} {
         lappend order [list line $line]
         continue
@@ -138,3 +156,4 @@ foreach entry $order {
 close $handle
 file rename -force $output.part $output
 progress "$fingers MOS fingers in $input became $devices devices in $output"
+progress "$split coupling capacitors under [format %g [expr {$coupling_floor * 1e15}]] fF were split to $ground"

@@ -556,8 +556,9 @@ for side, name in ((-1, "rf_p"), (1, "rf_n")):
     # The PCell's 0.24 um strip alone is 2.2 ohm at the carrier from its inner end to its six fingers,
     # 0.35 ohm with the plate. The route model stops at the start of the strip and sees neither.
     plate = (x1, y0, strip[1], q["B"][3])
+    # Metal4 stays under the load ties' row, so that a load tied across the axis crosses no other net
     metals = {"Metal1": [RF_STACK, corner, link, plate], "Metal2": [RF_STACK, corner],
-              "Metal3": [RF_STACK, corner], "Metal4": [RF_STACK, corner],
+              "Metal3": [RF_STACK, corner], "Metal4": [(x0, y0, x1, TIE_Y - 0.46), corner],
               "Metal5": [(x0, RF_STACK_UPPER, RF_TOP_METAL[1] - 0.32, y1)],
               "TopMetal1": [(RF_TOP_METAL[0], RF_STACK_UPPER - 0.32, RF_TOP_METAL[1], y1 + 0.42)]}
     for metal, boxes in metals.items():

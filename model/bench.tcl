@@ -27,7 +27,7 @@ set corner [need SIGNOFF_CORNER]
 # Transistor runs: name, RF, LO, RF power, stop, grouped into one deck a folder
 # check60 is the comparison point and feeds no fit. An RF power of off runs the LO alone for the
 # 2LO level, with the RF source held at zero into its 50 ohm. The two drives bracket the 1 dB
-# points that the compression bench finds at the corners (-9.2 to -12.1 dBm).
+# points that the compression bench finds at the corners (-8.0 to -11.2 dBm).
 set drives {-12 -8}
 set groups [list \
     {{fit58 58e9 28e9 -30 4n} {fit62 62e9 30e9 -30 4n}} \

@@ -45,8 +45,8 @@ def read(path):
 
 
 def totals(lines):
-    """Width per MOS connection, junction area and perimeter per net, capacitance, other lines."""
-    width, junction, capacitance, other = {}, {}, 0.0, []
+    """Width per MOS connection, junction area and perimeter per net, capacitance per net, other lines."""
+    width, junction, capacitance, other = {}, {}, {}, []
     for line in lines:
         words = line.split()
         if len(words) > 5 and words[5].startswith("sg13_"):
@@ -59,7 +59,9 @@ def totals(lines):
                 kind = "area" if key[0] == "a" else "perimeter"
                 junction[(kind, net)] = junction.get((kind, net), 0.0) + parameters[key] * count / parameters.get("ng", 1)
         elif words[0].lower().startswith("c"):
-            capacitance += value(words[3])
+            for net in words[1:3]:
+                if net != "gnd":
+                    capacitance[net] = capacitance.get(net, 0.0) + value(words[3])
         else:
             other.append(line)
     return width, junction, capacitance, other
@@ -85,16 +87,15 @@ class MergeTest(unittest.TestCase):
         sys.stderr.write(f"\n    {message}\n")
 
     def test_conserves_width_junctions_and_capacitance(self):
-        """width, junction areas and perimeters per net and capacitance are the same after the merge"""
+        """width, junction areas, perimeters and capacitance per net are the same after the merge"""
         result = self.merge()
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         self.report(result.stdout.strip())
         before, after = totals(read(self.input)), totals(read(self.output))
-        for name, old, new in zip(("width", "junctions"), before[:2], after[:2]):
+        for name, old, new in zip(("width", "junctions", "capacitance"), before[:3], after[:3]):
             self.assertEqual(set(old), set(new), name)
             for key in old:
                 self.assertAlmostEqual(new[key] / old[key], 1.0, places=5, msg=f"{name} {key}")
-        self.assertAlmostEqual(after[2] / before[2], 1.0, places=9)
         self.assertEqual(before[3], after[3])
 
     def test_merges_only_equal_fingers(self):
@@ -111,6 +112,16 @@ class MergeTest(unittest.TestCase):
         self.assertAlmostEqual(parameters["as"] / 2.9e-12, 1.0, places=6)
         self.assertAlmostEqual(parameters["w"] / 10e-6, 1.0, places=6)
         self.assertNotIn("ng", parameters)
+
+    def test_splits_only_small_couplings(self):
+        """a coupling under 0.1 fF becomes one capacitor to gnd at each end, larger ones and grounded ones stay"""
+        result = self.merge()
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        capacitors = sorted(tuple(line.split()) for line in read(self.output) if line.startswith("Cw"))
+        self.assertEqual(capacitors, [("Cw0", "out", "gnd", "1.5e-15"), ("Cw1", "out", "a", "2.5e-16"),
+                                      ("Cw2", "a", "gnd", "7.1e-16"), ("Cw3a", "out", "gnd", "4e-17"),
+                                      ("Cw3b", "b", "gnd", "4e-17"), ("Cw4", "b", "gnd", "3e-16")])
+        self.assertIn("1 coupling capacitors", result.stdout)
 
     def test_refuses_stale_netlist(self):
         """a netlist older than the layout is refused"""
@@ -129,6 +140,8 @@ class MergeTest(unittest.TestCase):
             "cut short": text[:text.index("X9 ")],
             "missing width": text.replace(" w=5u l=1u", " l=1u"),
             "garbled value": text.replace("ad=0.95p", "ad=0.95q"),
+            "garbled capacitor": text.replace("Cw3 out b 4e-17", "Cw3 out b 4e-1x"),
+            "no ground port": text.replace(".subckt merge_cell vdd gnd a b out", ".subckt merge_cell vdd vss a b out"),
         }
         for name, netlist in broken.items():
             write(self.input, netlist)

@@ -17,5 +17,7 @@ Xq1 vdd a b gnd npn13g2 nx=2
 Cw0 out gnd 1.5e-15
 Cw1 out a 2.5e-16
 Cw2 a gnd 7.1e-16
+Cw3 out b 4e-17
+Cw4 b gnd 3e-16
 Rfloat0 net_1 0 1e15
 .ends merge_cell
