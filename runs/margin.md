@@ -1,36 +1,90 @@
 # Gain margin with the route model
 
-Once the in-cell RF and LO routes were counted in every bench (benches/routes.spice, with the
-values that layout/zinshm.py writes from the drawing), the aim was to hold function,
-conversion_gain and conversion_gain_if_band at least 0.5 dB above the specification's 0 dB at every
-corner. The project's rows function_margin, conversion_gain_margin and if_band_margin hold that aim.
-The first two are met. if_band_margin is missed at slow_hot_fast_rc and slow_hot, and stays in
-signoff/pending with its best figure. Every locked row is met.
+The project's own rows hold the gain rows above the specification's 0 dB at every corner, on the
+extracted core with its route model: function_margin, conversion_gain_margin and if_band_margin at
+1.5 dB with the LO at +5 dBm, the same three at 0 dB with the LO at +3 dBm, the IF droop at 2 dB at
+most, IP1dB at -15 dBm at least and power at 60 mW at most at tt. The aim was first 0.5 dB (attempts
+1 to 3) and is now 1.5 dB (attempts 4 to 6). After attempt 6 function_margin and every LO +3 dBm,
+droop, IP1dB and power row are met, and conversion_gain_margin and if_band_margin are missed at
+slow_hot_fast_rc, by 0.38 and 0.40 dB. They stay in signoff/pending with their best figures. Every
+locked row is met.
 
-The figures are from `signoff sim signoff/zinshm.toml mix gain ifresp --corner
-slow_hot,slow_hot_fast_rc` on the commit or patch named, after `make netlist`, except attempt 3,
-whose figures are from the clean-clone CI run of commit 6af00df, and attempt 4, whose figures are
-from `signoff sim signoff/zinshm.toml ifresp --corner slow_hot_fast_rc,slow_hot -j 2` and
-`signoff sim signoff/zinshm.toml gain --corner slow_hot_fast_rc`. IF-band is the lowest gain over IF
-1 to 7 GHz, always at IF 7 GHz here, and RF band the lowest over RF 57 to 66 GHz, always at 66 GHz.
+IF band is the lowest gain over IF 1 to 7 GHz, at IF 7 GHz (RF 65 GHz) in every attempt, RF band
+the lowest over RF 57 to 66 GHz, and droop the IF droop at slow_hot. The figures of attempts 1 and 2
+are from `signoff sim signoff/zinshm.toml mix gain ifresp --corner slow_hot,slow_hot_fast_rc` on the
+commit or patch named, after `make netlist`. Attempt 3 is from the clean-clone CI run of commit
+6af00df. Attempt 4 is from `signoff sim signoff/zinshm.toml ifresp --corner
+slow_hot_fast_rc,slow_hot -j 2` and `signoff sim signoff/zinshm.toml gain --corner
+slow_hot_fast_rc` on its commit. Attempt 5 is from scratch runs of the signoff run folders of its
+commit, with the RF network of the tune described below written into the decks (not kept).
+Attempt 6 is from `signoff run signoff/zinshm.toml` on commit dad6516.
 
-| Attempt | Design | RF route a side | IF-band, slow_hot_fast_rc | IF-band, slow_hot | RF band, slow_hot_fast_rc | Droop, slow_hot |
+| Attempt | Design | RF route a side | IF band, slow_hot_fast_rc | IF band, slow_hot | RF band, slow_hot_fast_rc | Droop, slow_hot |
 |---|---|---|---|---|---|---|
 | 1 | commit f375294: TopMetal1 routes 1.64 um wide beside the axis, every tap at the base end, base stacks cut short to keep off the collector taps; networks tuned without routes | 2.15 ohm, 7.9 pH | -1.45 dB | -2.02 dB | -0.81 dB | 3.42 dB |
 | 2 | runs/margin_attempt2.patch on commit 4da410d: full-height base stacks, routes widened to 11.5 um beside the axis, LO termination 380 ohm, follower feed 46 ohm, networks tuned again | 1.13 ohm, 7.5 pH | -0.26 dB | -0.31 dB | 0.38 dB | 2.87 dB |
-| 3 | commit 6af00df: the wide part of each route stepped 4.2 um away from the axis, LO termination 458 ohm, back-match 16 ohm, networks tuned again | 1.17 ohm, 8.2 pH | 0.11 dB | 0.14 dB | 0.68 dB | 2.77 dB |
-| 4 | commit b9d9001: base stacks with full cut arrays from 0.9 um above the degeneration to the collector tap's row and over the HBT's inner end, the neutralization tap moved 2.5 um out along the collector strip, the damping capacitors 0.6 um lower, a Metal1 plate under each base strip; networks unchanged | 0.66 ohm, 7.1 pH | 0.497 dB | 0.53 dB | 1.02 dB | 2.81 dB |
+| 3 | commit 6af00df: the wide part of each route stepped 4.2 um away from the axis, LO termination 458 ohm, back-match 16 ohm, networks tuned again | 1.17 ohm, 8.2 pH | 0.11 dB | 0.14 dB | 0.68 dB (66 GHz) | 2.77 dB |
+| 4 | commit b9d9001: base stacks with full cut arrays from 0.9 um above the degeneration to the collector tap's row and over the HBT's inner end, the neutralization tap moved 2.5 um out along the collector strip, the damping capacitors 0.6 um lower, a Metal1 plate under each base strip; networks unchanged | 0.66 ohm, 7.1 pH | 0.50 dB | 0.53 dB | 1.02 dB (66 GHz) | 2.81 dB |
+| 5 | commit ba4aaca: RF pair of five emitters in place of six, 330 ohm loads, 10 fF neutralization, 600 ohm follower stoppers, 55 ohm follower feed; RF network tuned again with the droop held under 1.95 dB | 0.67 ohm, 7.1 pH | 0.99 dB | 1.61 dB | 0.99 dB (57 GHz) | 1.98 dB |
+| 6 | commit dad6516: attempt 5 with the power-down paths, 50 fF common-mode damping capacitors and the base stacks' Metal4 under the load ties; RF network tuned again with the droop held under 1.93 dB at slow_hot and slow_cold | 0.68 ohm, 7.1 pH | 1.10 dB | 1.80 dB | 1.12 dB (57 GHz) | 1.96 dB |
 
-Attempt 1 failed three locked rows. Attempt 2 met the RF band but not the IF band. Attempt 3 meets
-every locked row, function_margin (1.44 dB) and conversion_gain_margin (0.68 dB), and misses
-if_band_margin by 0.39 dB. Attempt 4 meets if_band_margin at slow_hot and misses it at
-slow_hot_fast_rc by 0.003 dB. Only ifresp, gain and stability were run on it, besides `signoff run
-signoff/zinshm_core.toml` (SIGNOFF PASS, the mix row at 1.83 dB at slow_hot_fast_rc), so its other
-rows are not yet known. Its route model also counts the 0.24 um Metal1 link from each stack to its
-base strip, which the model of attempts 1 to 3 left out. That link is 0.46 ohm on the drawing of
-attempt 3, whose route is 1.63 ohm when counted the same way.
+Attempts 1 and 2 failed locked rows, and attempt 3 met every locked row and the 0.5 dB aim for two of
+the three rows. Attempt 4 raised every gain figure by about 0.4 dB with the networks of attempt 3,
+but left the droop at 2.81 dB, and a network that brings the droop to 2 dB takes the gain back
+down. Attempt 5 changed the core for a flatter IF, and attempt 6 took capacitance off the RF bases.
+At attempt 6 function_margin is met (1.68 dB at slow_hot_fast_rc).
 
-## What was learned
+## The 1.5 dB aim
+
+The lowest gain and the IF droop trade against each other through the RF network. A network that
+tilts the RF response up towards 65 GHz hides the IF path's own droop but loses gain at RF 57 GHz.
+Tuned for the highest worst-case gain with the droop held at 2 dB, the network alone took the
+design of attempt 3 from 0.11 to -0.24 dB over the IF band at slow_hot_fast_rc, so the whole of the
+margin above must come from the core. At slow_hot, the IF path alone, fed by an AC current at the
+RF-pair collectors, lost 2.98 dB from IF 2 to 7 GHz on attempt 3: 2.21 dB at the collector node,
+0.38 dB in the follower stoppers, 0.30 dB in the input followers and 0.09 dB after them.
+
+Each lever below was tried on a scratch copy of the merged netlist of commit 51169fb, with the RF
+route's resistance set to 0.5 ohm as a stand-in for attempt 4. The transients ran from the signoff
+run folders of the ifresp bench at slow_hot_fast_rc and slow_hot and of the gain bench at
+slow_hot_fast_rc (RF 57 and 66 GHz). Then the RF network (the balun's primary and secondary, the
+series line and the shunt coil, each with a Q of 10) was tuned for the highest worst-case gain with
+the droop at slow_hot held at 2 dB. The tune predicts each network's effect from an AC run at the
+operating point (the RF pair's differential emitter voltage against the source, which follows the
+transients within 0.03 dB), and the transients were run again with the tuned network. The figures
+are those last transients. The runs and their scripts were made outside the project and are not
+kept.
+
+| Core change (from attempt 3, route at 0.5 ohm) | IF band | RF band | Droop, slow_hot |
+|---|---|---|---|
+| none (route at 1.17 ohm) | -0.24 dB | 0.15 dB | 2.02 dB |
+| none | 0.45 dB | 0.68 dB | 2.03 dB |
+| loads 350 ohm (route at 1.17 ohm) | -0.41 dB | -0.25 dB | 2.06 dB |
+| no collector shunt (route at 1.17 ohm) | -0.46 dB | -0.25 dB | 1.98 dB |
+| collector shunts 5 fF | 0.33 dB | 0.77 dB | 2.02 dB |
+| degeneration halved (route at 1.17 ohm) | -0.85 dB | -0.40 dB | 2.03 dB |
+| degeneration 3.75 ohm | 0.28 dB | 0.49 dB | 2.02 dB |
+| input followers Nx=1 | 0.31 dB | 0.61 dB | 2.03 dB |
+| base bias resistors 2 kohm | 0.53 dB | 0.68 dB | 2.03 dB |
+| and LO termination 700 ohm, LO balun scaled | 0.41 dB | 0.69 dB | 2.03 dB |
+| and RF pair Nx=3 | -0.32 dB | -0.31 dB | 1.99 dB |
+| and RF pair Nx=4 | 0.56 dB | 0.56 dB | 2.00 dB |
+| and RF pair Nx=5 | 0.73 dB | 0.73 dB | 2.02 dB |
+| and Nx=5, 10 fF neutralization | 0.86 dB | 0.85 dB | 2.02 dB |
+| and Nx=5, 330 ohm loads | 0.96 dB | 0.95 dB | 2.03 dB |
+| and Nx=5, 330 ohm, 10 fF | 1.04 dB | 1.02 dB | 2.03 dB |
+| and Nx=5, 330 ohm, 10 fF, 600 ohm stoppers | 1.29 dB | 1.28 dB | 2.03 dB |
+| the same with 12 fF neutralization | 1.39 dB | 1.36 dB | 2.03 dB |
+| the same with 1 kohm bias resistors and 55 ohm feed, the design of attempt 5 | 1.21 dB | 1.21 dB | 2.03 dB |
+
+The base bias resistors went back to 1 kohm and the neutralization stayed at 10 fF, because 2 kohm
+and 12 fF each took the RF pins' reflection to within 0.2 dB of 0 dB at some corner (doc/failures.rst).
+On the drawn core of attempt 5, the common-mode damping capacitors cut from 60 to 50 fF gave 0.18 dB
+and 40 fF gave 0.36 dB, but 40 fF took the common-mode reflection to -0.25 dB at slow_hot_fast_rc
+against -0.42 dB with 50 fF, and the damper cannot be moved from 75 ohm to recover it without
+losing gain or damping. A 2 mA input follower gave 0.04 dB for 1.4 mW and was not taken.
+
+## What was learned for the 0.5 dB aim
 
 Scratch reruns of the signoff run folders, with the merged netlist or the bench networks edited and
 ngspice run on the deck that signoff wrote, showed where the gain goes. These runs were made
@@ -84,5 +138,7 @@ signoff/zinshm.toml ifresp --corner slow_hot_fast_rc` (not kept).
   --corner tt,slow_cold,slow_hot,fast_hot,slow_hot_fast_rc -j 2` gives -0.49 dB at slow_cold on
   attempt 4, against -0.60 dB at slow_hot_fast_rc on commit 51169fb (the drawing of attempt 3).
 
-The levers left would change the floorplan: the RF pair turned so that its base strip faces open
-space, or base contacts at both ends of each strip.
+The levers left would change the floorplan (the RF pair turned so that its base strip faces open
+space, or base contacts at both ends of each strip) or the IF path (a collector node with less than
+the 55 fF per side that it has at slow_hot, of which the collector shunt, the neutralization, the
+input follower behind its stopper and the wiring take about 10 fF each).
