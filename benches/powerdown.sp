@@ -17,7 +17,8 @@ Xrfnet_open rf_in_open rf_p_open rf_n_open 0 rf_network
 Rlo_open lo_src lo_in_open 50
 Xlonet_open lo_in_open lo_p_open lo_n_open 0 lo_network
 Xroutes_open rf_p_open rf_n_open rf_base_p_open rf_base_n_open lo_p_open lo_n_open lo_base_p_open lo_base_n_open zinshm_routes
-Xopen vcc 0 iref_open lo_base_p_open lo_base_n_open rf_base_p_open rf_base_n_open if_p_open if_n_open zinshm
+Vsense_open vcc vcc_open 0
+Xopen vcc_open 0 iref_open lo_base_p_open lo_base_n_open rf_base_p_open rf_base_n_open if_p_open if_n_open zinshm
 Xload_open if_p_open if_n_open ifl_p_open ifl_n_open 0 if_load
 
 * the bench's 1 Mohm alone, its 100 uA source off
@@ -43,7 +44,7 @@ Xload_late if_p_late if_n_late ifl_p_late ifl_n_late 0 if_load
 
 .control
 define vmos(d, g, s, b) max(max(abs(d - s), abs(g - s)), max(abs(g - d), abs(g - b)))
-save vcc xopen.x xopen.c_p xopen.c_n xopen.nbias xopen.cas_g xopen.rf_bias xopen.lo_bias xopen.power_down xopen.xdoubler.e xopen.xrfpair.ep xopen.xrfpair.en
+save vcc vsense_open#branch xopen.x xopen.c_p xopen.c_n xopen.nbias xopen.cas_g xopen.rf_bias xopen.lo_bias xopen.power_down xopen.xdoubler.e xopen.xrfpair.ep xopen.xrfpair.en
 + xopen.xifbuf.col xopen.xifbuf.e_p xopen.xifbuf.e_n xopen.xifbuf.d_p xopen.xifbuf.d_n xopen.xifbuf.s_p xopen.xifbuf.s_n xopen.xifbuf.sink_gate
 + xopen.xifbuf.e1_p xopen.xifbuf.e1_n xopen.xifbuf.d1_p xopen.xifbuf.d1_n xopen.xifbuf.s1_p xopen.xifbuf.s1_n
 + xopen.xbias.half xopen.xbias.lo_top xopen.xbias.lo_mid xopen.xbias.lo_foot xopen.xbias.lo_collector xopen.xbias.lo_feed xopen.xbias.lo_floor
@@ -195,5 +196,9 @@ let vmos_leak_v = vecmax(mos_leak)
 let vce_late_v = vecmax(vce_late)
 let vmos_late_v = vecmax(mos_late)
 print vce_open_v vmos_open_v vce_leak_v vmos_leak_v vce_late_v vmos_late_v
+
+* supply current with the pin open, over the last 200 ns
+let idle_open_ma = 1000 * mean(vsense_open#branch * after) / mean(after)
+print idle_open_ma
 .endc
 .end

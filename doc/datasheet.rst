@@ -4,7 +4,7 @@ zinshm datasheet
 zinshm is a 2x sub-harmonic down-conversion mixer for the receive path of a 57 to 66 GHz radio,
 delivered as hard IP on IHP SG13G2. You drive it with an LO at half the carrier (27.5 to 32 GHz at
 +5 dBm) and take a differential IF at 2 GHz, with 1 to 7 GHz usable. The core is one drawn cell of
-60,294 um2 that draws about 55 mW from a single 2.7 to 3.0 V supply.
+60,294 um2 that draws about 54 mW from a single 2.7 to 3.0 V supply.
 
 .. image:: layout.png
    :width: 100%
@@ -19,9 +19,10 @@ the RF tone converted down to fRF - 2fLO. The 2fLO current splits equally betwee
 collectors, so 2LO appears only in common mode at the RF and IF ports. Cross-coupled capacitors
 neutralise the pair, and a 10 fF shunt at each collector returns the RF and 2fLO residue to vcc.
 
-Each RF-pair collector drives a two-stage emitter follower: a small input follower that adds about
-5 fF to the collector, a bypassed level shift, and an output follower with a cascoded 5 mA sink and
-a 16 ohm back-match. A mirror network fed from the 100 uA reference current biases every stage.
+The RF pair has five emitters a side, with 2.5 ohm of rppd degeneration and 330 ohm loads. Each
+RF-pair collector drives a two-stage emitter follower: a small input follower behind a 600 ohm
+stopper that adds about 11 fF to the collector, a bypassed level shift, and an output follower with
+a cascoded 5 mA sink and a 16 ohm back-match. A mirror network fed from the 100 uA reference current biases every stage.
 The RF pins sit one VBE above vcc/2 through 1 kohm, and the LO pins end in 458 ohm differential,
 centre-tapped to lo_bias. Inside the cell each RF and LO pin reaches its base over a TopMetal1 route,
 with every tap at the base end.
@@ -41,7 +42,7 @@ Ports
 -----
 
 The DC levels are printed by the ramp bench (benches/ramp.sp) at tt once the bias has settled, 1 us
-after vcc and the reference start to ramp, with the LO and RF off, in the CI run of commit 6af00df
+after vcc and the reference start to ramp, with the LO and RF off, in the CI run of commit @CI@
 on the extracted core.
 
 .. list-table::
@@ -70,11 +71,11 @@ on the extracted core.
    * - lo_p, lo_n
      - input
      - differential LO, 27.5 to 32 GHz, 458 ohm differential termination
-     - 1.077 V
+     - 1.075 V
    * - if_p, if_n
      - output
      - differential IF, back-matched to 50 ohm a side
-     - 1.381 V
+     - 1.358 V
 
 The RF, LO and IF pins carry DC, so you must couple them through a balun with a floating secondary
 or through DC blocks, as the benches below do.
@@ -102,8 +103,8 @@ Results
 -------
 
 Every row is taken at the five corners below, on the extracted core with its route model, from
-``.ci/run`` on a clean clone of commit 6af00df (``signoff run signoff/zinshm.toml``). The drawn core
-has zero DRC errors and LVS matches its 106 devices and 9 ports in the same run. Worst is the least
+``.ci/run`` on a clean clone of commit @CI@ (``signoff run signoff/zinshm.toml``). The drawn core
+has zero DRC errors and LVS matches its 125 devices and 9 ports in the same run. Worst is the least
 favourable value over the corners.
 
 .. list-table::
@@ -117,57 +118,57 @@ favourable value over the corners.
      - From
    * - Conversion gain, RF 60 GHz, IF 2 GHz, tt
      - at least 0 dB
-     - 6.04 dB
+     - 6.56 dB
      - tt
      - extracted
    * - Conversion gain, RF 60 GHz, IF 2 GHz, every corner
      - at least 0 dB
-     - 1.44 dB
+     - 1.68 dB
      - slow_hot_fast_rc
      - extracted
    * - Conversion gain, RF 57 to 66 GHz, IF 2 GHz
      - at least 0 dB
-     - 0.68 dB (RF 66 GHz)
+     - 1.12 dB (RF 57 GHz)
      - slow_hot_fast_rc
      - extracted
    * - Conversion gain, IF 1 to 7 GHz, LO 29 GHz
      - at least 0 dB
-     - 0.11 dB (IF 7 GHz); 0.5 dB above the limit is the project's aim, missed at slow_hot_fast_rc and slow_hot
+     - 1.10 dB (IF 7 GHz)
      - slow_hot_fast_rc
      - extracted
    * - Input 1 dB compression, RF 60 GHz
      - at least -18 dBm
-     - -11.3 dBm
+     - -11.2 dBm
      - fast_hot
      - extracted
    * - IF droop below the IF 2 GHz gain, IF 1 to 7 GHz
      - at most 3 dB
-     - 2.77 dB
+     - 1.96 dB
      - slow_hot
      - extracted
    * - IF peaking above the IF 2 GHz gain, IF 1 to 7 GHz
      - at most 1 dB
-     - 0.06 dB
-     - slow_hot
+     - 0.39 dB
+     - fast_hot
      - extracted
    * - IF output reflection, 1 to 7 GHz
      - at most -10 dB
-     - -11.5 dB
+     - -11.4 dB
      - fast_hot
      - extracted
    * - 2LO at the RF port over the LO power, 20 mismatch samples
      - at most -30 dB
-     - -41.3 dB
-     - tt, sample 3
+     - -47.8 dB
+     - tt, sample 7
      - extracted
    * - DC power, LO at +5 dBm
      - at most 85 mW
-     - 55.0 mW
+     - 54.3 mW
      - tt
      - extracted
    * - HBT collector-emitter voltage, swing included
      - at most 1.5 V
-     - 1.26 V (fast_hot), 1.45 V (every corner, slow_cold)
+     - 1.27 V (fast_hot), 1.46 V (every corner, slow_cold)
      -
      - extracted
    * - sg13_lv voltage between any two terminals
@@ -177,29 +178,94 @@ favourable value over the corners.
      - extracted
    * - HBT and sg13_lv voltages while vcc and the reference ramp from 0 in 100 ns
      - 1.5 V and 1.32 V
-     - 1.38 V and 1.22 V
-     - slow_cold
+     - 1.40 V and 1.23 V
+     - fast_hot
+     - extracted
+   * - HBT and sg13_lv voltages with the reference absent, leaking or late (Power-up)
+     - 1.5 V and 1.32 V
+     - 1.40 V and 1.29 V
+     - fast_hot
      - extracted
    * - Reflection at any port, 1 to 200 GHz
      - at most 0 dB
-     - -0.60 dB
+     - -0.41 dB
      - slow_hot_fast_rc
      - extracted
    * - Model conversion gain against the transistors, RF 60 GHz
      - within 1 dB
-     - 0.017 dB
-     - slow_hot
+     - 0.010 dB
+     - tt
      - model and extracted
    * - SSB noise figure, estimate (stretch goal)
      - at most 16 dB
-     - 21.3 dB (18.4 dB at tt), missed
+     - 21.4 dB (18.4 dB at tt), missed
      - slow_hot_fast_rc
      - extracted, estimate
    * - Conversion gain at tt, RF 57 to 66 GHz (stretch goal)
      - at least 3 dB
-     - 5.29 dB
+     - 5.71 dB
      - tt
      - extracted
+
+The project holds the gain rows with room above the specification's limits, so that the core
+still meets them with a weaker LO or a route model that underestimates the drawing. These rows come
+from the same run, on the extracted core. Two are missed at slow_hot_fast_rc after three recorded
+attempts (runs/margin.md), and the specification's own rows above are met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 14 22 14 12
+
+   * - Project's row
+     - Aim
+     - Worst
+     - Corner
+     - Status
+   * - Conversion gain, RF 60 GHz, IF 2 GHz
+     - at least 1.5 dB
+     - 1.68 dB
+     - slow_hot_fast_rc
+     - met
+   * - Conversion gain, RF 57 to 66 GHz, IF 2 GHz
+     - at least 1.5 dB
+     - 1.12 dB (RF 57 GHz)
+     - slow_hot_fast_rc
+     - missed
+   * - Conversion gain, IF 1 to 7 GHz
+     - at least 1.5 dB
+     - 1.10 dB (IF 7 GHz)
+     - slow_hot_fast_rc
+     - missed
+   * - Conversion gain, RF 60 GHz, IF 2 GHz, LO +3 dBm
+     - at least 0 dB
+     - 1.00 dB
+     - slow_hot_fast_rc
+     - met
+   * - Conversion gain, RF 57 to 66 GHz, LO +3 dBm
+     - at least 0 dB
+     - 0.49 dB (RF 57 GHz)
+     - slow_hot_fast_rc
+     - met
+   * - Conversion gain, IF 1 to 7 GHz, LO +3 dBm
+     - at least 0 dB
+     - 0.45 dB (IF 7 GHz)
+     - slow_hot_fast_rc
+     - met
+   * - IF droop, IF 1 to 7 GHz
+     - at most 2 dB
+     - 1.96 dB
+     - slow_hot
+     - met
+   * - Input 1 dB compression, RF 60 GHz
+     - at least -15 dBm
+     - -11.2 dBm
+     - fast_hot
+     - met
+   * - DC power, LO at +5 dBm
+     - at most 60 mW
+     - 54.3 mW
+     - tt
+     - met
 
 Bench conditions
 ----------------
@@ -210,7 +276,7 @@ MOS fingers merged, unless its row says model. Because the extraction gives no i
 resistance, every bench puts a route model between its network and each RF and LO pin: the series
 resistance and inductance of the drawn route from the pin to its base, with the mutual inductance
 between the two routes of a pair, which ``make layout`` estimates from the drawing. Each RF route is
-1.17 ohm and 12.4 pH (8.2 pH less the mutual), each LO route 1.04 ohm and 20.6 pH (10.9 pH). These
+0.68 ohm and 11.3 pH (7.1 pH less the mutual), each LO route 1.04 ohm and 20.6 pH (10.9 pH). These
 are estimates, not extracted values. The emitter paths of the RF pair and the IF routes carry no
 route model. The corners are tt (2.85 V, 27 C), slow_cold (ss, 2.7 V, -20 C, slow passives and
 HBTs), slow_hot (ss, 2.7 V, 85 C), fast_hot (ff, 3.0 V, 85 C, fast passives and HBTs) and
@@ -228,11 +294,11 @@ power over the available RF power.
    * - Part
      - Value
    * - RF balun
-     - 72.4 pH primary, 95 pH floating secondary, coupling 0.8
+     - 52.9 pH primary, 87.7 pH floating secondary, coupling 0.8
    * - RF series line
-     - 1 pH with 1.3 fF at each end, a side
+     - 1.89 pH with 1.3 fF at each end, a side
    * - RF shunt coil
-     - 0.8 nH across rf_p and rf_n
+     - 0.793 nH across rf_p and rf_n
    * - LO balun
      - 300 pH primary, 3 nH floating secondary, coupling 0.8
    * - LO series line
@@ -338,48 +404,48 @@ while the model bench reads the drops at RF 62 GHz against -30 dBm.
      - Compression bench
      - 2LO level
    * - tt
-     - 6.027 dB
-     - 6.040 dB
-     - 0.013 dB
-     - 13.0 GHz
-     - -10.5 dBm
-     - -9.9 dBm
-     - -68.1 dB
+     - 6.573 dB
+     - 6.563 dB
+     - 0.010 dB
+     - 11.5 GHz
+     - -11.0 dBm
+     - -10.0 dBm
+     - -66.5 dB
    * - slow_cold
-     - 4.819 dB
-     - 4.835 dB
-     - 0.016 dB
-     - 9.7 GHz
-     - -8.8 dBm
-     - -8.5 dBm
-     - -68.7 dB
-   * - slow_hot
-     - 2.907 dB
-     - 2.924 dB
-     - 0.017 dB
-     - 9.4 GHz
-     - -9.2 dBm
-     - -8.9 dBm
-     - -68.5 dB
-   * - fast_hot
-     - 6.420 dB
-     - 6.431 dB
-     - 0.011 dB
-     - 18.2 GHz
-     - -11.6 dBm
-     - -11.3 dBm
-     - -67.5 dB
-   * - slow_hot_fast_rc
-     - 1.433 dB
-     - 1.441 dB
+     - 5.621 dB
+     - 5.613 dB
      - 0.008 dB
-     - 15.2 GHz
+     - 9.1 GHz
+     - -9.9 dBm
+     - -9.1 dBm
+     - -66.5 dB
+   * - slow_hot
+     - 3.773 dB
+     - 3.771 dB
+     - 0.002 dB
+     - 9.1 GHz
+     - -10.1 dBm
+     - -9.3 dBm
+     - -66.6 dB
+   * - fast_hot
+     - 6.552 dB
+     - 6.548 dB
+     - 0.004 dB
+     - 14.2 GHz
+     - -11.8 dBm
+     - -11.2 dBm
+     - -66.5 dB
+   * - slow_hot_fast_rc
+     - 1.686 dB
+     - 1.681 dB
+     - 0.005 dB
+     - 13.7 GHz
      - -8.7 dBm
-     - -8.3 dBm
-     - -69.0 dB
+     - -8.0 dBm
+     - -67.8 dB
 
 The 2LO level at a nominal corner comes from the drawn core's own asymmetry. Mismatch raises it,
-to -41.3 dB in the worst of 20 samples at tt.
+to -47.8 dB in the worst of 20 samples at tt.
 
 Power-up
 --------
@@ -388,19 +454,17 @@ With vcc ramped from 0 in 100 ns and the reference ramped with it, every HBT sta
 collector to emitter and every sg13_lv device under 1.32 V at every corner (own rows vce_ramp and
 lv_mos_voltage_ramp).
 
-You power the core down by removing its reference current. Below about half of the 100 uA (38 to
-51 uA over the corners) a detector beside the reference diode holds the IF sinks off and keeps the
-lo_bias stack running. The core then draws 1.6 mA at tt (1.3 to 1.9 mA over the corners), and it
-returns to operation once the reference passes 57 to 71 uA. The power-down bench ramps vcc from 0
-in 100 ns with the LO and RF off and reads three cases from t = 0: the iref pin open, the bench's
-1 Mohm alone on it, and the 100 uA stepped on once vcc has settled. In each, no HBT passes 1.5 V
-and no sg13_lv device 1.32 V at any corner (the six vce_powerdown and lv_mos_voltage_powerdown
-rows). The worst corner is fast_hot, with 1.33 V and 1.28 V for the open pin and for 1 Mohm alone,
-and 1.41 V (the doubler while lo_bias settles) and 1.28 V for the late reference, from ``signoff
-sim signoff/zinshm.toml powerdown --corner tt,slow_cold,slow_hot,fast_hot,slow_hot_fast_rc -j 2``
-on the extracted core of commit 66f26d3. The thresholds and the current come from runs outside the
-project on the same netlist: a reference swept from 0 to 100 uA and back, in which no HBT passes
-1.42 V and no sg13_lv device 1.27 V, and the bench with each copy's supply current read at its end.
+You power the core down by removing its reference current. Below about half of the 100 uA, a
+detector beside the reference diode holds the IF sinks off and keeps the lo_bias stack running, so
+that every device stays in its limits while the mirrors carry too little current to hold the drops
+that protect it. With the pin open the core draws 1.56 mA at tt, most of it in the
+cas_g and rf_bias dividers. The power-down bench (benches/powerdown.sp) ramps vcc from 0 in 100 ns
+with the LO and RF off and reads three cases from t = 0: the iref pin open, the bench's 1 Mohm alone
+on it, and the 100 uA stepped on at 400 ns, 300 ns after vcc reaches its value. In each, no HBT passes 1.5 V and no
+sg13_lv device 1.32 V at any corner (the six vce_powerdown and lv_mos_voltage_powerdown rows). The
+worst corner is fast_hot, with 1.34 V and 1.29 V for the open pin and for 1 Mohm alone, and 1.40 V
+(the doubler while lo_bias settles) and 1.29 V for the late reference. These figures and the idle
+current come from the CI run of commit @CI@.
 
 Switching the LO from off straight to +5 dBm is safe: the supply bench does this at every corner
 and the rows vce_max and vce_every_corner hold with it.
@@ -412,11 +476,14 @@ Limitations
   silent in transient, so the noise bench takes .noise with the RF pair at its average bias and
   combines it with the conversion gain of a transient.
 - The extraction gives capacitance only. The RF and LO routes carry a route model estimated from
-  the drawing, which runs/routes.md varies from nothing to 1.5 times its value. The drawn path from
-  each RF-pair emitter through its degeneration to node x (5.5 to 5.9 um) carries none. With 4.7 pH
-  added in series with each emitter, the gain fell by at most 0.13 dB before the routes were
-  counted (runs/emitter_inductance.md), which is more than the 0.11 dB that the IF-band row has
-  left at slow_hot_fast_rc.
+  the drawing, which runs/routes.md varies from nearly nothing to 1.5 times its value. The drawn
+  path from each RF-pair emitter through its degeneration to node x (5.5 to 5.9 um) carries none.
+  With 4.7 pH added in series with each emitter, the gain of an earlier drawing fell by at most
+  0.13 dB before the routes were counted (runs/emitter_inductance.md). That run was not repeated on
+  this drawing, whose IF-band row has 1.10 dB left at slow_hot_fast_rc.
+- Wire capacitors under 0.1 fF between two signal nets are split to gnd at both ends before the
+  netlist is simulated (layout/merge.tcl), which keeps every net's capacitance and moved the gain at
+  tt by 0.007 dB in a single run.
 - The model's gain does not follow the LO power. It is fitted at +5 dBm, and the core's gain changes
   by about 0.22 dB (tt) to 0.29 dB (slow_hot_fast_rc) per dB of LO power there (results/lo_sweep.csv).
 - The model's compression is third order, with its 1 dB point set to the core's. The core's gain
