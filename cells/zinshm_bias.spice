@@ -35,7 +35,8 @@ XRC17 cas_divider16 cas_divider17 gnd rppd w=2u l=4u b=0 m=1                    
 XRC18 cas_divider17 cas_divider18 gnd rppd w=2u l=4u b=0 m=1                                       ; unit
 XRC19 cas_divider18 cas_divider19 gnd rppd w=2u l=4u b=0 m=1                                       ; unit
 XRC20 cas_divider19 gnd gnd rppd w=2u l=4u b=0 m=1                                                 ; unit
-XCCG cas_g gnd cap_cmim w=30u l=30u m=1                                                            ; 1.4 pF
+* XCCG returns to vcc, so that cas_g follows a fast supply ramp while the divider charges the cascode gates.
+XCCG cas_g vcc cap_cmim w=30u l=30u m=1                                                            ; 1.4 pF
 
 * rf_bias replica
 * The divider holds half at vcc/2 plus the replica's current times R/2, which makes up for the replica

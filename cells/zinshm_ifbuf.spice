@@ -5,7 +5,7 @@
 * feed all four collectors
 * The drop leaves room for c_p and c_n to dip when the LO starts, since col is held by its
 * decoupling and does not follow them.
-XRCF vcc col gnd rppd w=30u l=6u b=0 m=1        ; 55 ohm, drops about 0.69 V at 12.5 mA
+XRCF vcc col gnd rppd w=30u l=6.3u b=0 m=1      ; 58 ohm, drops about 0.72 V at 12.5 mA
 XCCF col gnd cap_cmim w=40u l=40u m=1           ; 2.4 pF, holds col quiet at IF and 2fLO
 
 * damp the input followers

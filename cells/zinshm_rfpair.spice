@@ -19,8 +19,10 @@ XR8 en x gnd rppd w=20u l=0.5u b=0 m=1
 * cross-coupled neutralization
 * Each capacitor feeds the opposite collector back to the base, which cancels most of the Miller
 * current through the pair's own base-collector capacitance at RF.
-XC4 c_n rf_p cap_cmim w=2.6u l=2.6u m=1   ; 10 fF, the best gain of 8, 9 and 10 fF with Nx=5
-XC5 c_p rf_n cap_cmim w=2.6u l=2.6u m=1   ; mirror of XC4
+* More neutralization gives more gain, but with fast HBTs and slow MIMs 9 fF already left the RF pins
+* with a reflection of -0.1 dB near 15 GHz, and 10 fF made them unstable.
+XC4 c_n rf_p cap_cmim w=2.3u l=2.3u m=1   ; 8 fF, -0.44 dB at the worst crossing
+XC5 c_p rf_n cap_cmim w=2.3u l=2.3u m=1   ; mirror of XC4
 
 * collector loads
 XR9 vcc c_p gnd rppd w=4u l=4.75u b=0 m=1   ; 330 ohm, 0.66 V drop at 2 mA

@@ -214,10 +214,10 @@ def cmim(x, y, width, length):
     plate = cell.dbbox_per_layer(layout.layer(126, 0)).moved(x, y)
     top_plate = (plate.left, plate.bottom, plate.right, plate.top)
 
-    # Widen a small top plate to TopMetal1's minimum width (TM1.a)
+    # Widen a small top plate to TopMetal1's minimum width (TM1.a), or to the MIM where that is wider
     if plate.width() < 1.64 or plate.height() < 1.64:
         cx, cy = plate.center().x, plate.center().y
-        half_x, half_y = max(0.82, plate.width() / 2), max(0.82, plate.height() / 2)
+        half_x, half_y = max(0.82, plate.width() / 2, width / 2), max(0.82, plate.height() / 2, length / 2)
         top_plate = (cx - half_x, cy - half_y, cx + half_x, cy + half_y)
         box("TopMetal1", *top_plate)
     return {"top": top_plate, "bottom": (x - 0.6, y - 0.6, x + width + 0.6, y + length + 0.6)}
@@ -553,8 +553,8 @@ for side, name in ((-1, "rf_p"), (1, "rf_n")):
     link = (x1, q["B"][1] - 0.5, strip[0] + 0.2, q["B"][3])
 
     # Widen the base strip with a Metal1 plate under it
-    # The PCell's 0.24 um strip alone is 2.2 ohm at the carrier from its inner end to its six fingers,
-    # 0.35 ohm with the plate. The route model stops at the start of the strip and sees neither.
+    # The PCell's 0.24 um strip alone is about 2 ohm at the carrier from its inner end to its fingers,
+    # a fifth of that with the plate. The route model stops at the start of the strip and sees neither.
     plate = (x1, y0, strip[1], q["B"][3])
     # Metal4 stays under the load ties' row, so that a load tied across the axis crosses no other net
     metals = {"Metal1": [RF_STACK, corner, link, plate], "Metal2": [RF_STACK, corner],
@@ -638,7 +638,7 @@ C_P_TAP, C_N_TAP = (-17.6, 1.24), (17.6, 1.24)
 # Each capacitor sits beside its own collector tap, and its bottom plate runs back to the opposite
 # base stack. The two straps cross, which is why rf_p runs on Metal5 and rf_n drops to Metal4. Metal4 is
 # kept clear of the load ties' row, so that a load tied across the axis crosses no other net.
-neutral = {side: cmim(7.6 if side > 0 else -10.2, 4.4, 2.6, 2.6) for side in (-1, 1)}   # XC4 right, XC5 left
+neutral = {side: cmim(7.9 if side > 0 else -10.2, 4.4, 2.3, 2.3) for side in (-1, 1)}   # XC4 right, XC5 left
 for side in (-1, 1):
     plate = neutral[side]["top"]
     outer = abs(plate[2] if side > 0 else plate[0])
@@ -864,7 +864,7 @@ output_stage(106.0, b2_p_x, 7.86, 13.5, "if_p")
 output_stage(146.0, b2_n_x, 6.0, 9.28, "if_n")
 
 # Feed the follower collectors
-feed = rppd(107.0, 14.0, 30, 6)
+feed = rppd(107.0, 14.0, 30, 6.3)
 stack("Metal1", "Metal3", 110.0, centre_of(feed["A"])[1])
 vwire("Metal3", 110.0, centre_of(feed["A"])[1], COL_Y + 0.25)
 stack("Metal3", "Metal4", 110.0, COL_Y)
@@ -1098,13 +1098,22 @@ stack("Metal3", "Metal4", tap[0], RF_BIAS_Y)
 nbias_cap = cmim(-118.0, upper, 30, 30)
 tap = cmim_top_tap(nbias_cap, "down", bottom="Metal3", offset=-1.0)
 vwire("Metal3", tap[0], -36.28, tap[1])
-cas_g_cap = cmim(-149.2, upper, 30, 30)
+# Keep its bottom plate 0.8 um clear of the gnd plates on its right, since it returns to vcc
+cas_g_cap = cmim(-150.0, upper, 30, 30)
 tap = cmim_top_tap(cas_g_cap, "down", bottom="Metal3", offset=-5.8)
 vwire("Metal3", tap[0], CAS_G_Y - 0.25, tap[1])
-box("Metal5", -128.0, CAP_ROW + 40.0, -110.0, upper)
-tap = cmim_bottom_tap(cas_g_cap, "up", bottom="TopMetal2", reach=2.2)
+
+# Return nbias and the lower row to gnd along the top edge
+box("Metal5", -116.0, CAP_ROW + 40.0, -110.0, upper)
+tap = cmim_bottom_tap(nbias_cap, "up", bottom="TopMetal2", reach=2.2)
 box("TopMetal2", LEFT_EDGE, tap[1] - 1.0, tap[0] + 1.0, tap[1] + 3.0)
 vwire("TopMetal2", LEFT_EDGE + 2.0, GND_STRAP[0], tap[1] + 3.0, width=4.0)
+
+# Return cas_g to vcc over the lower row
+# cas_g then rises with a fast supply ramp, which keeps the IF input cascodes under 1.32 V at the end
+# of the ramp with the reference absent.
+tap = cmim_bottom_tap(cas_g_cap, "left", bottom="TopMetal2", reach=3.0)
+vwire("TopMetal2", tap[0], VCC_STRAP[1] - 1.0, tap[1], width=2.0)
 
 # Hold nbias against the tail's kick with gate capacitance
 # The IF sink gates, which used to hold nbias, now hang behind XRSG. Their drain bar is tied to the

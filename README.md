@@ -24,79 +24,95 @@ network fed by a 100 uA reference current biases the whole core. The core is dra
 
 ## Results
 
-Figures from `.ci/run` (which calls `make test`) on a clean clone of commit 6af00df, run on
-2026-12-22 with signoff 1.6c: `signoff run signoff/zinshm_core.toml` (the drawn core) and `signoff
+Figures from `.ci/run` (which calls `make test`) on a clean clone of commit @CI@, run on
+2026-12-23 with signoff 1.6c: `signoff run signoff/zinshm_core.toml` (the drawn core) and `signoff
 run signoff/zinshm.toml` (every row), over the corners tt, slow_cold, slow_hot, fast_hot and
 slow_hot_fast_rc, with the 2LO leakage on 20 fixed-seed mismatch samples at tt. Every transistor
 figure is extracted: signoff simulated the netlist that Magic extracted from build/gds/zinshm.gds
-(capacitance only), with its MOS fingers merged by layout/merge.tcl, and none comes from the
-schematic. The two model rows come from the real-number model, fitted at each corner to the same
-netlist.
+(capacitance only), with its MOS fingers merged and its wire couplings under 0.1 fF split to gnd by
+layout/merge.tcl, and none comes from the schematic. The two model rows come from the real-number
+model, fitted at each corner to the same netlist.
 
 Every bench carries a route model of the core's RF and LO routes, because the extraction gives no
 inductance or wire resistance. It is an estimate from the drawing: `make layout` prints each route's
 length, width, squares, inductance (the partial inductance of a straight bar less the mutual of its
 neighbour) and resistance (the kit's typical sheet resistance with a skin factor at the carrier,
-plus the base stack's vias), and writes them to build/gds/zinshm_routes.spice, which
-benches/routes.spice puts between the bench network and the pins.
+plus the base stack's vias and plates, solved as a network), and writes them to
+build/gds/zinshm_routes.spice, which benches/routes.spice puts between the bench network and the
+pins.
 
 | Route, a side | Length | Width, TopMetal1 | Inductance, less the mutual | Resistance |
 |---|---|---|---|---|
-| rf_p, rf_n | 24.5 um | 1.64 to 7.8 um | 12.4 pH, 8.2 pH | 1.17 ohm at 61.5 GHz (0.89 ohm of it the base stack) |
+| rf_p, rf_n | 24.7 um | 4.39 to 7.8 um | 11.3 pH, 7.1 pH | 0.68 ohm at 61.5 GHz (0.48 ohm of it the base stack) |
 | lo_p, lo_n | 34.9 um | 4.0 um | 20.6 pH, 10.9 pH | 1.04 ohm at 29.75 GHz (0.70 ohm of it the base stack) |
 
-The drawn core (60,294 um2) has zero DRC errors, and LVS matches its 106 devices and 9 ports.
-Its own function row gives 1.44 dB at worst, at slow_hot_fast_rc. The
+The drawn core (60,294 um2) has zero DRC errors, and LVS matches its 125 devices and 9 ports.
+Its own function row gives 1.68 dB at worst, at slow_hot_fast_rc. The
 [datasheet](doc/datasheet.rst) gives the ports, the operating conditions, the curves and the model.
 
 ![The drawn core, made by doc/plots.py](doc/layout.png)
 
 | Row | Limit | Worst | At | From | Status |
 |---|---|---|---|---|---|
-| function_tt (conversion gain, RF 60 GHz) | at least 0 dB | 6.04 dB | tt | extracted | met |
-| function | at least 0 dB | 1.44 dB | slow_hot_fast_rc | extracted | met |
-| conversion_gain, RF 57 to 66 GHz | at least 0 dB | 0.68 dB | slow_hot_fast_rc | extracted | met |
-| conversion_gain_if_band, IF 1 to 7 GHz | at least 0 dB | 0.11 dB | slow_hot_fast_rc | extracted | met |
-| ip1db | at least -18 dBm | -11.3 dBm | fast_hot | extracted | met |
-| if_bandwidth (droop, IF 1 to 7 GHz) | at most 3 dB | 2.77 dB | slow_hot | extracted | met |
-| if_peaking | at most 1 dB | 0.06 dB | slow_hot | extracted | met |
-| if_return_loss | at most -10 dB | -11.5 dB | fast_hot | extracted | met |
-| lo2_leakage, 20 mismatch samples | at most -30 dB | -41.3 dB | tt, sample 3 | extracted | met |
-| power | at most 85 mW | 55.0 mW | tt | extracted | met |
-| vce_max | at most 1.5 V | 1.26 V | fast_hot | extracted | met |
-| stability | at most 0 dB | -0.60 dB | slow_hot_fast_rc | extracted | met |
-| model_agreement (model against transistors, RF 60 GHz) | at most 1 dB | 0.017 dB | slow_hot | model and extracted | met |
-| model_gain (own row, the model's own gain at RF 60 GHz) | at least 0 dB | 6.03 dB | tt | model | met |
-| vce_every_corner (own row) | at most 1.5 V | 1.45 V | slow_cold | extracted | met |
+| function_tt (conversion gain, RF 60 GHz) | at least 0 dB | 6.56 dB | tt | extracted | met |
+| function | at least 0 dB | 1.68 dB | slow_hot_fast_rc | extracted | met |
+| conversion_gain, RF 57 to 66 GHz | at least 0 dB | 1.12 dB | slow_hot_fast_rc (RF 57 GHz) | extracted | met |
+| conversion_gain_if_band, IF 1 to 7 GHz | at least 0 dB | 1.10 dB | slow_hot_fast_rc (IF 7 GHz) | extracted | met |
+| ip1db | at least -18 dBm | -11.2 dBm | fast_hot | extracted | met |
+| if_bandwidth (droop, IF 1 to 7 GHz) | at most 3 dB | 1.96 dB | slow_hot | extracted | met |
+| if_peaking | at most 1 dB | 0.39 dB | fast_hot | extracted | met |
+| if_return_loss | at most -10 dB | -11.4 dB | fast_hot | extracted | met |
+| lo2_leakage, 20 mismatch samples | at most -30 dB | -47.8 dB | tt, sample 7 | extracted | met |
+| power | at most 85 mW | 54.3 mW | tt | extracted | met |
+| vce_max | at most 1.5 V | 1.27 V | fast_hot | extracted | met |
+| stability | at most 0 dB | -0.41 dB | slow_hot_fast_rc | extracted | met |
+| model_agreement (model against transistors, RF 60 GHz) | at most 1 dB | 0.010 dB | tt | model and extracted | met |
+| model_gain (own row, the model's own gain at RF 60 GHz) | at least 0 dB | 6.57 dB | tt | model | met |
+| vce_every_corner (own row) | at most 1.5 V | 1.46 V | slow_cold | extracted | met |
 | lv_mos_voltage (own row) | at most 1.32 V | 1.05 V | fast_hot | extracted | met |
-| vce_ramp (own row, vcc and the reference from 0 in 100 ns) | at most 1.5 V | 1.38 V | slow_cold | extracted | met |
-| lv_mos_voltage_ramp (own row) | at most 1.32 V | 1.22 V | slow_cold | extracted | met |
-| function_margin (own row) | at least 0.5 dB | 1.44 dB | slow_hot_fast_rc | extracted | met |
-| conversion_gain_margin (own row) | at least 0.5 dB | 0.68 dB | slow_hot_fast_rc | extracted | met |
-| if_band_margin (own row) | at least 0.5 dB | 0.11 dB | slow_hot_fast_rc | extracted | missed, listed open |
-| noise_figure (stretch, an estimate) | at most 16 dB | 21.3 dB | slow_hot_fast_rc | extracted | missed |
-| gain_typical (stretch) | at least 3 dB | 5.29 dB | tt | extracted | met |
+| vce_ramp (own row, vcc and the reference from 0 in 100 ns) | at most 1.5 V | 1.40 V | fast_hot | extracted | met |
+| lv_mos_voltage_ramp (own row) | at most 1.32 V | 1.23 V | fast_hot | extracted | met |
+| function_margin (own row) | at least 1.5 dB | 1.68 dB | slow_hot_fast_rc | extracted | met |
+| conversion_gain_margin (own row) | at least 1.5 dB | 1.12 dB | slow_hot_fast_rc (RF 57 GHz) | extracted | missed, listed open |
+| if_band_margin (own row) | at least 1.5 dB | 1.10 dB | slow_hot_fast_rc (IF 7 GHz) | extracted | missed, listed open |
+| function_lo3 (own row, LO +3 dBm) | at least 0 dB | 1.00 dB | slow_hot_fast_rc | extracted | met |
+| conversion_gain_lo3 (own row, LO +3 dBm) | at least 0 dB | 0.49 dB | slow_hot_fast_rc (RF 57 GHz) | extracted | met |
+| if_band_lo3 (own row, LO +3 dBm) | at least 0 dB | 0.45 dB | slow_hot_fast_rc (IF 7 GHz) | extracted | met |
+| if_droop_margin (own row) | at most 2 dB | 1.96 dB | slow_hot | extracted | met |
+| ip1db_margin (own row) | at least -15 dBm | -11.2 dBm | fast_hot | extracted | met |
+| power_margin (own row) | at most 60 mW | 54.3 mW | tt | extracted | met |
+| vce_powerdown_open, _leak, _late (own rows) | at most 1.5 V | 1.34, 1.34, 1.40 V | fast_hot | extracted | met |
+| lv_mos_voltage_powerdown_open, _leak, _late (own rows) | at most 1.32 V | 1.29, 1.29, 1.29 V | fast_hot | extracted | met |
+| noise_figure (stretch, an estimate) | at most 16 dB | 21.4 dB | slow_hot_fast_rc | extracted | missed |
+| gain_typical (stretch) | at least 3 dB | 5.71 dB | tt | extracted | met |
 
-The three margin rows hold the gain rows 0.5 dB above the specification's 0 dB, for what the route
-estimate leaves out. The IF-band margin is missed at slow_hot_fast_rc and slow_hot (0.14 dB). Most
-of the route's cost is the resistance of the via stack from each RF-pair base up to TopMetal1, which
-the floorplan leaves no room to enlarge; runs/margin.md records the three attempts and what each
-lever gave. runs/routes.md gives every gain row and stability with the routes left out, as drawn and
-at 1.5 times the estimate. The emitter paths from each RF-pair emitter through its degeneration to
-node x are 5.5 to 5.9 um of wide metal and carry no route model, because they lie inside the
-extracted netlist. A bound of 4.7 pH in each emitter cost at most 0.13 dB before the routes were
-counted (runs/emitter_inductance.md), which is more than the 0.11 dB left on the IF-band row, so
-that row is not shown to hold with the emitter inductance added.
+The margin rows hold the gain rows 1.5 dB above the specification's 0 dB at LO +5 dBm and at 0 dB
+with the LO 2 dB below nominal, the IF droop 1 dB inside its limit, IP1dB 3 dB inside and power
+25 mW inside. The RF-band and IF-band margins are missed at slow_hot_fast_rc by 0.38 and 0.40 dB
+after three recorded attempts at the 1.5 dB aim (runs/margin.md), and stay in
+[signoff/pending](signoff/pending) with their best figures. The lowest gain and the IF droop trade
+through the RF network: a network that tilts the RF response up hides the IF path's own droop, 2.2
+of the 3 dB that the IF path alone lost at slow_hot from IF 2 to 7 GHz on the earlier drawing, but
+costs gain at RF 57 GHz. The margin therefore came from the core: an RF pair of five emitters with
+330 ohm loads and 10 fF neutralization, 600 ohm follower stoppers, 50 fF common-mode damping
+capacitors and larger RF base stacks. The bench network was then tuned again, and the network alone
+would have lowered the worst gain of the earlier design. runs/routes.md gives every gain row and
+stability with the routes nearly left out, as drawn and at 1.5 times the estimate.
 
-The planted faults were run in the same CI run: load_length_slip fails function_tt (-6.53 dB),
-degeneration_ten_times drops the model's own gain to -3.14 dB and fails model_gain, and
-qr2_emitter_count fails LVS, as they must. The two circuit faults build with `make netlist`, so they
-reach the merged netlist that is simulated. load_on_wrong_collector stays a listed miss, because its
-record never settles and signoff counts that as a crash, not a catch.
+Power-down (the reference absent, leaking or late, with vcc up) is a state of the IP. A detector
+beside the reference diode holds the IF sinks off and keeps the lo_bias stack running below about
+half of the 100 uA, the IF cascode stacks are divided at their sources, and the nodes that only the
+reference biased have bleeds. benches/powerdown.sp judges the pin open, the bench's 1 Mohm alone
+and the reference stepped on after vcc, from t = 0, at every corner.
 
-The CI run took 13.5 minutes on 8 cores, 9.5 of them in the spec group of signoff/zinshm.toml.
-runs/merged_netlist.md compares every row on the merged netlist with Magic's finger-by-finger
-netlist at tt and slow_hot_fast_rc.
+The planted faults were run in the same CI run: load_length_slip fails function_tt (-7.60 dB),
+degeneration_ten_times drops the model's own gain to -3.48 dB and fails model_gain, and
+qr2_emitter_count fails LVS, as they must. The two circuit faults build with `make netlist`, so they reach the merged netlist that is
+simulated. load_on_wrong_collector stays a listed miss, because its record never settles and
+signoff counts that as a crash, not a catch.
+
+The CI run took @TIME@ on 8 cores. runs/merged_netlist.md compares rows on the merged netlist with
+Magic's finger-by-finger netlist at tt and slow_hot_fast_rc.
 
 The lv_mos_voltage row bounds the gate-source, gate-drain, drain-source and gate-bulk voltages of
 every sg13_lv device. It does not bound the drain and source junctions to the bulk, which are
@@ -138,8 +154,9 @@ core, the whole `signoff run` of both configurations, and the list of open items
 and resistance of each RF and LO route inside the core, and writes them to
 build/gds/zinshm_routes.spice as one `.param` line for the benches, since the extraction sees
 capacitance only. `make netlist` draws the core, extracts it with `signoff extract
-layout/extract.toml zinshm` and merges the MOS fingers into build/merged/zinshm.spice with
-layout/merge.tcl, which refuses an extraction older than the GDS. That merged netlist is what both
+layout/extract.toml zinshm`, merges the MOS fingers and splits the wire couplings under 0.1 fF to
+gnd into build/merged/zinshm.spice with layout/merge.tcl, which refuses an extraction older than
+the GDS. That merged netlist is what both
 configurations sign off, and every target that simulates builds it first, as does every circuit
 fault. To run a bench on Magic's own netlist, finger by finger, add `-D
 netlist=build/extracted/zinshm.spice` to `signoff sim`. `make plots` redraws the datasheet's plots and doc/layout.png from results/ and
@@ -163,7 +180,7 @@ that is not. `.ci/run` installs what it uses and calls `make test`.
 | benches/ | the ngspice decks that signoff runs (mix, gain, compression, ifresp, leakage, supply, ramp, powerdown, s22, stability, noise), the shared testbench pieces (testbench.spice, tones.spice, if_ports.spice), the route model (routes.spice), the bench networks, ifresp_single (the IF response as seven single-tone runs, to compare with ifresp), the block benches block_bias and block_ifbuf, which no row uses (run one with `signoff sim signoff/zinshm.toml block_bias --corner tt`), and the sweep benches sweep_point, sweep_rf and sweep_if of runs/sweeps.toml |
 | measure/ | the numpy extractors that turn transient records into figures |
 | tests/ | the extractor, merge and model tests, their inputs in tests/cases/ (the model's deliberate test bugs among them), and the planted faults in tests/faults/ |
-| layout/ | zinshm.py, the script that draws the core from the kit's PCells and writes the route model and block outlines, merge.tcl, which merges the extracted MOS fingers, and extract.toml, the configuration that `signoff extract` reads |
+| layout/ | zinshm.py, the script that draws the core from the kit's PCells and writes the route model and block outlines, merge.tcl, which merges the extracted MOS fingers and splits the smallest wire couplings to gnd, and extract.toml, the configuration that `signoff extract` reads |
 | model/ | the real-number model zinshm.sv, its self-checking testbench tb_zinshm.sv, and bench.tcl, the model bench that fits the model to the extracted core at each corner |
 | signoff/ | the copies of the locked limits, the configurations zinshm_core.toml (the drawn core: DRC, LVS, extraction, mix) and zinshm.toml (every row, on the extracted core), and the pending list |
 | runs/ | the recorded attempts at missed rows (margin.md with the second attempt's patch), the route and merged-netlist runs, the crossing runs and their configuration, the emitter inductance run, and the sweep driver with its configuration |
@@ -180,9 +197,9 @@ from their differential voltage. The reference current is 100 uA from vcc with 1
 
 | Part | Value |
 |---|---|
-| RF balun | 72.4 pH primary, 95 pH floating secondary, coupling 0.8 |
-| RF series line | 1 pH with 1.3 fF at each end, a side |
-| RF shunt coil | 0.8 nH across rf_p and rf_n |
+| RF balun | 52.9 pH primary, 87.7 pH floating secondary, coupling 0.8 |
+| RF series line | 1.89 pH with 1.3 fF at each end, a side |
+| RF shunt coil | 0.793 nH across rf_p and rf_n |
 | LO balun | 300 pH primary, 3 nH floating secondary, coupling 0.8 |
 | LO series line | 46.7 pH with 9.3 fF at each end, a side |
 | LO shunt coil | 2 nH across lo_p and lo_n |
