@@ -7,21 +7,21 @@
 * to 66 GHz and IF 1 to 7 GHz at slow_hot_fast_rc, with the IF droop at slow_hot and slow_cold held
 * under 1.93 dB. The routes carry most of the series inductance, so the line is short.
 .subckt rf_network src rf_p rf_n gnd
-Lpri src pri 52.9p
-Rpri pri gnd 2.04
-Lsec sec_p sec_mid 87.7p
-Rsec sec_mid sec_n 3.39
+Lpri src pri 52.2p
+Rpri pri gnd 2.02
+Lsec sec_p sec_mid 88p
+Rsec sec_mid sec_n 3.4
 Kbal Lpri Lsec 0.8
 Cline1 sec_p gnd 1.3f
-Lline1 sec_p line_p 1.89p
-Rline1 line_p rf_p 0.073
+Lline1 sec_p line_p 2.15p
+Rline1 line_p rf_p 0.0831
 Cline2 rf_p gnd 1.3f
 Cline3 sec_n gnd 1.3f
-Lline2 sec_n line_n 1.89p
-Rline2 line_n rf_n 0.073
+Lline2 sec_n line_n 2.15p
+Rline2 line_n rf_n 0.0831
 Cline4 rf_n gnd 1.3f
-Lshunt rf_p shunt_mid 0.793n
-Rshunt shunt_mid rf_n 30.6
+Lshunt rf_p shunt_mid 1.14n
+Rshunt shunt_mid rf_n 44.1
 .ends rf_network
 
 * LO input: balun, series line, shunt coil
