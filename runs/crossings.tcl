@@ -8,10 +8,11 @@ array set figures {
     supply {pdc_mw vce_max_v vmos_max_v doubler_vbc_max_v}
     ramp {vce_max_v vmos_max_v cas_g_v iref_dc_v rf_p_dc_v rf_n_dc_v lo_p_dc_v lo_n_dc_v if_p_dc_v if_n_dc_v}
     powerdown {vce_open_v vmos_open_v vce_leak_v vmos_leak_v vce_late_v vmos_late_v}
+    stability {gamma_rf_diff_db gamma_rf_cm_db gamma_lo_diff_db gamma_lo_cm_db gamma_if_p_db gamma_if_n_db gamma_max_db}
     block_ifbuf {gain_db droop_db cin_ff s22_max_db gamma_max_db rin_min_ohm vce_max_v vce_min_v mos_max_v}
     block_bias {rf_bias_error lo_bias_error vce_max mos_v_max}
 }
-set benches {mix supply ramp powerdown block_ifbuf block_bias}
+set benches {mix supply ramp powerdown stability block_ifbuf block_bias}
 if {[llength $argv] > 0} { set benches $argv }
 foreach bench $benches {
     if {![info exists figures($bench)]} {
