@@ -143,8 +143,9 @@ layout/merge.tcl, which refuses an extraction older than the GDS. That merged ne
 configurations sign off, and every target that simulates builds it first, as does every circuit
 fault. To run a bench on Magic's own netlist, finger by finger, add `-D
 netlist=build/extracted/zinshm.spice` to `signoff sim`. `make plots` redraws the datasheet's plots and doc/layout.png from results/ and
-the drawn core. `make crossings` runs the block benches at the crossings of runs/crossings.md and
-writes its tables to build/crossings.md. Neither plots nor crossings is part of CI.
+the drawn core. `make crossings` runs the mix, supply, ramp, power-down and stability benches and
+the two block benches at the crossings of runs/crossings.md, and writes its tables to
+build/crossings.md. Neither plots nor crossings is part of CI.
 
 The conversion gain sweeps against LO power, IF, RF and RF power run on the extracted core at tt and
 slow_hot_fast_rc, outside CI, with `make lo-sweep`, `make if-sweep`, `make rf-sweep` and
