@@ -56,20 +56,23 @@ crossings: netlist
 	@echo "wrote build/crossings.md"
 
 # conversion gain sweeps into results/, outside CI, one after another
+# SWEEP_JOBS sets how many ngspice runs each sweep keeps busy (make sweeps SWEEP_JOBS=2).
+SWEEP_JOBS ?= 3
+
 sweeps: netlist
-	@status=0; for sweep in lo if rf compression; do tclsh runs/sweeps.tcl $$sweep || status=1; done; exit $$status
+	@status=0; for sweep in lo if rf compression; do tclsh runs/sweeps.tcl $$sweep -j $(SWEEP_JOBS) || status=1; done; exit $$status
 
 lo-sweep: netlist
-	tclsh runs/sweeps.tcl lo
+	tclsh runs/sweeps.tcl lo -j $(SWEEP_JOBS)
 
 if-sweep: netlist
-	tclsh runs/sweeps.tcl if
+	tclsh runs/sweeps.tcl if -j $(SWEEP_JOBS)
 
 rf-sweep: netlist
-	tclsh runs/sweeps.tcl rf
+	tclsh runs/sweeps.tcl rf -j $(SWEEP_JOBS)
 
 compression-sweep: netlist
-	tclsh runs/sweeps.tcl compression
+	tclsh runs/sweeps.tcl compression -j $(SWEEP_JOBS)
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -102,12 +102,17 @@ plot, axes = figure("Compression, RF 60 GHz, IF 2 GHz, extracted core", "RF avai
 curves(axes, compression, "prf_dbm")
 save(plot, "compression.png", "results/compression_sweep.csv")
 
+# Each LO curve is the worst frequency of one gain row: RF 60 GHz (function), RF 66 GHz (the RF
+# band) and RF 65 GHz at IF 7 GHz (the IF band).
 lo = read_sweep("lo_sweep.csv")
-plot, axes = figure("Conversion gain against LO power, LO 29 GHz, extracted core", "LO available power (dBm)",
+plot, axes = figure("Conversion gain against LO power, RF -30 dBm, extracted core", "LO available power (dBm)",
                     "Conversion gain (dB)")
-for f_if, linestyle in ((2, "-"), (7, ":")):
-    curves(axes, lo, "plo_dbm", chosen=lambda rows, f_if=f_if: np.abs(rows["if_ghz"] - f_if) < 1e-6,
-           label=f", IF {f_if} GHz", linestyle=linestyle)
+for f_rf, f_if, linestyle in ((60, 2, "-"), (66, 2, "--"), (65, 7, ":")):
+    def chosen(rows, f_rf=f_rf, f_if=f_if):
+        return (np.abs(rows["frf_ghz"] - f_rf) < 1e-6) & (np.abs(rows["if_ghz"] - f_if) < 1e-6)
+
+    curves(axes, lo, "plo_dbm", chosen=chosen, label=f", RF {f_rf}, IF {f_if}", linestyle=linestyle)
+axes.legend(fontsize=6, ncol=2, title="RF and IF in GHz", title_fontsize=6)
 save(plot, "gain_lo.png", "results/lo_sweep.csv")
 
 # Draw the layout

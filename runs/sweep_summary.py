@@ -67,12 +67,19 @@ def gain_at(rows, key, value):
     return f"{found[0]:.2f} dB" if found else "failed"
 
 
-def least_lo_power(points):
-    """Lowest LO power from which every point up to the top of the sweep gives at least 0 dB."""
+def least_lo_power(points, floor_db):
+    """Lowest LO power from which every point up to the top of the sweep gives at least floor_db.
+
+    A failed point ends the search, because nothing is known of the gain there.
+    """
     points = sorted(points, key=lambda row: row["plo_dbm"])
     least = None
     for row in reversed(points):
-        if row["cg_db"] < 0:
+        if row["cg_db"] is None:
+            if least is None:
+                return f"none, the point at {row['plo_dbm']:+g} dBm failed"
+            return f"{least['plo_dbm']:+g} dBm (the point at {row['plo_dbm']:+g} dBm failed)"
+        if row["cg_db"] < floor_db:
             break
         least = row
     if least is None:
@@ -82,20 +89,34 @@ def least_lo_power(points):
     return f"{least['plo_dbm']:+g} dBm"
 
 
+# gain floors of the least LO power: the specification's 0 dB and the margin rows' 1.5 dB
+FLOORS_DB = (0, 1.5)
+
+
 def lo_figures(rows, corner):
     figures = {}
-    for f_if in sorted(set(row["if_ghz"] for row in good(rows, corner))):
-        points = good(rows, corner, if_ghz=f_if)
-        peak = max(points, key=lambda row: row["cg_db"])
-        where = f"LO {peak['plo_dbm']:+g} dBm"
-        if peak["plo_dbm"] == max(row["plo_dbm"] for row in points):
-            where += ", the top of the sweep"
+    tones = sorted(set((row["frf_ghz"], row["if_ghz"]) for row in rows if row["corner"] == corner))
+    for f_rf, f_if in tones:
+        where = f"RF {f_rf:g} GHz, IF {f_if:g} GHz"
+        every = [row for row in rows if row["corner"] == corner
+                 and row["frf_ghz"] == f_rf and row["if_ghz"] == f_if]
+        points = [row for row in every if row["cg_db"] is not None]
+        if points:
+            peak = max(points, key=lambda row: row["cg_db"])
+            at = f"LO {peak['plo_dbm']:+g} dBm"
+            if peak["plo_dbm"] == max(row["plo_dbm"] for row in every):
+                at += ", the top of the sweep"
+            peak_text = f"{peak['cg_db']:.2f} dB at {at}"
+        else:
+            peak_text = "failed"
         figures.update({
-            f"Gain at LO -2 dBm, IF {f_if:g} GHz": gain_at(points, "plo_dbm", -2),
-            f"Gain at LO +5 dBm, IF {f_if:g} GHz": gain_at(points, "plo_dbm", 5),
-            f"Gain at LO +10 dBm, IF {f_if:g} GHz": gain_at(points, "plo_dbm", 10),
-            f"Peak gain, IF {f_if:g} GHz": f"{peak['cg_db']:.2f} dB at {where}",
-            f"Least LO power for 0 dB, IF {f_if:g} GHz": least_lo_power(points)})
+            f"Gain at LO -2 dBm, {where}": gain_at(points, "plo_dbm", -2),
+            f"Gain at LO +3 dBm, {where}": gain_at(points, "plo_dbm", 3),
+            f"Gain at LO +5 dBm, {where}": gain_at(points, "plo_dbm", 5),
+            f"Gain at LO +10 dBm, {where}": gain_at(points, "plo_dbm", 10),
+            f"Peak gain, {where}": peak_text})
+        for floor_db in FLOORS_DB:
+            figures[f"Least LO power for {floor_db:g} dB, {where}"] = least_lo_power(every, floor_db)
     return figures
 
 

@@ -85,9 +85,12 @@ proc report_progress {out total} {
 }
 
 # find the run folder of one corner and value
+# signoff names the folder after every parameter in alphabetical order, so the held ones may stand
+# on either side of the swept one.
 proc run_folder {name bench corner parameter value} {
+    set held {(?:_[a-z]+_[-+.0-9e]+)*}
     foreach folder [glob -nocomplain -type d build/sweeps/$name/spec/$bench/${corner}_*${parameter}_*] {
-        if {![regexp "^[list $corner]_(?:\[a-z\]+_\[-+.0-9e\]+_)?[list $parameter]_(\[^_\]+)\$" [file tail $folder] -> suffix]} { continue }
+        if {![regexp "^[list $corner]${held}_[list $parameter]_(\[^_\]+)${held}\$" [file tail $folder] -> suffix]} { continue }
         if {[string is double -strict $suffix] && [same_value $suffix $value]} { return $folder }
     }
     return ""
@@ -96,7 +99,7 @@ proc run_folder {name bench corner parameter value} {
 # the console line that signoff printed for one run
 proc console_line {lines bench corner parameter value} {
     foreach line $lines {
-        if {[regexp "^[list $bench] [list $corner] (?:\\S+ )?[list $parameter]=(\\S+): (.*)\$" $line -> seen text]
+        if {[regexp "^[list $bench] [list $corner] (?:\\S+ )*[list $parameter]=(\[^\\s:\]+)(?: \[a-z\]+=\[^\\s:\]+)*: (.*)\$" $line -> seen text]
                 && [string is double -strict $seen] && [same_value $seen $value]} {
             return $text
         }
@@ -192,6 +195,7 @@ proc single_rows {name bench parameter values drive_of lines} {
 # sweep drives
 proc lo_drive {plo} { return [point 60e9 29e9 -30 $plo] }
 proc lo7_drive {plo} { return [point 65e9 29e9 -30 $plo] }
+proc lo66_drive {plo} { return [point 66e9 32e9 -30 $plo] }
 proc compression_drive {prf} { return [point 60e9 29e9 $prf 5] }
 proc rf_drive {frf} { return [point $frf [expr {($frf - 2e9) / 2}] -30 5] }
 proc check_drive {frf} { return [point $frf 29e9 -30 5] }
@@ -331,8 +335,25 @@ proc write_results {path title rows started} {
     puts stderr "sweeps: wrote $base.csv and $base.txt, $failed of [llength $rows] points failed"
 }
 
-# run one sweep
+# read the sweep and the job count
+set usage "usage: tclsh runs/sweeps.tcl lo|if|rf|compression \[-j JOBS\]"
 set sweep [lindex $argv 0]
+switch -- [llength $argv] {
+    1 {}
+    3 {
+        if {[lindex $argv 1] ne "-j" || ![string is integer -strict [lindex $argv 2]] || [lindex $argv 2] < 1} {
+            puts stderr $usage
+            exit 2
+        }
+        set jobs [lindex $argv 2]
+    }
+    default {
+        puts stderr $usage
+        exit 2
+    }
+}
+
+# run one sweep
 set started [clock seconds]
 set commands {}
 set notes {}
@@ -346,7 +367,9 @@ switch -- $sweep {
         set rows [single_rows lo sweep_point plo $values lo_drive $lines]
         set lines [run_bench lo7 sweep_point plo $values {frf=65e9}]
         set rows [concat $rows [single_rows lo7 sweep_point plo $values lo7_drive $lines]]
-        set title "Conversion gain against LO available power, RF 60 and 65 GHz (IF 2 and 7 GHz) at -30 dBm, LO 29 GHz"
+        set lines [run_bench lo66 sweep_point plo $values {frf=66e9 flo=32e9}]
+        set rows [concat $rows [single_rows lo66 sweep_point plo $values lo66_drive $lines]]
+        set title "Conversion gain against LO available power, RF 60 and 65 GHz at LO 29 GHz (IF 2 and 7 GHz) and RF 66 GHz at LO 32 GHz (IF 2 GHz), RF -30 dBm"
         set path results/lo_sweep.csv
     }
     compression {
@@ -375,7 +398,7 @@ switch -- $sweep {
         set path results/if_sweep.csv
     }
     default {
-        puts stderr "usage: tclsh runs/sweeps.tcl lo|if|rf|compression"
+        puts stderr $usage
         exit 2
     }
 }
