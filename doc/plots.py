@@ -102,12 +102,12 @@ plot, axes = figure("Compression, RF 60 GHz, IF 2 GHz, extracted core", "RF avai
 curves(axes, compression, "prf_dbm")
 save(plot, "compression.png", "results/compression_sweep.csv")
 
-# Each LO curve is the worst frequency of one gain row: RF 60 GHz (function), RF 66 GHz (the RF
-# band) and RF 65 GHz at IF 7 GHz (the IF band).
+# Each LO curve is a frequency where a gain row is lowest: RF 60 GHz (function), RF 57 and 66 GHz
+# (the two ends of the RF band) and RF 65 GHz at IF 7 GHz (the IF band).
 lo = read_sweep("lo_sweep.csv")
 plot, axes = figure("Conversion gain against LO power, RF -30 dBm, extracted core", "LO available power (dBm)",
                     "Conversion gain (dB)")
-for f_rf, f_if, linestyle in ((60, 2, "-"), (66, 2, "--"), (65, 7, ":")):
+for f_rf, f_if, linestyle in ((60, 2, "-"), (57, 2, "-."), (66, 2, "--"), (65, 7, ":")):
     def chosen(rows, f_rf=f_rf, f_if=f_if):
         return (np.abs(rows["frf_ghz"] - f_rf) < 1e-6) & (np.abs(rows["if_ghz"] - f_if) < 1e-6)
 

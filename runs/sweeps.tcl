@@ -44,7 +44,7 @@ proc read_file {path} {
 # Returns the console lines, which hold the reason for every run that failed.
 # Each entry of fixed, such as frf=65e9, holds another parameter of the bench for the whole sweep.
 proc run_bench {name bench parameter values {fixed {}}} {
-    global config corners jobs commands console running
+    global config corners jobs commands console running progress_timer
     set out build/sweeps/$name
     set listed [join [lmap value $values {format %g $value}] ,]
     set held [concat {*}[lmap setting $fixed {list --at $setting}]]
@@ -61,6 +61,7 @@ proc run_bench {name bench parameter values {fixed {}}} {
     fileevent $pipe readable [list take_line $pipe]
     report_progress $out [expr {[llength $corners] * [llength $values]}]
     vwait running
+    after cancel $progress_timer
     return $console
 }
 
@@ -76,12 +77,14 @@ proc take_line {pipe} {
     }
 }
 
+# Keep the timer so that run_bench can cancel it, or it goes on counting the folder of an earlier bench.
 proc report_progress {out total} {
-    global running
+    global running progress_timer
+    set progress_timer ""
     if {!$running} { return }
     set measured [llength [glob -nocomplain $out/spec/*/*/post.log]]
     puts stderr "sweeps: $measured of $total runs measured"
-    after 60000 [list report_progress $out $total]
+    set progress_timer [after 60000 [list report_progress $out $total]]
 }
 
 # find the run folder of one corner and value
@@ -195,6 +198,7 @@ proc single_rows {name bench parameter values drive_of lines} {
 # sweep drives
 proc lo_drive {plo} { return [point 60e9 29e9 -30 $plo] }
 proc lo7_drive {plo} { return [point 65e9 29e9 -30 $plo] }
+proc lo57_drive {plo} { return [point 57e9 27.5e9 -30 $plo] }
 proc lo66_drive {plo} { return [point 66e9 32e9 -30 $plo] }
 proc compression_drive {prf} { return [point 60e9 29e9 $prf 5] }
 proc rf_drive {frf} { return [point $frf [expr {($frf - 2e9) / 2}] -30 5] }
@@ -369,7 +373,11 @@ switch -- $sweep {
         set rows [concat $rows [single_rows lo7 sweep_point plo $values lo7_drive $lines]]
         set lines [run_bench lo66 sweep_point plo $values {frf=66e9 flo=32e9}]
         set rows [concat $rows [single_rows lo66 sweep_point plo $values lo66_drive $lines]]
-        set title "Conversion gain against LO available power, RF 60 and 65 GHz at LO 29 GHz (IF 2 and 7 GHz) and RF 66 GHz at LO 32 GHz (IF 2 GHz), RF -30 dBm"
+        # Run RF 57 GHz on sweep_rf, because its LO of 27.5 GHz needs 2 ns windows, which the 5 ns of
+        # sweep_point cannot hold after the settling. sweep_rf runs 6 ns and tunes the LO from the RF.
+        set lines [run_bench lo57 sweep_rf plo $values {frf=57e9}]
+        set rows [concat $rows [single_rows lo57 sweep_rf plo $values lo57_drive $lines]]
+        set title "Conversion gain against LO available power, RF 60 and 65 GHz at LO 29 GHz (IF 2 and 7 GHz), RF 66 GHz at LO 32 GHz and RF 57 GHz at LO 27.5 GHz (IF 2 GHz), RF -30 dBm"
         set path results/lo_sweep.csv
     }
     compression {
