@@ -5,10 +5,17 @@ Every figure is taken on the extracted core.
 
 ## lo_sweep.csv
 
-`tclsh runs/sweeps.tcl lo -j 2` on commit c6372cd, 2026-12-23 00:30 UTC, 18.9 min of wall time, 0 of 78 points failed.
+`tclsh runs/sweeps.tcl lo -j 2` on commit 6343349, 2026-12-23 01:10 UTC, 24.9 min of wall time, 0 of 104 points failed.
 
 | Figure | tt | slow_hot_fast_rc |
 |---|---|---|
+| Gain at LO -2 dBm, RF 57 GHz, IF 2 GHz | 3.38 dB | -2.02 dB |
+| Gain at LO +3 dBm, RF 57 GHz, IF 2 GHz | 5.25 dB | 0.49 dB |
+| Gain at LO +5 dBm, RF 57 GHz, IF 2 GHz | 5.71 dB | 1.12 dB |
+| Gain at LO +10 dBm, RF 57 GHz, IF 2 GHz | 6.06 dB | 1.77 dB |
+| Peak gain, RF 57 GHz, IF 2 GHz | 6.22 dB at LO +9 dBm | 1.83 dB at LO +9 dBm |
+| Least LO power for 0 dB, RF 57 GHz, IF 2 GHz | -2 dBm or less | +2 dBm |
+| Least LO power for 1.5 dB, RF 57 GHz, IF 2 GHz | -2 dBm or less | +7 dBm |
 | Gain at LO -2 dBm, RF 60 GHz, IF 2 GHz | 4.11 dB | -1.65 dB |
 | Gain at LO +3 dBm, RF 60 GHz, IF 2 GHz | 6.08 dB | 1.02 dB |
 | Gain at LO +5 dBm, RF 60 GHz, IF 2 GHz | 6.57 dB | 1.69 dB |
