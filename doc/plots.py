@@ -112,7 +112,9 @@ for f_rf, f_if, linestyle in ((60, 2, "-"), (57, 2, "-."), (66, 2, "--"), (65, 7
         return (np.abs(rows["frf_ghz"] - f_rf) < 1e-6) & (np.abs(rows["if_ghz"] - f_if) < 1e-6)
 
     curves(axes, lo, "plo_dbm", chosen=chosen, label=f", RF {f_rf}, IF {f_if}", linestyle=linestyle)
-axes.legend(fontsize=6, ncol=2, title="RF and IF in GHz", title_fontsize=6)
+# Keep the legend right of the axes, because inside them it would hide where the curves cross 0 dB.
+plot.set_size_inches(6.6, 3.2)
+axes.legend(fontsize=6, title="RF and IF in GHz", title_fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1))
 save(plot, "gain_lo.png", "results/lo_sweep.csv")
 
 # Draw the layout
