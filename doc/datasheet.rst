@@ -251,8 +251,10 @@ The curves below come from the recorded sweeps in results/, made by ``make rf-sw
 ``make if-sweep``, ``make compression-sweep`` and ``make lo-sweep`` on the extracted core with its
 route model at tt and at slow_hot_fast_rc, the corner where the gain rows are lowest. Each file has
 a run record beside it that names the command and the commit, and results/summary.md gives their
-main figures. Every sweep ran on the circuit, benches and layout of commit 6af00df, which the
-results above come from (results/README.md). The plots are drawn by doc/plots.py from those files.
+main figures. Every sweep ran on the circuit, benches and layout of commit dad6516. The records of
+the IF, RF and compression sweeps name commit c6372cd, and that of the LO sweep commit 6343349,
+which add only changes to the sweep script, its summary and the plots (results/README.md). The
+plots are drawn by doc/plots.py from those files.
 
 .. list-table::
    :header-rows: 1
@@ -261,36 +263,86 @@ results above come from (results/README.md). The plots are drawn by doc/plots.py
      - tt
      - slow_hot_fast_rc
    * - Gain, RF 57 to 66 GHz at IF 2 GHz
-     - 5.29 to 6.04 dB
-     - 0.68 to 1.47 dB
+     - 5.71 to 7.24 dB
+     - 1.12 to 2.04 dB
    * - IF droop, 1 to 7 GHz, LO 29 GHz
-     - 1.54 dB
-     - 1.33 dB
+     - 0.58 dB
+     - 0.58 dB
    * - IF upper 3 dB point
-     - 9.34 GHz
-     - 9.72 GHz
+     - above 10 GHz, the top of the sweep
+     - above 10 GHz, the top of the sweep
    * - Input 1 dB compression, RF 60 GHz
-     - -9.9 dBm
-     - -8.3 dBm
-   * - Gain at LO -2, +5 and +10 dBm, IF 2 GHz
-     - 3.54, 6.04, 6.62 dB
-     - -1.91, 1.44, 2.31 dB
-   * - Gain at LO -2, +5 and +10 dBm, IF 7 GHz
-     - 2.01, 4.50, 5.04 dB
-     - -3.23, 0.12, 0.96 dB
-   * - Least LO power for at least 0 dB, IF 2 GHz
+     - -10.0 dBm
+     - -8.0 dBm
+   * - Gain at LO -2, +5 and +10 dBm, RF 60 GHz, IF 2 GHz
+     - 4.11, 6.57, 7.07 dB
+     - -1.65, 1.69, 2.51 dB
+   * - Gain at LO -2, +5 and +10 dBm, RF 57 GHz, IF 2 GHz
+     - 3.38, 5.71, 6.06 dB
+     - -2.02, 1.12, 1.77 dB
+   * - Gain at LO -2, +5 and +10 dBm, RF 66 GHz, IF 2 GHz
+     - 4.40, 7.21, 7.98 dB
+     - -1.84, 1.98, 3.09 dB
+   * - Gain at LO -2, +5 and +10 dBm, RF 65 GHz, IF 7 GHz
+     - 3.59, 5.98, 6.39 dB
+     - -2.19, 1.10, 1.86 dB
+
+The RF band is lowest at its lower end, RF 57 GHz, at both corners, and the IF band at IF 7 GHz.
+The IF sweep drives 13 RF tones at once at -40 dBm each, and agrees with single-tone runs at IF 2
+and 6 GHz within 0.003 dB (results/if_sweep.txt). Its two lowest points, IF 0.5 and 0.75 GHz, were
+refused as unsettled at both corners (more than 0.05 dB between the last two windows) and are
+recorded as failed.
+
+Least LO power
+~~~~~~~~~~~~~~
+
+The table gives the least available LO power from which each gain row still gives 0 dB, the
+specification's floor, and 1.5 dB, the floor of the project's margin rows. Each row is read at the
+frequency where it is lowest: RF 60 GHz at IF 2 GHz for the function row, the two ends of the RF
+band at IF 2 GHz for the RF-band row, and RF 65 GHz at IF 7 GHz (LO 29 GHz) for the IF-band row. A
+figure is the lowest point of the 1 dB grid from which every point up to +10 dBm holds the gain,
+from ``tclsh runs/sweeps.tcl lo -j 2`` on commit 6343349 (results/lo_sweep.txt), in which none of
+the 104 points failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain row
+     - Frequency
+     - tt, 0 dB
+     - tt, 1.5 dB
+     - slow_hot_fast_rc, 0 dB
+     - slow_hot_fast_rc, 1.5 dB
+   * - Function
+     - RF 60 GHz
+     - -2 dBm or less
+     - -2 dBm or less
+     - +1 dBm
+     - +5 dBm
+   * - Conversion gain, RF 57 to 66 GHz
+     - RF 57 GHz
+     - -2 dBm or less
      - -2 dBm or less
      - +2 dBm
-   * - Least LO power for at least 0 dB, IF 7 GHz
+     - +7 dBm
+   * - Conversion gain, RF 57 to 66 GHz
+     - RF 66 GHz
      - -2 dBm or less
-     - +5 dBm
+     - -2 dBm or less
+     - +1 dBm
+     - +4 dBm
+   * - Conversion gain, IF 1 to 7 GHz
+     - RF 65 GHz, IF 7 GHz
+     - -2 dBm or less
+     - -2 dBm or less
+     - +2 dBm
+     - +7 dBm
 
-At the worst corner every gain row holds from +2 dBm of LO at IF 2 GHz, but at IF 7 GHz only from
-+5 dBm, so the LO must be at least its nominal +5 dBm for the IF band to hold its 0 dB. The gain
-still rises up to about +9 dBm of LO. The IF sweep drives 13 RF tones at once at -40 dBm each, and
-agrees with single-tone runs at IF 2 and 6 GHz within 0.01 dB (results/if_sweep.txt). Its two
-lowest points at slow_hot_fast_rc, IF 0.5 and 0.75 GHz, were refused as unsettled (0.05 dB between
-the last two windows) and are recorded as failed.
+At tt every gain row gives more than 1.5 dB over the whole sweep, from -2 dBm of LO. At
+slow_hot_fast_rc every gain row holds its 0 dB from +2 dBm, 3 dB below the nominal +5 dBm. The
+1.5 dB floor is held from +5 dBm by the function row only. The RF-band row (at RF 57 GHz) and the
+IF-band row need +7 dBm for it, and at the nominal +5 dBm they give 1.12 and 1.10 dB. The gain
+still rises up to +9 or +10 dBm of LO.
 
 .. image:: gain_rf.png
 .. image:: if_response.png
@@ -417,8 +469,9 @@ Limitations
   added in series with each emitter, the gain fell by at most 0.13 dB before the routes were
   counted (runs/emitter_inductance.md), which is more than the 0.11 dB that the IF-band row has
   left at slow_hot_fast_rc.
-- The model's gain does not follow the LO power. It is fitted at +5 dBm, and the core's gain changes
-  by about 0.22 dB (tt) to 0.29 dB (slow_hot_fast_rc) per dB of LO power there (results/lo_sweep.csv).
+- The model's gain does not follow the LO power. It is fitted at +5 dBm, and the core's gain at
+  RF 60 GHz changes by about 0.21 dB (tt) to 0.29 dB (slow_hot_fast_rc) per dB of LO power there,
+  and by up to 0.34 dB at RF 66 GHz (results/lo_sweep.csv).
 - The model's compression is third order, with its 1 dB point set to the core's. The core's gain
   first rises by up to 0.09 dB (at -18 dBm) and then falls faster than a cubic, so at tt the model
   gives 0.43 dB more compression than the transistors at -14 dBm and 0.22 dB less at -8 dBm (the
