@@ -188,7 +188,7 @@ quadrature pair or the low-power mode say so, since neither is built yet.
      - (quadrature pair) its imbalance rows
    * - LO tolerance. At slow_hot_fast_rc the lowest gain over IF 1 to 7 GHz was -0.20 dB at LO +4 dBm and -0.56 dB at +3 dBm, so a source 1 dB below nominal failed a locked row.
      - serious
-     - Gain margin from the design: an RF pair of five emitters with 330 ohm loads and 10 fF neutralization, 600 ohm follower stoppers, 50 fF common-mode damping capacitors and larger RF base stacks, then the RF bench network tuned again. The three gain rows run again at LO +3 dBm at every corner.
+     - Gain margin from the design: an RF pair of five emitters with 330 ohm loads and 8 fF neutralization, 600 ohm follower stoppers, 50 fF common-mode damping capacitors and larger RF base stacks, then the RF bench network tuned again. The three gain rows run again at LO +3 dBm at every corner.
      - function_lo3, conversion_gain_lo3, if_band_lo3, runs/margin.md
    * - The IF droop held 2.77 dB against 3 dB at slow_hot, and the IF-band gain 0.11 dB at the worst corner.
      - serious
@@ -204,7 +204,7 @@ quadrature pair or the low-power mode say so, since neither is built yet.
      - results/lo_sweep.csv, `make lo-sweep`
    * - The crossings were last run before the LO termination, follower feed and back-match changed, and the ramp bench was not among them.
      - minor
-     - The crossings run again on the final design, with the supply, ramp and power-down benches.
+     - The crossings run again on the final design, with the supply, ramp, power-down and stability benches. The first run found the RF pins unstable with fast HBTs and slow MIMs, a follower at 1.508 V and a cascode at 1.330 V, and each was mended (doc/failures.rst).
      - runs/crossings.md, `make crossings`
    * - The plan claimed that every gain row holds with the route model at 1.5 times, while its own record gave -0.34 dB on the IF-band row there.
      - serious

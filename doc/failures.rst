@@ -344,6 +344,27 @@ Neutralization at 12 fF
    corner, but the differential reflection at the RF pins rose to -0.05 dB at slow_cold. 10 fF
    gives -0.46 dB there.
 
+Neutralization against fast HBTs
+   At the crossings of fast HBTs with slow passives (runs/crossings.md) the RF pins' differential
+   reflection reached +0.53 dB at -20 C and +0.16 dB at 85 C with 10 fF, negative input resistance
+   from 7 to 45 GHz. The MIM is at its largest there while the HBT's own base-collector capacitance
+   is at its smallest, so the pair is over-neutralized. 9 fF gave -0.10 dB and 8 fF -0.44 dB at the
+   cold crossing. A dummy npn13G2 of five emitters in place of the MIM, whose junction tracks the
+   pair, was stable alone (-0.47 dB), but any MIM beside it was not, so it gives no more gain than
+   8 fF of MIM. The neutralization is now 8 fF, which cost about 0.3 dB of the worst-corner gain.
+
+Follower VCE after the LO start at a crossing
+   At fast HBTs with slow passives and -20 C, an input follower reached 1.508 V just after the LO
+   came on, because node e pulls c_p and c_n down through the loads while col rises as the feed's
+   current falls. The feed went from 55 to 58 ohm, which gives 1.476 V there and 1.430 V at
+   slow_cold.
+
+Cascodes at the end of the ramp with the reference absent
+   At fast HBTs with slow passives and 85 C, the IF input cascodes reached 1.330 V drain to source
+   at the end of the 100 ns ramp with the pin open, because the leaking sinks pulled s1 under
+   cas_g while cas_g still lagged the ramp. The bias block's 1.4 pF on cas_g now returns to vcc in
+   place of gnd, so cas_g rises with the supply. It gives 1.291 V there.
+
 Follower VCE with 330 ohm loads
    The larger load drop lowers c_p and c_n, and with them the follower emitters, while the follower
    collectors stay where their feed puts them. The supply bench at slow_cold read 1.565 V. The

@@ -94,7 +94,7 @@ after three recorded attempts at the 1.5 dB aim (runs/margin.md), and stay in
 through the RF network: a network that tilts the RF response up hides the IF path's own droop, 2.2
 of the 3 dB that the IF path alone lost at slow_hot from IF 2 to 7 GHz on the earlier drawing, but
 costs gain at RF 57 GHz. The margin therefore came from the core: an RF pair of five emitters with
-330 ohm loads and 10 fF neutralization, 600 ohm follower stoppers, 50 fF common-mode damping
+330 ohm loads and 8 fF neutralization, 600 ohm follower stoppers, 50 fF common-mode damping
 capacitors and larger RF base stacks. The bench network was then tuned again, and the network alone
 would have lowered the worst gain of the earlier design. runs/routes.md gives every gain row and
 stability with the routes nearly left out, as drawn and at 1.5 times the estimate.

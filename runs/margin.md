@@ -79,6 +79,8 @@ kept.
 
 The base bias resistors went back to 1 kohm and the neutralization stayed at 10 fF, because 2 kohm
 and 12 fF each took the RF pins' reflection to within 0.2 dB of 0 dB at some corner (doc/failures.rst).
+The crossings of fast HBTs with slow passives later showed that even 10 fF leaves the RF pins
+unstable there, and attempt 7 cut it to 8 fF.
 On the drawn core of attempt 5, the common-mode damping capacitors cut from 60 to 50 fF gave 0.18 dB
 and 40 fF gave 0.36 dB, but 40 fF took the common-mode reflection to -0.25 dB at slow_hot_fast_rc
 against -0.42 dB with 50 fF, and the damper cannot be moved from 75 ohm to recover it without
