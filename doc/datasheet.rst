@@ -19,7 +19,8 @@ the RF tone converted down to fRF - 2fLO. The 2fLO current splits equally betwee
 collectors, so 2LO appears only in common mode at the RF and IF ports. Cross-coupled capacitors
 neutralise the pair, and a 10 fF shunt at each collector returns the RF and 2fLO residue to vcc.
 
-The RF pair has five emitters a side, with 2.5 ohm of rppd degeneration and 330 ohm loads. Each
+The RF pair has five emitters a side, with 2.5 ohm of rppd degeneration, 330 ohm loads and 8 fF of
+neutralization. Each
 RF-pair collector drives a two-stage emitter follower: a small input follower behind a 600 ohm
 stopper that adds about 11 fF to the collector, a bypassed level shift, and an output follower with
 a cascoded 5 mA sink and a 16 ohm back-match. A mirror network fed from the 100 uA reference current biases every stage.
@@ -118,47 +119,47 @@ favourable value over the corners.
      - From
    * - Conversion gain, RF 60 GHz, IF 2 GHz, tt
      - at least 0 dB
-     - 6.56 dB
+     - 6.22 dB
      - tt
      - extracted
    * - Conversion gain, RF 60 GHz, IF 2 GHz, every corner
      - at least 0 dB
-     - 1.68 dB
+     - 1.47 dB
      - slow_hot_fast_rc
      - extracted
    * - Conversion gain, RF 57 to 66 GHz, IF 2 GHz
      - at least 0 dB
-     - 1.12 dB (RF 57 GHz)
+     - 1.04 dB (RF 57 GHz)
      - slow_hot_fast_rc
      - extracted
    * - Conversion gain, IF 1 to 7 GHz, LO 29 GHz
      - at least 0 dB
-     - 1.10 dB (IF 7 GHz)
+     - 0.80 dB (IF 7 GHz)
      - slow_hot_fast_rc
      - extracted
    * - Input 1 dB compression, RF 60 GHz
      - at least -18 dBm
-     - -11.2 dBm
+     - -10.8 dBm
      - fast_hot
      - extracted
    * - IF droop below the IF 2 GHz gain, IF 1 to 7 GHz
      - at most 3 dB
-     - 1.96 dB
+     - 1.93 dB
      - slow_hot
      - extracted
    * - IF peaking above the IF 2 GHz gain, IF 1 to 7 GHz
      - at most 1 dB
-     - 0.39 dB
+     - 0.27 dB
      - fast_hot
      - extracted
    * - IF output reflection, 1 to 7 GHz
      - at most -10 dB
-     - -11.4 dB
+     - -11.5 dB
      - fast_hot
      - extracted
    * - 2LO at the RF port over the LO power, 20 mismatch samples
      - at most -30 dB
-     - -47.8 dB
+     - -47.2 dB
      - tt, sample 7
      - extracted
    * - DC power, LO at +5 dBm
@@ -168,7 +169,7 @@ favourable value over the corners.
      - extracted
    * - HBT collector-emitter voltage, swing included
      - at most 1.5 V
-     - 1.27 V (fast_hot), 1.46 V (every corner, slow_cold)
+     - 1.25 V (fast_hot), 1.43 V (every corner, slow_cold)
      -
      - extracted
    * - sg13_lv voltage between any two terminals
@@ -183,33 +184,33 @@ favourable value over the corners.
      - extracted
    * - HBT and sg13_lv voltages with the reference absent, leaking or late (Power-up)
      - 1.5 V and 1.32 V
-     - 1.40 V and 1.29 V
+     - 1.40 V and 1.27 V
      - fast_hot
      - extracted
    * - Reflection at any port, 1 to 200 GHz
      - at most 0 dB
-     - -0.41 dB
+     - -0.44 dB
      - slow_hot_fast_rc
      - extracted
    * - Model conversion gain against the transistors, RF 60 GHz
      - within 1 dB
-     - 0.010 dB
+     - 0.003 dB
      - tt
      - model and extracted
    * - SSB noise figure, estimate (stretch goal)
      - at most 16 dB
-     - 21.4 dB (18.4 dB at tt), missed
+     - 21.6 dB (18.7 dB at tt), missed
      - slow_hot_fast_rc
      - extracted, estimate
    * - Conversion gain at tt, RF 57 to 66 GHz (stretch goal)
      - at least 3 dB
-     - 5.71 dB
+     - 5.56 dB
      - tt
      - extracted
 
 The project holds the gain rows with room above the specification's limits, so that the core
 still meets them with a weaker LO or a route model that underestimates the drawing. These rows come
-from the same run, on the extracted core. Two are missed at slow_hot_fast_rc after three recorded
+from the same run, on the extracted core. Three are missed at slow_hot_fast_rc after three recorded
 attempts (runs/margin.md), and the specification's own rows above are met.
 
 .. list-table::
@@ -223,42 +224,42 @@ attempts (runs/margin.md), and the specification's own rows above are met.
      - Status
    * - Conversion gain, RF 60 GHz, IF 2 GHz
      - at least 1.5 dB
-     - 1.68 dB
+     - 1.47 dB
      - slow_hot_fast_rc
-     - met
+     - missed
    * - Conversion gain, RF 57 to 66 GHz, IF 2 GHz
      - at least 1.5 dB
-     - 1.12 dB (RF 57 GHz)
+     - 1.04 dB (RF 57 GHz)
      - slow_hot_fast_rc
      - missed
    * - Conversion gain, IF 1 to 7 GHz
      - at least 1.5 dB
-     - 1.10 dB (IF 7 GHz)
+     - 0.80 dB (IF 7 GHz)
      - slow_hot_fast_rc
      - missed
    * - Conversion gain, RF 60 GHz, IF 2 GHz, LO +3 dBm
      - at least 0 dB
-     - 1.00 dB
+     - 0.79 dB
      - slow_hot_fast_rc
      - met
    * - Conversion gain, RF 57 to 66 GHz, LO +3 dBm
      - at least 0 dB
-     - 0.49 dB (RF 57 GHz)
+     - 0.41 dB (RF 57 GHz)
      - slow_hot_fast_rc
      - met
    * - Conversion gain, IF 1 to 7 GHz, LO +3 dBm
      - at least 0 dB
-     - 0.45 dB (IF 7 GHz)
+     - 0.15 dB (IF 7 GHz)
      - slow_hot_fast_rc
      - met
    * - IF droop, IF 1 to 7 GHz
      - at most 2 dB
-     - 1.96 dB
+     - 1.93 dB
      - slow_hot
      - met
    * - Input 1 dB compression, RF 60 GHz
      - at least -15 dBm
-     - -11.2 dBm
+     - -10.8 dBm
      - fast_hot
      - met
    * - DC power, LO at +5 dBm
@@ -294,11 +295,11 @@ power over the available RF power.
    * - Part
      - Value
    * - RF balun
-     - 52.9 pH primary, 87.7 pH floating secondary, coupling 0.8
+     - 52.2 pH primary, 88 pH floating secondary, coupling 0.8
    * - RF series line
-     - 1.89 pH with 1.3 fF at each end, a side
+     - 2.15 pH with 1.3 fF at each end, a side
    * - RF shunt coil
-     - 0.793 nH across rf_p and rf_n
+     - 1.14 nH across rf_p and rf_n
    * - LO balun
      - 300 pH primary, 3 nH floating secondary, coupling 0.8
    * - LO series line
@@ -456,48 +457,48 @@ while the model bench reads the drops at RF 62 GHz against -30 dBm.
      - Compression bench
      - 2LO level
    * - tt
-     - 6.573 dB
-     - 6.563 dB
-     - 0.010 dB
-     - 11.5 GHz
-     - -11.0 dBm
-     - -10.0 dBm
-     - -66.5 dB
+     - 6.226 dB
+     - 6.224 dB
+     - 0.003 dB
+     - 12.3 GHz
+     - -10.5 dBm
+     - -9.6 dBm
+     - -66.7 dB
    * - slow_cold
-     - 5.621 dB
-     - 5.613 dB
-     - 0.008 dB
-     - 9.1 GHz
-     - -9.9 dBm
-     - -9.1 dBm
-     - -66.5 dB
+     - 5.154 dB
+     - 5.152 dB
+     - 0.001 dB
+     - 9.7 GHz
+     - -9.2 dBm
+     - -8.6 dBm
+     - -66.8 dB
    * - slow_hot
-     - 3.773 dB
-     - 3.771 dB
+     - 3.379 dB
+     - 3.382 dB
      - 0.002 dB
-     - 9.1 GHz
-     - -10.1 dBm
-     - -9.3 dBm
-     - -66.6 dB
+     - 9.6 GHz
+     - -9.5 dBm
+     - -8.8 dBm
+     - -66.9 dB
    * - fast_hot
-     - 6.552 dB
-     - 6.548 dB
-     - 0.004 dB
-     - 14.2 GHz
-     - -11.8 dBm
-     - -11.2 dBm
-     - -66.5 dB
+     - 6.374 dB
+     - 6.374 dB
+     - 0.000 dB
+     - 15.3 GHz
+     - -11.5 dBm
+     - -10.8 dBm
+     - -66.6 dB
    * - slow_hot_fast_rc
-     - 1.686 dB
-     - 1.681 dB
-     - 0.005 dB
-     - 13.7 GHz
-     - -8.7 dBm
+     - 1.472 dB
+     - 1.470 dB
+     - 0.002 dB
+     - 14.7 GHz
      - -8.0 dBm
-     - -67.8 dB
+     - -7.7 dBm
+     - -67.9 dB
 
 The 2LO level at a nominal corner comes from the drawn core's own asymmetry. Mismatch raises it,
-to -47.8 dB in the worst of 20 samples at tt.
+to -47.2 dB in the worst of 20 samples at tt.
 
 Power-up
 --------
@@ -514,8 +515,8 @@ cas_g and rf_bias dividers. The power-down bench (benches/powerdown.sp) ramps vc
 with the LO and RF off and reads three cases from t = 0: the iref pin open, the bench's 1 Mohm alone
 on it, and the 100 uA stepped on at 400 ns, 300 ns after vcc reaches its value. In each, no HBT passes 1.5 V and no
 sg13_lv device 1.32 V at any corner (the six vce_powerdown and lv_mos_voltage_powerdown rows). The
-worst corner is fast_hot, with 1.34 V and 1.29 V for the open pin and for 1 Mohm alone, and 1.40 V
-(the doubler while lo_bias settles) and 1.29 V for the late reference. These figures and the idle
+worst corner is fast_hot, with 1.34 V and 1.27 V for the open pin and for 1 Mohm alone, and 1.40 V
+(the doubler while lo_bias settles) and 1.27 V for the late reference. These figures and the idle
 current come from the CI run of commit @CI@.
 
 Switching the LO from off straight to +5 dBm is safe: the supply bench does this at every corner
@@ -539,9 +540,9 @@ Limitations
 - The model's gain does not follow the LO power. It is fitted at +5 dBm, and the core's gain at
   RF 60 GHz changes by about 0.21 dB (tt) to 0.29 dB (slow_hot_fast_rc) per dB of LO power there,
   and by up to 0.34 dB at RF 66 GHz (results/lo_sweep.csv).
-- The model's compression is third order, with its 1 dB point set to the core's. The core's gain
-  first rises by up to 0.09 dB (at -18 dBm) and then falls faster than a cubic, so at tt the model
-  gives 0.43 dB more compression than the transistors at -14 dBm and 0.22 dB less at -8 dBm (the
-  model's term of 1.23 per mW at tt against results/compression_sweep.csv).
+- The model's compression is third order, with its 1 dB point set to the core's between the gain
+  drops at -12 and -8 dBm. The core's gain first rises slightly and then falls faster than a cubic.
+  On the drawing of commit 6af00df the model gave 0.43 dB more compression than the transistors at
+  -14 dBm and 0.22 dB less at -8 dBm at tt. That comparison was not repeated on this drawing.
 - The 2LO level of the model is the level at nominal matching. Mismatch raises it (see the 2LO
   leakage row).

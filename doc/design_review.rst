@@ -200,7 +200,7 @@ quadrature pair or the low-power mode say so, since neither is built yet.
      - the six power-down rows (benches/powerdown.sp)
    * - The datasheet gave the least LO power from a sweep at RF 60 GHz only, while RF 66 GHz fell below 0 dB at +3 dBm.
      - minor
-     - The LO sweep also runs at RF 66 GHz, IF 2 GHz, and the datasheet states the least LO power for each gain row at its worst frequency.
+     - The LO sweep also runs at RF 57 and 66 GHz, IF 2 GHz, and the datasheet states the least LO power for each gain row at its worst frequency.
      - results/lo_sweep.csv, `make lo-sweep`
    * - The crossings were last run before the LO termination, follower feed and back-match changed, and the ramp bench was not among them.
      - minor

@@ -47,56 +47,59 @@ pins.
 | lo_p, lo_n | 34.9 um | 4.0 um | 20.6 pH, 10.9 pH | 1.04 ohm at 29.75 GHz (0.70 ohm of it the base stack) |
 
 The drawn core (60,294 um2) has zero DRC errors, and LVS matches its 125 devices and 9 ports.
-Its own function row gives 1.68 dB at worst, at slow_hot_fast_rc. The
+Its own function row gives 1.47 dB at worst, at slow_hot_fast_rc. The
 [datasheet](doc/datasheet.rst) gives the ports, the operating conditions, the curves and the model.
 
 ![The drawn core, made by doc/plots.py](doc/layout.png)
 
 | Row | Limit | Worst | At | From | Status |
 |---|---|---|---|---|---|
-| function_tt (conversion gain, RF 60 GHz) | at least 0 dB | 6.56 dB | tt | extracted | met |
-| function | at least 0 dB | 1.68 dB | slow_hot_fast_rc | extracted | met |
-| conversion_gain, RF 57 to 66 GHz | at least 0 dB | 1.12 dB | slow_hot_fast_rc (RF 57 GHz) | extracted | met |
-| conversion_gain_if_band, IF 1 to 7 GHz | at least 0 dB | 1.10 dB | slow_hot_fast_rc (IF 7 GHz) | extracted | met |
-| ip1db | at least -18 dBm | -11.2 dBm | fast_hot | extracted | met |
-| if_bandwidth (droop, IF 1 to 7 GHz) | at most 3 dB | 1.96 dB | slow_hot | extracted | met |
-| if_peaking | at most 1 dB | 0.39 dB | fast_hot | extracted | met |
-| if_return_loss | at most -10 dB | -11.4 dB | fast_hot | extracted | met |
-| lo2_leakage, 20 mismatch samples | at most -30 dB | -47.8 dB | tt, sample 7 | extracted | met |
+| function_tt (conversion gain, RF 60 GHz) | at least 0 dB | 6.22 dB | tt | extracted | met |
+| function | at least 0 dB | 1.47 dB | slow_hot_fast_rc | extracted | met |
+| conversion_gain, RF 57 to 66 GHz | at least 0 dB | 1.04 dB | slow_hot_fast_rc (RF 57 GHz) | extracted | met |
+| conversion_gain_if_band, IF 1 to 7 GHz | at least 0 dB | 0.80 dB | slow_hot_fast_rc (IF 7 GHz) | extracted | met |
+| ip1db | at least -18 dBm | -10.8 dBm | fast_hot | extracted | met |
+| if_bandwidth (droop, IF 1 to 7 GHz) | at most 3 dB | 1.93 dB | slow_hot | extracted | met |
+| if_peaking | at most 1 dB | 0.27 dB | fast_hot | extracted | met |
+| if_return_loss | at most -10 dB | -11.5 dB | fast_hot | extracted | met |
+| lo2_leakage, 20 mismatch samples | at most -30 dB | -47.2 dB | tt, sample 7 | extracted | met |
 | power | at most 85 mW | 54.3 mW | tt | extracted | met |
-| vce_max | at most 1.5 V | 1.27 V | fast_hot | extracted | met |
-| stability | at most 0 dB | -0.41 dB | slow_hot_fast_rc | extracted | met |
-| model_agreement (model against transistors, RF 60 GHz) | at most 1 dB | 0.010 dB | tt | model and extracted | met |
-| model_gain (own row, the model's own gain at RF 60 GHz) | at least 0 dB | 6.57 dB | tt | model | met |
-| vce_every_corner (own row) | at most 1.5 V | 1.46 V | slow_cold | extracted | met |
+| vce_max | at most 1.5 V | 1.25 V | fast_hot | extracted | met |
+| stability | at most 0 dB | -0.44 dB | slow_hot_fast_rc | extracted | met |
+| model_agreement (model against transistors, RF 60 GHz) | at most 1 dB | 0.003 dB | tt | model and extracted | met |
+| model_gain (own row, the model's own gain at RF 60 GHz) | at least 0 dB | 6.23 dB | tt | model | met |
+| vce_every_corner (own row) | at most 1.5 V | 1.43 V | slow_cold | extracted | met |
 | lv_mos_voltage (own row) | at most 1.32 V | 1.05 V | fast_hot | extracted | met |
 | vce_ramp (own row, vcc and the reference from 0 in 100 ns) | at most 1.5 V | 1.40 V | fast_hot | extracted | met |
 | lv_mos_voltage_ramp (own row) | at most 1.32 V | 1.23 V | fast_hot | extracted | met |
-| function_margin (own row) | at least 1.5 dB | 1.68 dB | slow_hot_fast_rc | extracted | met |
-| conversion_gain_margin (own row) | at least 1.5 dB | 1.12 dB | slow_hot_fast_rc (RF 57 GHz) | extracted | missed, listed open |
-| if_band_margin (own row) | at least 1.5 dB | 1.10 dB | slow_hot_fast_rc (IF 7 GHz) | extracted | missed, listed open |
-| function_lo3 (own row, LO +3 dBm) | at least 0 dB | 1.00 dB | slow_hot_fast_rc | extracted | met |
-| conversion_gain_lo3 (own row, LO +3 dBm) | at least 0 dB | 0.49 dB | slow_hot_fast_rc (RF 57 GHz) | extracted | met |
-| if_band_lo3 (own row, LO +3 dBm) | at least 0 dB | 0.45 dB | slow_hot_fast_rc (IF 7 GHz) | extracted | met |
-| if_droop_margin (own row) | at most 2 dB | 1.96 dB | slow_hot | extracted | met |
-| ip1db_margin (own row) | at least -15 dBm | -11.2 dBm | fast_hot | extracted | met |
+| function_margin (own row) | at least 1.5 dB | 1.47 dB | slow_hot_fast_rc | extracted | missed, listed open |
+| conversion_gain_margin (own row) | at least 1.5 dB | 1.04 dB | slow_hot_fast_rc (RF 57 GHz) | extracted | missed, listed open |
+| if_band_margin (own row) | at least 1.5 dB | 0.80 dB | slow_hot_fast_rc (IF 7 GHz) | extracted | missed, listed open |
+| function_lo3 (own row, LO +3 dBm) | at least 0 dB | 0.79 dB | slow_hot_fast_rc | extracted | met |
+| conversion_gain_lo3 (own row, LO +3 dBm) | at least 0 dB | 0.41 dB | slow_hot_fast_rc (RF 57 GHz) | extracted | met |
+| if_band_lo3 (own row, LO +3 dBm) | at least 0 dB | 0.15 dB | slow_hot_fast_rc (IF 7 GHz) | extracted | met |
+| if_droop_margin (own row) | at most 2 dB | 1.93 dB | slow_hot | extracted | met |
+| ip1db_margin (own row) | at least -15 dBm | -10.8 dBm | fast_hot | extracted | met |
 | power_margin (own row) | at most 60 mW | 54.3 mW | tt | extracted | met |
 | vce_powerdown_open, _leak, _late (own rows) | at most 1.5 V | 1.34, 1.34, 1.40 V | fast_hot | extracted | met |
-| lv_mos_voltage_powerdown_open, _leak, _late (own rows) | at most 1.32 V | 1.29, 1.29, 1.29 V | fast_hot | extracted | met |
-| noise_figure (stretch, an estimate) | at most 16 dB | 21.4 dB | slow_hot_fast_rc | extracted | missed |
-| gain_typical (stretch) | at least 3 dB | 5.71 dB | tt | extracted | met |
+| lv_mos_voltage_powerdown_open, _leak, _late (own rows) | at most 1.32 V | 1.27, 1.27, 1.27 V | fast_hot | extracted | met |
+| noise_figure (stretch, an estimate) | at most 16 dB | 21.6 dB | slow_hot_fast_rc | extracted | missed |
+| gain_typical (stretch) | at least 3 dB | 5.56 dB | tt | extracted | met |
 
 The margin rows hold the gain rows 1.5 dB above the specification's 0 dB at LO +5 dBm and at 0 dB
 with the LO 2 dB below nominal, the IF droop 1 dB inside its limit, IP1dB 3 dB inside and power
-25 mW inside. The RF-band and IF-band margins are missed at slow_hot_fast_rc by 0.38 and 0.40 dB
-after three recorded attempts at the 1.5 dB aim (runs/margin.md), and stay in
+25 mW inside. The three gain margins are missed at slow_hot_fast_rc, by 0.03 dB at RF 60 GHz,
+0.46 dB over the RF band and 0.70 dB over the IF band, after the recorded attempts at the 1.5 dB aim
+(runs/margin.md), and stay in
 [signoff/pending](signoff/pending) with their best figures. The lowest gain and the IF droop trade
 through the RF network: a network that tilts the RF response up hides the IF path's own droop, 2.2
 of the 3 dB that the IF path alone lost at slow_hot from IF 2 to 7 GHz on the earlier drawing, but
 costs gain at RF 57 GHz. The margin therefore came from the core: an RF pair of five emitters with
 330 ohm loads and 8 fF neutralization, 600 ohm follower stoppers, 50 fF common-mode damping
-capacitors and larger RF base stacks. The bench network was then tuned again, and the network alone
-would have lowered the worst gain of the earlier design. runs/routes.md gives every gain row and
+capacitors and larger RF base stacks. The crossings of fast HBTs with slow passives then showed the
+RF pins unstable with 10 fF of neutralization, and 8 fF, stable there, gave back about 0.3 dB. The
+bench network was tuned again after each change, and the network alone would have lowered the
+worst gain of the earlier design. runs/routes.md gives every gain row and
 stability with the routes nearly left out, as drawn and at 1.5 times the estimate.
 
 Power-down (the reference absent, leaking or late, with vcc up) is a state of the IP. A detector
@@ -105,8 +108,8 @@ half of the 100 uA, the IF cascode stacks are divided at their sources, and the 
 reference biased have bleeds. benches/powerdown.sp judges the pin open, the bench's 1 Mohm alone
 and the reference stepped on after vcc, from t = 0, at every corner.
 
-The planted faults were run in the same CI run: load_length_slip fails function_tt (-7.60 dB),
-degeneration_ten_times drops the model's own gain to -3.48 dB and fails model_gain, and
+The planted faults were run in the same CI run: load_length_slip fails function_tt (-7.52 dB),
+degeneration_ten_times drops the model's own gain to -3.39 dB and fails model_gain, and
 qr2_emitter_count fails LVS, as they must. The two circuit faults build with `make netlist`, so they reach the merged netlist that is
 simulated. load_on_wrong_collector stays a listed miss, because its record never settles and
 signoff counts that as a crash, not a catch.

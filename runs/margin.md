@@ -4,10 +4,11 @@ The project's own rows hold the gain rows above the specification's 0 dB at ever
 extracted core with its route model: function_margin, conversion_gain_margin and if_band_margin at
 1.5 dB with the LO at +5 dBm, the same three at 0 dB with the LO at +3 dBm, the IF droop at 2 dB at
 most, IP1dB at -15 dBm at least and power at 60 mW at most at tt. The aim was first 0.5 dB (attempts
-1 to 3) and is now 1.5 dB (attempts 4 to 6). After attempt 6 function_margin and every LO +3 dBm,
-droop, IP1dB and power row are met, and conversion_gain_margin and if_band_margin are missed at
-slow_hot_fast_rc, by 0.38 and 0.40 dB. They stay in signoff/pending with their best figures. Every
-locked row is met.
+1 to 3) and is now 1.5 dB (attempts 4 to 7). After attempt 7 every LO +3 dBm, droop, IP1dB and power
+row is met, and function_margin, conversion_gain_margin and if_band_margin are missed at
+slow_hot_fast_rc, by 0.03, 0.46 and 0.70 dB. They stay in signoff/pending with their best figures,
+which for the last two are those of attempt 6 (1.12 and 1.10 dB) on a design that the crossings
+later showed unstable. Every locked row is met.
 
 IF band is the lowest gain over IF 1 to 7 GHz, at IF 7 GHz (RF 65 GHz) in every attempt, RF band
 the lowest over RF 57 to 66 GHz, and droop the IF droop at slow_hot. The figures of attempts 1 and 2
@@ -17,7 +18,7 @@ commit or patch named, after `make netlist`. Attempt 3 is from the clean-clone C
 slow_hot_fast_rc,slow_hot -j 2` and `signoff sim signoff/zinshm.toml gain --corner
 slow_hot_fast_rc` on its commit. Attempt 5 is from scratch runs of the signoff run folders of its
 commit, with the RF network of the tune described below written into the decks (not kept).
-Attempt 6 is from `signoff run signoff/zinshm.toml` on commit dad6516.
+Attempts 6 and 7 are from `signoff run signoff/zinshm.toml` on commits dad6516 and d3907fc.
 
 | Attempt | Design | RF route a side | IF band, slow_hot_fast_rc | IF band, slow_hot | RF band, slow_hot_fast_rc | Droop, slow_hot |
 |---|---|---|---|---|---|---|
@@ -27,12 +28,14 @@ Attempt 6 is from `signoff run signoff/zinshm.toml` on commit dad6516.
 | 4 | commit b9d9001: base stacks with full cut arrays from 0.9 um above the degeneration to the collector tap's row and over the HBT's inner end, the neutralization tap moved 2.5 um out along the collector strip, the damping capacitors 0.6 um lower, a Metal1 plate under each base strip; networks unchanged | 0.66 ohm, 7.1 pH | 0.50 dB | 0.53 dB | 1.02 dB (66 GHz) | 2.81 dB |
 | 5 | commit ba4aaca: RF pair of five emitters in place of six, 330 ohm loads, 10 fF neutralization, 600 ohm follower stoppers, 55 ohm follower feed; RF network tuned again with the droop held under 1.95 dB | 0.67 ohm, 7.1 pH | 0.99 dB | 1.61 dB | 0.99 dB (57 GHz) | 1.98 dB |
 | 6 | commit dad6516: attempt 5 with the power-down paths, 50 fF common-mode damping capacitors and the base stacks' Metal4 under the load ties; RF network tuned again with the droop held under 1.93 dB at slow_hot and slow_cold | 0.68 ohm, 7.1 pH | 1.10 dB | 1.80 dB | 1.12 dB (57 GHz) | 1.96 dB |
+| 7 | commit d3907fc: attempt 6 with 8 fF neutralization for stability at the crossings of fast HBTs with slow passives, the bias cas_g capacitor returned to vcc and a 58 ohm follower feed; RF network tuned again as for attempt 6 | 0.68 ohm, 7.1 pH | 0.80 dB | 1.44 dB | 1.04 dB (57 GHz) | 1.93 dB |
 
 Attempts 1 and 2 failed locked rows, and attempt 3 met every locked row and the 0.5 dB aim for two of
 the three rows. Attempt 4 raised every gain figure by about 0.4 dB with the networks of attempt 3,
 but left the droop at 2.81 dB, and a network that brings the droop to 2 dB takes the gain back
 down. Attempt 5 changed the core for a flatter IF, and attempt 6 took capacitance off the RF bases.
-At attempt 6 function_margin is met (1.68 dB at slow_hot_fast_rc).
+At attempt 6 function_margin is met (1.68 dB at slow_hot_fast_rc). Attempt 7 gave up about 0.3 dB of
+that for stability at the crossings (doc/failures.rst), and function_margin falls to 1.47 dB.
 
 ## The 1.5 dB aim
 
