@@ -318,9 +318,8 @@ The curves below come from the recorded sweeps in results/, made by ``make rf-sw
 ``make if-sweep``, ``make compression-sweep`` and ``make lo-sweep`` on the extracted core with its
 route model at tt and at slow_hot_fast_rc, the corner where the gain rows are lowest. Each file has
 a run record beside it that names the command and the commit, and results/summary.md gives their
-main figures. Every sweep ran on the circuit, benches and layout of commit dad6516. The records of
-the IF, RF and compression sweeps name commit c6372cd, and that of the LO sweep commit 6343349,
-which add only changes to the sweep script, its summary and the plots (results/README.md). The
+main figures. Every record names commit 488aab7, whose circuit, benches and layout are those of
+commit d3907fc, which the results above come from (results/README.md). The
 plots are drawn by doc/plots.py from those files.
 
 .. list-table::
@@ -330,33 +329,33 @@ plots are drawn by doc/plots.py from those files.
      - tt
      - slow_hot_fast_rc
    * - Gain, RF 57 to 66 GHz at IF 2 GHz
-     - 5.71 to 7.24 dB
-     - 1.12 to 2.04 dB
+     - 5.56 to 6.62 dB
+     - 1.04 to 1.66 dB
    * - IF droop, 1 to 7 GHz, LO 29 GHz
-     - 0.58 dB
-     - 0.58 dB
+     - 0.73 dB
+     - 0.67 dB
    * - IF upper 3 dB point
      - above 10 GHz, the top of the sweep
      - above 10 GHz, the top of the sweep
    * - Input 1 dB compression, RF 60 GHz
-     - -10.0 dBm
-     - -8.0 dBm
+     - -9.6 dBm
+     - -7.7 dBm
    * - Gain at LO -2, +5 and +10 dBm, RF 60 GHz, IF 2 GHz
-     - 4.11, 6.57, 7.07 dB
-     - -1.65, 1.69, 2.51 dB
+     - 3.76, 6.23, 6.71 dB
+     - -1.87, 1.47, 2.28 dB
    * - Gain at LO -2, +5 and +10 dBm, RF 57 GHz, IF 2 GHz
-     - 3.38, 5.71, 6.06 dB
-     - -2.02, 1.12, 1.77 dB
+     - 3.23, 5.56, 5.89 dB
+     - -2.11, 1.04, 1.68 dB
    * - Gain at LO -2, +5 and +10 dBm, RF 66 GHz, IF 2 GHz
-     - 4.40, 7.21, 7.98 dB
-     - -1.84, 1.98, 3.09 dB
+     - 3.73, 6.54, 7.29 dB
+     - -2.28, 1.54, 2.64 dB
    * - Gain at LO -2, +5 and +10 dBm, RF 65 GHz, IF 7 GHz
-     - 3.59, 5.98, 6.39 dB
-     - -2.19, 1.10, 1.86 dB
+     - 3.09, 5.49, 5.88 dB
+     - -2.50, 0.81, 1.56 dB
 
 The RF band is lowest at its lower end, RF 57 GHz, at both corners, and the IF band at IF 7 GHz.
 The IF sweep drives 13 RF tones at once at -40 dBm each, and agrees with single-tone runs at IF 2
-and 6 GHz within 0.003 dB (results/if_sweep.txt). Its two lowest points, IF 0.5 and 0.75 GHz, were
+and 6 GHz within 0.006 dB (results/if_sweep.txt). Its two lowest points, IF 0.5 and 0.75 GHz, were
 refused as unsettled at both corners (more than 0.05 dB between the last two windows) and are
 recorded as failed.
 
@@ -368,7 +367,7 @@ specification's floor, and 1.5 dB, the floor of the project's margin rows. Each 
 frequency where it is lowest: RF 60 GHz at IF 2 GHz for the function row, the two ends of the RF
 band at IF 2 GHz for the RF-band row, and RF 65 GHz at IF 7 GHz (LO 29 GHz) for the IF-band row. A
 figure is the lowest point of the 1 dB grid from which every point up to +10 dBm holds the gain,
-from ``tclsh runs/sweeps.tcl lo -j 2`` on commit 6343349 (results/lo_sweep.txt), in which none of
+from ``tclsh runs/sweeps.tcl lo -j 3`` on commit 488aab7 (results/lo_sweep.txt), in which none of
 the 104 points failed.
 
 .. list-table::
@@ -384,32 +383,33 @@ the 104 points failed.
      - RF 60 GHz
      - -2 dBm or less
      - -2 dBm or less
-     - +1 dBm
-     - +5 dBm
+     - +2 dBm
+     - +6 dBm
    * - Conversion gain, RF 57 to 66 GHz
      - RF 57 GHz
      - -2 dBm or less
      - -2 dBm or less
      - +2 dBm
-     - +7 dBm
+     - +8 dBm
    * - Conversion gain, RF 57 to 66 GHz
      - RF 66 GHz
      - -2 dBm or less
      - -2 dBm or less
-     - +1 dBm
-     - +4 dBm
+     - +2 dBm
+     - +5 dBm
    * - Conversion gain, IF 1 to 7 GHz
      - RF 65 GHz, IF 7 GHz
      - -2 dBm or less
      - -2 dBm or less
-     - +2 dBm
-     - +7 dBm
+     - +3 dBm
+     - +9 dBm
 
 At tt every gain row gives more than 1.5 dB over the whole sweep, from -2 dBm of LO. At
-slow_hot_fast_rc every gain row holds its 0 dB from +2 dBm, 3 dB below the nominal +5 dBm. The
-1.5 dB floor is held from +5 dBm by the function row only. The RF-band row (at RF 57 GHz) and the
-IF-band row need +7 dBm for it, and at the nominal +5 dBm they give 1.12 and 1.10 dB. The gain
-still rises up to +9 or +10 dBm of LO.
+slow_hot_fast_rc the function and RF-band rows hold their 0 dB from +2 dBm and the IF-band row from
++3 dBm, 2 dB below the nominal +5 dBm. The 1.5 dB floor is held at the nominal +5 dBm only at RF
+66 GHz. The function row needs +6 dBm for it, the RF-band row +8 dBm at RF 57 GHz and the IF-band
+row +9 dBm, and at +5 dBm they give 1.47, 1.04 and 0.81 dB. The gain still rises up to +9 or
++10 dBm of LO.
 
 .. image:: gain_rf.png
 .. image:: if_response.png

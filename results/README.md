@@ -87,8 +87,7 @@ build/sweeps/SWEEP/spec/BENCH/, and none of them is committed.
 After a change to the design, rerun the sweeps on a clean commit and commit the files here, so the
 run records name that commit.
 
-The sweeps of this version ran with two jobs on the circuit, benches and layout of commit dad6516.
-The records of if_sweep, rf_sweep and compression_sweep name commit c6372cd, and the record of
-lo_sweep names commit 6343349. After dad6516 those two commits change only the sweep script
-runs/sweeps.tcl (the RF 57 and 66 GHz curves of the LO sweep, the job count and the progress
-count), the summary writer, doc/plots.py, the Makefile's sweep targets and results/.
+The sweeps of this version ran with three jobs, and every record names commit 488aab7, whose
+circuit, benches and layout are those of commit d3907fc. The commits between them change only
+documents, the sweep script runs/sweeps.tcl (the RF 57 and 66 GHz curves of the LO sweep, the job
+count and the progress count), the summary writer, doc/plots.py and the Makefile's sweep targets.

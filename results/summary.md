@@ -5,77 +5,77 @@ Every figure is taken on the extracted core.
 
 ## lo_sweep.csv
 
-`tclsh runs/sweeps.tcl lo -j 2` on commit 6343349, 2026-12-23 01:10 UTC, 24.9 min of wall time, 0 of 104 points failed.
+`tclsh runs/sweeps.tcl lo -j 3` on commit 488aab7, 2026-12-23 01:52 UTC, 15.8 min of wall time, 0 of 104 points failed.
 
 | Figure | tt | slow_hot_fast_rc |
 |---|---|---|
-| Gain at LO -2 dBm, RF 57 GHz, IF 2 GHz | 3.38 dB | -2.02 dB |
-| Gain at LO +3 dBm, RF 57 GHz, IF 2 GHz | 5.25 dB | 0.49 dB |
-| Gain at LO +5 dBm, RF 57 GHz, IF 2 GHz | 5.71 dB | 1.12 dB |
-| Gain at LO +10 dBm, RF 57 GHz, IF 2 GHz | 6.06 dB | 1.77 dB |
-| Peak gain, RF 57 GHz, IF 2 GHz | 6.22 dB at LO +9 dBm | 1.83 dB at LO +9 dBm |
+| Gain at LO -2 dBm, RF 57 GHz, IF 2 GHz | 3.23 dB | -2.11 dB |
+| Gain at LO +3 dBm, RF 57 GHz, IF 2 GHz | 5.10 dB | 0.41 dB |
+| Gain at LO +5 dBm, RF 57 GHz, IF 2 GHz | 5.56 dB | 1.04 dB |
+| Gain at LO +10 dBm, RF 57 GHz, IF 2 GHz | 5.89 dB | 1.68 dB |
+| Peak gain, RF 57 GHz, IF 2 GHz | 6.06 dB at LO +9 dBm | 1.74 dB at LO +9 dBm |
 | Least LO power for 0 dB, RF 57 GHz, IF 2 GHz | -2 dBm or less | +2 dBm |
-| Least LO power for 1.5 dB, RF 57 GHz, IF 2 GHz | -2 dBm or less | +7 dBm |
-| Gain at LO -2 dBm, RF 60 GHz, IF 2 GHz | 4.11 dB | -1.65 dB |
-| Gain at LO +3 dBm, RF 60 GHz, IF 2 GHz | 6.08 dB | 1.02 dB |
-| Gain at LO +5 dBm, RF 60 GHz, IF 2 GHz | 6.57 dB | 1.69 dB |
-| Gain at LO +10 dBm, RF 60 GHz, IF 2 GHz | 7.07 dB | 2.51 dB |
-| Peak gain, RF 60 GHz, IF 2 GHz | 7.14 dB at LO +9 dBm | 2.51 dB at LO +10 dBm, the top of the sweep |
-| Least LO power for 0 dB, RF 60 GHz, IF 2 GHz | -2 dBm or less | +1 dBm |
-| Least LO power for 1.5 dB, RF 60 GHz, IF 2 GHz | -2 dBm or less | +5 dBm |
-| Gain at LO -2 dBm, RF 65 GHz, IF 7 GHz | 3.59 dB | -2.19 dB |
-| Gain at LO +3 dBm, RF 65 GHz, IF 7 GHz | 5.52 dB | 0.45 dB |
-| Gain at LO +5 dBm, RF 65 GHz, IF 7 GHz | 5.98 dB | 1.10 dB |
-| Gain at LO +10 dBm, RF 65 GHz, IF 7 GHz | 6.39 dB | 1.86 dB |
-| Peak gain, RF 65 GHz, IF 7 GHz | 6.48 dB at LO +9 dBm | 1.86 dB at LO +10 dBm, the top of the sweep |
-| Least LO power for 0 dB, RF 65 GHz, IF 7 GHz | -2 dBm or less | +2 dBm |
-| Least LO power for 1.5 dB, RF 65 GHz, IF 7 GHz | -2 dBm or less | +7 dBm |
-| Gain at LO -2 dBm, RF 66 GHz, IF 2 GHz | 4.40 dB | -1.84 dB |
-| Gain at LO +3 dBm, RF 66 GHz, IF 2 GHz | 6.65 dB | 1.21 dB |
-| Gain at LO +5 dBm, RF 66 GHz, IF 2 GHz | 7.21 dB | 1.98 dB |
-| Gain at LO +10 dBm, RF 66 GHz, IF 2 GHz | 7.98 dB | 3.09 dB |
-| Peak gain, RF 66 GHz, IF 2 GHz | 7.98 dB at LO +10 dBm, the top of the sweep | 3.09 dB at LO +10 dBm, the top of the sweep |
-| Least LO power for 0 dB, RF 66 GHz, IF 2 GHz | -2 dBm or less | +1 dBm |
-| Least LO power for 1.5 dB, RF 66 GHz, IF 2 GHz | -2 dBm or less | +4 dBm |
+| Least LO power for 1.5 dB, RF 57 GHz, IF 2 GHz | -2 dBm or less | +8 dBm |
+| Gain at LO -2 dBm, RF 60 GHz, IF 2 GHz | 3.76 dB | -1.87 dB |
+| Gain at LO +3 dBm, RF 60 GHz, IF 2 GHz | 5.74 dB | 0.81 dB |
+| Gain at LO +5 dBm, RF 60 GHz, IF 2 GHz | 6.23 dB | 1.47 dB |
+| Gain at LO +10 dBm, RF 60 GHz, IF 2 GHz | 6.71 dB | 2.28 dB |
+| Peak gain, RF 60 GHz, IF 2 GHz | 6.79 dB at LO +9 dBm | 2.28 dB at LO +10 dBm, the top of the sweep |
+| Least LO power for 0 dB, RF 60 GHz, IF 2 GHz | -2 dBm or less | +2 dBm |
+| Least LO power for 1.5 dB, RF 60 GHz, IF 2 GHz | -2 dBm or less | +6 dBm |
+| Gain at LO -2 dBm, RF 65 GHz, IF 7 GHz | 3.09 dB | -2.50 dB |
+| Gain at LO +3 dBm, RF 65 GHz, IF 7 GHz | 5.03 dB | 0.15 dB |
+| Gain at LO +5 dBm, RF 65 GHz, IF 7 GHz | 5.49 dB | 0.81 dB |
+| Gain at LO +10 dBm, RF 65 GHz, IF 7 GHz | 5.88 dB | 1.56 dB |
+| Peak gain, RF 65 GHz, IF 7 GHz | 5.98 dB at LO +9 dBm | 1.56 dB at LO +10 dBm, the top of the sweep |
+| Least LO power for 0 dB, RF 65 GHz, IF 7 GHz | -2 dBm or less | +3 dBm |
+| Least LO power for 1.5 dB, RF 65 GHz, IF 7 GHz | -2 dBm or less | +9 dBm |
+| Gain at LO -2 dBm, RF 66 GHz, IF 2 GHz | 3.73 dB | -2.28 dB |
+| Gain at LO +3 dBm, RF 66 GHz, IF 2 GHz | 5.98 dB | 0.77 dB |
+| Gain at LO +5 dBm, RF 66 GHz, IF 2 GHz | 6.54 dB | 1.54 dB |
+| Gain at LO +10 dBm, RF 66 GHz, IF 2 GHz | 7.29 dB | 2.64 dB |
+| Peak gain, RF 66 GHz, IF 2 GHz | 7.29 dB at LO +10 dBm, the top of the sweep | 2.64 dB at LO +10 dBm, the top of the sweep |
+| Least LO power for 0 dB, RF 66 GHz, IF 2 GHz | -2 dBm or less | +2 dBm |
+| Least LO power for 1.5 dB, RF 66 GHz, IF 2 GHz | -2 dBm or less | +5 dBm |
 
 ## if_sweep.csv
 
-`tclsh runs/sweeps.tcl if -j 2` on commit c6372cd, 2026-12-23 00:49 UTC, 3.9 min of wall time, 4 of 82 points failed.
+`tclsh runs/sweeps.tcl if -j 3` on commit 488aab7, 2026-12-23 02:08 UTC, 2.5 min of wall time, 4 of 82 points failed.
 
 | Figure | tt | slow_hot_fast_rc |
 |---|---|---|
-| Gain at IF 2 GHz | 6.57 dB | 1.69 dB |
+| Gain at IF 2 GHz | 6.23 dB | 1.48 dB |
 | Gain at IF 0.5 GHz | failed | failed |
 | Upper 3 dB point | above 10 GHz | above 10 GHz |
-| Droop, IF 1 to 7 GHz | 0.58 dB | 0.58 dB |
-| Peaking, IF 1 to 7 GHz | 0.11 dB | 0.08 dB |
+| Droop, IF 1 to 7 GHz | 0.73 dB | 0.67 dB |
+| Peaking, IF 1 to 7 GHz | 0.06 dB | 0.04 dB |
 
-- group 1 at tt: strongest free bin (0.25 GHz) 62.2 dB below the weakest line
-- group 2 at tt: strongest free bin (7.25 GHz) 60.6 dB below the weakest line
-- group 3 at tt: strongest free bin (6.75 GHz) 59.0 dB below the weakest line
-- group 1 at slow_hot_fast_rc: strongest free bin (0.25 GHz) 64.8 dB below the weakest line
-- group 2 at slow_hot_fast_rc: strongest free bin (0.5 GHz) 65.1 dB below the weakest line
-- group 3 at slow_hot_fast_rc: strongest free bin (2.75 GHz) 63.3 dB below the weakest line
-- IF 2 GHz at tt: multi-tone +0.003 dB from the single tone (agrees)
-- IF 6 GHz at tt: multi-tone +0.003 dB from the single tone (agrees)
-- IF 2 GHz at slow_hot_fast_rc: multi-tone +0.000 dB from the single tone (agrees)
-- IF 6 GHz at slow_hot_fast_rc: multi-tone -0.002 dB from the single tone (agrees)
+- group 1 at tt: strongest free bin (0.25 GHz) 62.0 dB below the weakest line
+- group 2 at tt: strongest free bin (7.25 GHz) 60.8 dB below the weakest line
+- group 3 at tt: strongest free bin (6.75 GHz) 59.6 dB below the weakest line
+- group 1 at slow_hot_fast_rc: strongest free bin (0.25 GHz) 64.6 dB below the weakest line
+- group 2 at slow_hot_fast_rc: strongest free bin (0.5 GHz) 65.4 dB below the weakest line
+- group 3 at slow_hot_fast_rc: strongest free bin (2.75 GHz) 63.9 dB below the weakest line
+- IF 2 GHz at tt: multi-tone +0.005 dB from the single tone (agrees)
+- IF 6 GHz at tt: multi-tone +0.006 dB from the single tone (agrees)
+- IF 2 GHz at slow_hot_fast_rc: multi-tone +0.001 dB from the single tone (agrees)
+- IF 6 GHz at slow_hot_fast_rc: multi-tone -0.001 dB from the single tone (agrees)
 
 ## rf_sweep.csv
 
-`tclsh runs/sweeps.tcl rf -j 2` on commit c6372cd, 2026-12-23 00:53 UTC, 5.6 min of wall time, 0 of 20 points failed.
+`tclsh runs/sweeps.tcl rf -j 3` on commit 488aab7, 2026-12-23 02:11 UTC, 3.4 min of wall time, 0 of 20 points failed.
 
 | Figure | tt | slow_hot_fast_rc |
 |---|---|---|
-| Lowest gain, RF 57 to 66 GHz | 5.71 dB at 57 GHz | 1.12 dB at 57 GHz |
-| Highest gain, RF 57 to 66 GHz | 7.24 dB at 65 GHz | 2.04 dB at 64 GHz |
+| Lowest gain, RF 57 to 66 GHz | 5.56 dB at 57 GHz | 1.04 dB at 57 GHz |
+| Highest gain, RF 57 to 66 GHz | 6.62 dB at 64 GHz | 1.66 dB at 63 GHz |
 
 ## compression_sweep.csv
 
-`tclsh runs/sweeps.tcl compression -j 2` on commit c6372cd, 2026-12-23 00:59 UTC, 5.5 min of wall time, 0 of 24 points failed.
+`tclsh runs/sweeps.tcl compression -j 3` on commit 488aab7, 2026-12-23 02:14 UTC, 3.3 min of wall time, 0 of 24 points failed.
 
 | Figure | tt | slow_hot_fast_rc |
 |---|---|---|
-| Gain at RF -40 dBm | 6.56 dB | 1.68 dB |
-| IP1dB | -10.0 dBm | -8.0 dBm |
+| Gain at RF -40 dBm | 6.22 dB | 1.47 dB |
+| IP1dB | -9.6 dBm | -7.7 dBm |
 
