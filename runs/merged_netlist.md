@@ -1,11 +1,65 @@
 # Merged netlist against Magic's
 
 Signoff simulates build/merged/zinshm.spice, which layout/merge.tcl writes from Magic's extraction
-(build/extracted/zinshm.spice). Magic writes every MOS finger as its own device (194 fingers in
+(build/extracted/zinshm.spice). Magic writes every MOS finger as its own device (199 fingers in
 the core). The merge writes each group of fingers that share model, nets, length and width as one
-device with m set to the count and the junction areas shared out (15 devices), and copies every
-other line, the wire capacitance included. The capacitance and the devices' total width and
-junction areas are unchanged, as tests/test_merge.py checks.
+device with m set to the count and the junction areas shared out (17 devices). It splits each wire
+capacitor under 0.1 fF between two signal nets into one capacitor of the same value from each of
+its nets to gnd (418 of them on the final core), and copies every other line. The devices' total
+width and junction areas and every net's capacitance are unchanged, as tests/test_merge.py checks.
+The split leaves the matrix with far fewer couplings: on the drawing with the power-down paths, the
+mix bench at tt ran 43 s with every coupling kept and 26 s with the split, with the gain 0.007 dB
+apart (single ngspice runs on the deck that signoff wrote, not kept).
+
+## The final core
+
+The merged figures are from `signoff run signoff/zinshm.toml` on commit d3907fc, and the finger by
+finger figures from
+
+    signoff sim signoff/zinshm.toml mix gain ifresp s22 supply ramp powerdown stability \
+        --corner tt,slow_hot_fast_rc -j 3 -D netlist=build/extracted/zinshm.spice --out build/cmp_finger
+
+on the same commit after `make netlist`.
+
+| Row, figure | Corner | Merged | Finger by finger | Difference |
+|---|---|---|---|---|
+| function, mix.cg_db | tt | 6.2235 | 6.2307 | +0.0072 |
+| function, mix.cg_db | slow_hot_fast_rc | 1.4698 | 1.4758 | +0.0060 |
+| conversion_gain, gain.cg_min_db | tt | 5.5634 | 5.5712 | +0.0078 |
+| conversion_gain, gain.cg_min_db | slow_hot_fast_rc | 1.0388 | 1.0453 | +0.0065 |
+| conversion_gain_if_band, ifresp.cg_min_db | tt | 5.4899 | 5.5036 | +0.0137 |
+| conversion_gain_if_band, ifresp.cg_min_db | slow_hot_fast_rc | 0.804 | 0.8159 | +0.0119 |
+| if_bandwidth, ifresp.droop_db | tt | 0.717 | 0.7105 | -0.0065 |
+| if_bandwidth, ifresp.droop_db | slow_hot_fast_rc | 0.6503 | 0.6444 | -0.0059 |
+| if_peaking, ifresp.peaking_db | tt | 0.0686 | 0.0695 | +0.0009 |
+| if_peaking, ifresp.peaking_db | slow_hot_fast_rc | 0.0579 | 0.0587 | +0.0008 |
+| if_return_loss, s22.s22_max_db | tt | -12.834 | -12.837 | -0.0033 |
+| if_return_loss, s22.s22_max_db | slow_hot_fast_rc | -14.086 | -14.089 | -0.0029 |
+| vce_every_corner, supply.vce_max_v | tt | 1.3443 | 1.3441 | -0.0001 |
+| vce_every_corner, supply.vce_max_v | slow_hot_fast_rc | 1.2318 | 1.2317 | -0.0001 |
+| lv_mos_voltage, supply.vmos_max_v | tt | 0.9975 | 0.9975 | +0.0000 |
+| lv_mos_voltage, supply.vmos_max_v | slow_hot_fast_rc | 0.945 | 0.945 | +0.0000 |
+| vce_ramp, ramp.vce_max_v | tt | 1.3231 | 1.3233 | +0.0001 |
+| vce_ramp, ramp.vce_max_v | slow_hot_fast_rc | 1.2506 | 1.2508 | +0.0003 |
+| lv_mos_voltage_ramp, ramp.vmos_max_v | tt | 1.1425 | 1.1425 | -0.0000 |
+| lv_mos_voltage_ramp, ramp.vmos_max_v | slow_hot_fast_rc | 1.1012 | 1.1016 | +0.0003 |
+| vce_powerdown_open, powerdown.vce_open_v | tt | 1.2941 | 1.294 | -0.0000 |
+| vce_powerdown_open, powerdown.vce_open_v | slow_hot_fast_rc | 1.2022 | 1.2022 | -0.0000 |
+| lv_mos_voltage_powerdown_open, powerdown.vmos_open_v | tt | 1.141 | 1.141 | -0.0000 |
+| lv_mos_voltage_powerdown_open, powerdown.vmos_open_v | slow_hot_fast_rc | 1.0719 | 1.0719 | -0.0000 |
+| vce_powerdown_late, powerdown.vce_late_v | tt | 1.3233 | 1.3237 | +0.0003 |
+| vce_powerdown_late, powerdown.vce_late_v | slow_hot_fast_rc | 1.2508 | 1.2509 | +0.0001 |
+| lv_mos_voltage_powerdown_late, powerdown.vmos_late_v | tt | 1.1491 | 1.1491 | -0.0000 |
+| lv_mos_voltage_powerdown_late, powerdown.vmos_late_v | slow_hot_fast_rc | 1.1008 | 1.1011 | +0.0003 |
+| stability, stability.gamma_max_db | tt | -0.54778 | -0.54781 | -0.0000 |
+| stability, stability.gamma_max_db | slow_hot_fast_rc | -0.44294 | -0.44041 | +0.0025 |
+
+Every gain row is within 0.014 dB, the droop within 0.007 dB, every voltage within 0.4 mV and the
+stability within 0.003 dB of Magic's own netlist. The compression, noise, leakage and model benches
+were not run finger by finger on this commit; their last comparison is the one below, on commit
+6af00df, before the couplings were split.
+
+## The drawing of commit 6af00df
 
 The runs below compare every row at tt and slow_hot_fast_rc on commit 6af00df after `make
 netlist`:
@@ -56,7 +110,7 @@ the time: the mix bench at tt ran 25 s on the merged netlist and 76 s finger by 
 alone, one thread, on the drawing of commit 12c95da). The clean-clone CI run took 13.5 minutes on
 8 cores, against 37.9 minutes finger by finger on commit 12c95da.
 
-## Leakage samples
+## Leakage samples on commit 6af00df
 
     signoff sim signoff/zinshm.toml leakage --samples 20 -j 4 --out build/cmp_merged_leak
     signoff sim signoff/zinshm.toml leakage --samples 20 -j 4 -D netlist=build/extracted/zinshm.spice --out build/cmp_finger_leak
