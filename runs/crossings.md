@@ -38,12 +38,94 @@ core with its route model.
 
 ## Final core
 
-Every table below except stability comes from `make crossings` on commit 1ef3d29, run on 2026-12-23
-with signoff 1.6c, which took 7.5 minutes. The stability table comes from `tclsh runs/crossings.tcl
-stability` on commit 8a85901, which adds that bench to the script and leaves the circuit and layout
-of 1ef3d29 as they are.
+Every table below comes from `tclsh runs/crossings.tcl` on commit d3907fc after `make netlist`,
+run on 2026-12-23 with signoff 1.6c. Every row that a bench feeds is met at every crossing. The
+script's own tables follow as it wrote them.
 
-### Misses
+### mix
+
+| Corner | cg_db | Rows |
+|---|---|---|
+| slow_cold_high | 5.4331 | function_tt met (held at tt alone), function met, function_margin met |
+| fast_hot_low | 6.1355 | function_tt met (held at tt alone), function met, function_margin met |
+| fast_cold_high | 8.1694 | function_tt met (held at tt alone), function met, function_margin met |
+| fast_slow_rc_hot | 8.7187 | function_tt met (held at tt alone), function met, function_margin met |
+| fast_slow_rc_cold | 10.63 | function_tt met (held at tt alone), function met, function_margin met |
+| slow_fast_rc_cold | 3.1319 | function_tt met (held at tt alone), function met, function_margin met |
+
+### supply
+
+| Corner | pdc_mw | vce_max_v | vmos_max_v | doubler_vbc_max_v | Rows |
+|---|---|---|---|---|---|
+| slow_cold_high | 56.274 | 1.4167 | 1.05 | 0.32389 | power met (held at tt alone), vce_max met (held at fast_hot alone), vce_every_corner met, lv_mos_voltage met, power_margin met (held at tt alone) |
+| fast_hot_low | 52.094 | 1.254 | 0.94499 | 0.32332 | power met (held at tt alone), vce_max met (held at fast_hot alone), vce_every_corner met, lv_mos_voltage met, power_margin met (held at tt alone) |
+| fast_cold_high | 59.995 | 1.3541 | 1.05 | 0.25389 | power met (held at tt alone), vce_max met (held at fast_hot alone), vce_every_corner met, lv_mos_voltage met, power_margin met (held at tt alone) |
+| fast_slow_rc_hot | 59 | 1.3453 | 1.05 | 0.30525 | power met (held at tt alone), vce_max met (held at fast_hot alone), vce_every_corner met, lv_mos_voltage met, power_margin met (held at tt alone) |
+| fast_slow_rc_cold | 59.332 | 1.4758 | 1.05 | 0.38953 | power met (held at tt alone), vce_max met (held at fast_hot alone), vce_every_corner met, lv_mos_voltage met, power_margin met (held at tt alone) |
+| slow_fast_rc_cold | 49.36 | 1.3316 | 0.945 | 0.35985 | power met (held at tt alone), vce_max met (held at fast_hot alone), vce_every_corner met, lv_mos_voltage met, power_margin met (held at tt alone) |
+
+### ramp
+
+| Corner | vce_max_v | vmos_max_v | cas_g_v | iref_dc_v | rf_p_dc_v | rf_n_dc_v | lo_p_dc_v | lo_n_dc_v | if_p_dc_v | if_n_dc_v | Rows |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | 1.3989 | 1.2269 | 1.05 | 0.51997 | 2.3835 | 2.3835 | 1.1349 | 1.1349 | 1.4123 | 1.4123 | vce_ramp met, lv_mos_voltage_ramp met |
+| fast_hot_low | 1.2471 | 1.0317 | 0.94498 | 0.43101 | 2.1151 | 2.1151 | 1.0019 | 1.0019 | 1.3218 | 1.3218 | vce_ramp met, lv_mos_voltage_ramp met |
+| fast_cold_high | 1.4125 | 1.2138 | 1.05 | 0.4314 | 2.3872 | 2.3872 | 1.091 | 1.091 | 1.5191 | 1.5191 | vce_ramp met, lv_mos_voltage_ramp met |
+| fast_slow_rc_hot | 1.3729 | 1.2021 | 1.05 | 0.43272 | 2.2797 | 2.2797 | 1.0664 | 1.0664 | 1.5573 | 1.5573 | vce_ramp met, lv_mos_voltage_ramp met |
+| fast_slow_rc_cold | 1.3865 | 1.1938 | 1.05 | 0.43268 | 2.3822 | 2.3822 | 1.1426 | 1.1426 | 1.4658 | 1.4658 | vce_ramp met, lv_mos_voltage_ramp met |
+| slow_fast_rc_cold | 1.2788 | 1.1081 | 0.94499 | 0.51835 | 2.2187 | 2.2187 | 1.0753 | 1.0753 | 1.1758 | 1.1758 | vce_ramp met, lv_mos_voltage_ramp met |
+
+### powerdown
+
+| Corner | vce_open_v | vmos_open_v | vce_leak_v | vmos_leak_v | vce_late_v | vmos_late_v | Rows |
+|---|---|---|---|---|---|---|---|
+| slow_cold_high | 1.3848 | 1.2069 | 1.3848 | 1.2069 | 1.3994 | 1.2295 | vce_powerdown_open met, lv_mos_voltage_powerdown_open met, vce_powerdown_leak met, lv_mos_voltage_powerdown_leak met, vce_powerdown_late met, lv_mos_voltage_powerdown_late met |
+| fast_hot_low | 1.2082 | 1.0873 | 1.2104 | 1.0871 | 1.247 | 1.0871 | vce_powerdown_open met, lv_mos_voltage_powerdown_open met, vce_powerdown_leak met, lv_mos_voltage_powerdown_leak met, vce_powerdown_late met, lv_mos_voltage_powerdown_late met |
+| fast_cold_high | 1.3721 | 1.205 | 1.3722 | 1.205 | 1.4128 | 1.2171 | vce_powerdown_open met, lv_mos_voltage_powerdown_open met, vce_powerdown_leak met, lv_mos_voltage_powerdown_leak met, vce_powerdown_late met, lv_mos_voltage_powerdown_late met |
+| fast_slow_rc_hot | 1.351 | 1.2911 | 1.3537 | 1.2906 | 1.3745 | 1.2906 | vce_powerdown_open met, lv_mos_voltage_powerdown_open met, vce_powerdown_leak met, lv_mos_voltage_powerdown_leak met, vce_powerdown_late met, lv_mos_voltage_powerdown_late met |
+| fast_slow_rc_cold | 1.384 | 1.2044 | 1.3841 | 1.2044 | 1.3887 | 1.2166 | vce_powerdown_open met, lv_mos_voltage_powerdown_open met, vce_powerdown_leak met, lv_mos_voltage_powerdown_leak met, vce_powerdown_late met, lv_mos_voltage_powerdown_late met |
+| slow_fast_rc_cold | 1.2408 | 1.0868 | 1.2408 | 1.0868 | 1.2788 | 1.1086 | vce_powerdown_open met, lv_mos_voltage_powerdown_open met, vce_powerdown_leak met, lv_mos_voltage_powerdown_leak met, vce_powerdown_late met, lv_mos_voltage_powerdown_late met |
+
+### stability
+
+| Corner | gamma_rf_diff_db | gamma_rf_cm_db | gamma_lo_diff_db | gamma_lo_cm_db | gamma_if_p_db | gamma_if_n_db | gamma_max_db | Rows |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | -0.53543 | -0.70066 | -2.6018 | -1.161 | -10.839 | -12.53 | -0.53543 | stability met |
+| fast_hot_low | -0.54678 | -0.56628 | -2.1811 | -2.2677 | -9.5413 | -10.539 | -0.54678 | stability met |
+| fast_cold_high | -0.51821 | -0.71813 | -2.06 | -1.5328 | -9.4301 | -10.259 | -0.51821 | stability met |
+| fast_slow_rc_hot | -0.46614 | -0.69496 | -2.1415 | -1.4657 | -10.314 | -11.638 | -0.46614 | stability met |
+| fast_slow_rc_cold | -0.43651 | -0.70266 | -2.0164 | -1.0211 | -10.23 | -11.345 | -0.43651 | stability met |
+| slow_fast_rc_cold | -0.63187 | -0.51443 | -2.6306 | -1.802 | -10.117 | -11.401 | -0.51443 | stability met |
+
+### block_ifbuf
+
+| Corner | gain_db | droop_db | cin_ff | s22_max_db | gamma_max_db | rin_min_ohm | vce_max_v | vce_min_v | mos_max_v | Rows |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | -4.5424 | 0.11588 | 5.0394 | -14.044 | -13.425 | -164.65 | 0.81339 | 0.43755 | 1.1121 | no row |
+| fast_hot_low | -4.0481 | 0.12145 | 4.5009 | -11.187 | -10.912 | -423.98 | 0.77173 | 0.3835 | 1.0026 | no row |
+| fast_cold_high | -3.8291 | 0.13394 | 4.1569 | -10.339 | -10.051 | -308.43 | 0.84719 | 0.40828 | 1.1143 | no row |
+| fast_slow_rc_hot | -4.2304 | 0.11358 | 4.7427 | -12.351 | -11.878 | -268.52 | 0.68066 | 0.3224 | 1.1125 | no row |
+| fast_slow_rc_cold | -4.0437 | 0.12152 | 4.2174 | -11.468 | -10.989 | -256.52 | 0.74703 | 0.35832 | 1.1132 | no row |
+| slow_fast_rc_cold | -4.3733 | 0.11577 | 4.9554 | -12.754 | -12.388 | -279.55 | 0.94544 | 0.50856 | 1.0019 | no row |
+
+### block_bias
+
+| Corner | rf_bias_error | lo_bias_error | vce_max | mos_v_max | Rows |
+|---|---|---|---|---|---|
+| slow_cold_high | -0.035127 | -0.048116 | 0.87672 | 1.05 | no row |
+| fast_hot_low | -0.047069 | -0.072154 | 0.76874 | 0.94493 | no row |
+| fast_cold_high | -0.016641 | -0.074617 | 0.86172 | 1.0499 | no row |
+| fast_slow_rc_hot | -0.034328 | -0.0074078 | 0.94842 | 1.0498 | no row |
+| fast_slow_rc_cold | -0.027352 | -0.023002 | 0.86171 | 1.0499 | no row |
+| slow_fast_rc_cold | -0.04918 | -0.10799 | 0.8753 | 0.945 | no row |
+
+## First run on the new core
+
+The first run, `make crossings` on commit 1ef3d29 (the stability table from `tclsh
+runs/crossings.tcl stability` on commit 8a85901, with the same circuit), had 10 fF of
+neutralization, the bias cas_g capacitor returned to gnd and a 55 ohm follower feed. Six verdicts
+were missed, all at the two crossings of fast transistors with slow passives. Commit 3de384a mended
+each of them (doc/failures.rst), and the run above has them all met.
 
 Six verdicts are missed, all at the two crossings of fast transistors with slow passives.
 
@@ -91,103 +173,9 @@ capacitance that they cancel is that of the fast HBTs, so the pair is over-neutr
 capacitors drawn at 2.45 um (about 9 fF) gave -0.10 dB at fast_slow_rc_cold, but took the mix bench
 at slow_hot_fast_rc from 1.68 dB to 1.40 dB, under function_margin's 1.5 dB. A neutralization that
 tracks the HBT, such as the base-collector junction of a dummy npn13G2 with its emitter on its base,
-keeps the ratio at every corner, but it was not tried.
-
-### mix
-
-| Corner | cg_db | Rows |
-|---|---|---|
-| slow_cold_high | 5.8913 | function_tt met (held at tt alone), function met, function_margin met |
-| fast_hot_low | 6.3219 | function_tt met (held at tt alone), function met, function_margin met |
-| fast_cold_high | 8.3995 | function_tt met (held at tt alone), function met, function_margin met |
-| fast_slow_rc_hot | 9.1545 | function_tt met (held at tt alone), function met, function_margin met |
-| fast_slow_rc_cold | 11.176 | function_tt met (held at tt alone), function met, function_margin met |
-| slow_fast_rc_cold | 3.3674 | function_tt met (held at tt alone), function met, function_margin met |
-
-### supply
-
-| Corner | pdc_mw | vce_max_v | vmos_max_v | doubler_vbc_max_v | Rows |
-|---|---|---|---|---|---|
-| slow_cold_high | 56.283 | 1.4473 | 1.05 | 0.32942 | power met (held at tt alone), vce_max met (held at fast_hot alone), vce_every_corner met, lv_mos_voltage met, power_margin met (held at tt alone) |
-| fast_hot_low | 52.1 | 1.2808 | 0.94499 | 0.32708 | power met (held at tt alone), vce_max met (held at fast_hot alone), vce_every_corner met, lv_mos_voltage met, power_margin met (held at tt alone) |
-| fast_cold_high | 60.002 | 1.3814 | 1.05 | 0.25795 | power met (held at tt alone), vce_max met (held at fast_hot alone), vce_every_corner met, lv_mos_voltage met, power_margin missed (held at tt alone) |
-| fast_slow_rc_hot | 59.009 | 1.3785 | 1.05 | 0.31121 | power met (held at tt alone), vce_max met (held at fast_hot alone), vce_every_corner met, lv_mos_voltage met, power_margin met (held at tt alone) |
-| fast_slow_rc_cold | 59.342 | 1.5082 | 1.05 | 0.39623 | power met (held at tt alone), vce_max missed (held at fast_hot alone), vce_every_corner missed, lv_mos_voltage met, power_margin met (held at tt alone) |
-| slow_fast_rc_cold | 49.366 | 1.356 | 0.945 | 0.36327 | power met (held at tt alone), vce_max met (held at fast_hot alone), vce_every_corner met, lv_mos_voltage met, power_margin met (held at tt alone) |
-
-Two verdicts here fall on rows that the specification holds at one corner alone. The power at
-fast_cold_high, 60.002 mW, is over the 60 mW of power_margin (tt), and vce_max (fast_hot) reads the
-same 1.5082 V as vce_every_corner at fast_slow_rc_cold.
-
-### ramp
-
-| Corner | vce_max_v | vmos_max_v | cas_g_v | iref_dc_v | rf_p_dc_v | rf_n_dc_v | lo_p_dc_v | lo_n_dc_v | if_p_dc_v | if_n_dc_v | Rows |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_high | 1.3993 | 1.2281 | 1.05 | 0.51997 | 2.3835 | 2.3835 | 1.1349 | 1.1349 | 1.4127 | 1.4127 | vce_ramp met, lv_mos_voltage_ramp met |
-| fast_hot_low | 1.247 | 1.0319 | 0.94498 | 0.43101 | 2.1151 | 2.1151 | 1.0019 | 1.0019 | 1.3222 | 1.3222 | vce_ramp met, lv_mos_voltage_ramp met |
-| fast_cold_high | 1.4124 | 1.2148 | 1.05 | 0.4314 | 2.3872 | 2.3872 | 1.091 | 1.091 | 1.5195 | 1.5195 | vce_ramp met, lv_mos_voltage_ramp met |
-| fast_slow_rc_hot | 1.3747 | 1.2025 | 1.05 | 0.43272 | 2.2797 | 2.2797 | 1.0664 | 1.0664 | 1.5578 | 1.5578 | vce_ramp met, lv_mos_voltage_ramp met |
-| fast_slow_rc_cold | 1.3897 | 1.1978 | 1.05 | 0.43268 | 2.3822 | 2.3822 | 1.1426 | 1.1426 | 1.4663 | 1.4663 | vce_ramp met, lv_mos_voltage_ramp met |
-| slow_fast_rc_cold | 1.281 | 1.1083 | 0.94499 | 0.51835 | 2.2187 | 2.2187 | 1.0753 | 1.0753 | 1.1761 | 1.1761 | vce_ramp met, lv_mos_voltage_ramp met |
-
-The ramp's largest sg13_lv voltage is 1.228 V at slow_cold_high (slow, 3.0 V, -20 C), 92 mV under
-the specification's 1.32 V.
-
-### powerdown
-
-| Corner | vce_open_v | vmos_open_v | vce_leak_v | vmos_leak_v | vce_late_v | vmos_late_v | Rows |
-|---|---|---|---|---|---|---|---|
-| slow_cold_high | 1.3827 | 1.2071 | 1.3827 | 1.2071 | 1.3994 | 1.2296 | vce_powerdown_open met, lv_mos_voltage_powerdown_open met, vce_powerdown_leak met, lv_mos_voltage_powerdown_leak met, vce_powerdown_late met, lv_mos_voltage_powerdown_late met |
-| fast_hot_low | 1.2066 | 1.0996 | 1.2088 | 1.0995 | 1.247 | 1.0995 | vce_powerdown_open met, lv_mos_voltage_powerdown_open met, vce_powerdown_leak met, lv_mos_voltage_powerdown_leak met, vce_powerdown_late met, lv_mos_voltage_powerdown_late met |
-| fast_cold_high | 1.3708 | 1.2052 | 1.3708 | 1.2052 | 1.4124 | 1.2172 | vce_powerdown_open met, lv_mos_voltage_powerdown_open met, vce_powerdown_leak met, lv_mos_voltage_powerdown_leak met, vce_powerdown_late met, lv_mos_voltage_powerdown_late met |
-| fast_slow_rc_hot | 1.3487 | 1.3302 | 1.3515 | 1.3298 | 1.3744 | 1.3298 | vce_powerdown_open met, lv_mos_voltage_powerdown_open missed, vce_powerdown_leak met, lv_mos_voltage_powerdown_leak missed, vce_powerdown_late met, lv_mos_voltage_powerdown_late missed |
-| fast_slow_rc_cold | 1.3822 | 1.2047 | 1.3823 | 1.2046 | 1.3887 | 1.2167 | vce_powerdown_open met, lv_mos_voltage_powerdown_open met, vce_powerdown_leak met, lv_mos_voltage_powerdown_leak met, vce_powerdown_late met, lv_mos_voltage_powerdown_late met |
-| slow_fast_rc_cold | 1.2393 | 1.087 | 1.2392 | 1.087 | 1.281 | 1.1087 | vce_powerdown_open met, lv_mos_voltage_powerdown_open met, vce_powerdown_leak met, lv_mos_voltage_powerdown_leak met, vce_powerdown_late met, lv_mos_voltage_powerdown_late met |
-
-### stability
-
-| Corner | gamma_rf_diff_db | gamma_rf_cm_db | gamma_lo_diff_db | gamma_lo_cm_db | gamma_if_p_db | gamma_if_n_db | gamma_max_db | Rows |
-|---|---|---|---|---|---|---|---|---|
-| slow_cold_high | -0.47621 | -0.69736 | -2.6018 | -1.2378 | -10.84 | -12.531 | -0.47621 | stability met |
-| fast_hot_low | -0.50433 | -0.52397 | -2.1811 | -2.335 | -9.5406 | -10.538 | -0.50433 | stability met |
-| fast_cold_high | -0.4657 | -0.67296 | -2.06 | -1.6191 | -9.43 | -10.26 | -0.4657 | stability met |
-| fast_slow_rc_hot | 0.16014 | -0.69433 | -2.1415 | -1.5417 | -10.312 | -11.634 | 0.16014 | stability missed |
-| fast_slow_rc_cold | 0.53343 | -0.70205 | -2.0164 | -1.1119 | -10.23 | -11.345 | 0.53343 | stability missed |
-| slow_fast_rc_cold | -0.59035 | -0.47852 | -2.6306 | -1.8764 | -10.117 | -11.401 | -0.47852 | stability met |
-
-### block_ifbuf
-
-| Corner | gain_db | droop_db | cin_ff | s22_max_db | gamma_max_db | rin_min_ohm | vce_max_v | vce_min_v | mos_max_v | Rows |
-|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_high | -4.5427 | 0.11524 | 4.9866 | -14.017 | -13.42 | -175.53 | 0.85488 | 0.47797 | 1.1121 | no row |
-| fast_hot_low | -4.0485 | 0.12147 | 4.4306 | -11.169 | -10.905 | -445.35 | 0.80525 | 0.41568 | 1.0027 | no row |
-| fast_cold_high | -3.8299 | 0.13398 | 4.1264 | -10.326 | -10.051 | -317.5 | 0.88232 | 0.44284 | 1.1144 | no row |
-| fast_slow_rc_hot | -4.2299 | 0.11368 | 4.5889 | -12.317 | -11.86 | -312.74 | 0.72335 | 0.36063 | 1.1125 | no row |
-| fast_slow_rc_cold | -4.0445 | 0.12157 | 4.1717 | -11.452 | -10.988 | -269.97 | 0.79028 | 0.39992 | 1.1132 | no row |
-| slow_fast_rc_cold | -4.3737 | 0.11582 | 4.9236 | -12.733 | -12.387 | -286.62 | 0.97812 | 0.54072 | 1.0019 | no row |
-
-The IF buffer's block bench stands in for the RF pair with 280 ohm loads, and its S22 is that of the
-buffer alone. The worst, -10.3 dB at fast_cold_high, is 0.3 dB inside the specification's -10 dB.
-The lowest input resistance at c_p, the follower stopper included, is negative at every crossing, as
-it is at the locked corners (-307 ohm at tt and -381 ohm at fast_hot from `signoff sim
-signoff/zinshm.toml block_ifbuf --corner tt,fast_hot,slow_hot_fast_rc` on commit 1ef3d29). At tt it
-is negative from 1.1 to 11.2 GHz, in series with about 5 fF, so its parallel equivalent is some
-hundreds of kohm beside the 330 ohm loads. The whole mixer's stability bench, which judges it,
-holds at fast_hot_low (-0.50 dB), where it is lowest.
-
-### block_bias
-
-| Corner | rf_bias_error | lo_bias_error | vce_max | mos_v_max | Rows |
-|---|---|---|---|---|---|
-| slow_cold_high | -0.035127 | -0.048116 | 0.87672 | 1.05 | no row |
-| fast_hot_low | -0.047069 | -0.072154 | 0.76874 | 0.94493 | no row |
-| fast_cold_high | -0.016641 | -0.074617 | 0.86172 | 1.0499 | no row |
-| fast_slow_rc_hot | -0.034328 | -0.0074078 | 0.94842 | 1.0498 | no row |
-| fast_slow_rc_cold | -0.027352 | -0.023002 | 0.86171 | 1.0499 | no row |
-| slow_fast_rc_cold | -0.04918 | -0.10799 | 0.8753 | 0.945 | no row |
-
-The errors are in volts. lo_bias sits 108 mV under its target at slow_fast_rc_cold, where the mix
-bench still gives 3.37 dB.
+keeps the ratio at every corner. Tried afterwards on the deck of this run, a dummy of five emitters alone
+gave -0.47 dB at fast_slow_rc_cold, but no more gain than 8 fF of MIM, which the design now uses
+(doc/failures.rst).
 
 ## Earlier runs
 
