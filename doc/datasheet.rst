@@ -43,7 +43,7 @@ Ports
 -----
 
 The DC levels are printed by the ramp bench (benches/ramp.sp) at tt once the bias has settled, 1 us
-after vcc and the reference start to ramp, with the LO and RF off, in the CI run of commit @CI@
+after vcc and the reference start to ramp, with the LO and RF off, in the CI run of commit 06cca95
 on the extracted core.
 
 .. list-table::
@@ -104,7 +104,7 @@ Results
 -------
 
 Every row is taken at the five corners below, on the extracted core with its route model, from
-``.ci/run`` on a clean clone of commit @CI@ (``signoff run signoff/zinshm.toml``). The drawn core
+``.ci/run`` on a clean clone of commit 06cca95 (``signoff run signoff/zinshm.toml``). The drawn core
 has zero DRC errors and LVS matches its 125 devices and 9 ports in the same run. Worst is the least
 favourable value over the corners.
 
@@ -517,7 +517,7 @@ on it, and the 100 uA stepped on at 400 ns, 300 ns after vcc reaches its value. 
 sg13_lv device 1.32 V at any corner (the six vce_powerdown and lv_mos_voltage_powerdown rows). The
 worst corner is fast_hot, with 1.34 V and 1.27 V for the open pin and for 1 Mohm alone, and 1.40 V
 (the doubler while lo_bias settles) and 1.27 V for the late reference. These figures and the idle
-current come from the CI run of commit @CI@.
+current come from the CI run of commit 06cca95.
 
 Switching the LO from off straight to +5 dBm is safe: the supply bench does this at every corner
 and the rows vce_max and vce_every_corner hold with it.

@@ -24,7 +24,7 @@ network fed by a 100 uA reference current biases the whole core. The core is dra
 
 ## Results
 
-Figures from `.ci/run` (which calls `make test`) on a clean clone of commit @CI@, run on
+Figures from `.ci/run` (which calls `make test`) on a clean clone of commit 06cca95, run on
 2026-12-23 with signoff 1.6c: `signoff run signoff/zinshm_core.toml` (the drawn core) and `signoff
 run signoff/zinshm.toml` (every row), over the corners tt, slow_cold, slow_hot, fast_hot and
 slow_hot_fast_rc, with the 2LO leakage on 20 fixed-seed mismatch samples at tt. Every transistor
@@ -114,7 +114,7 @@ qr2_emitter_count fails LVS, as they must. The two circuit faults build with `ma
 simulated. load_on_wrong_collector stays a listed miss, because its record never settles and
 signoff counts that as a crash, not a catch.
 
-The CI run took @TIME@ on 8 cores. runs/merged_netlist.md compares rows on the merged netlist with
+The CI run took 12.4 minutes on 8 cores with an empty HOME, 9.4 of them in the spec group of signoff/zinshm.toml and 2.6 in its faults group. Commits after 06cca95 change only documents. runs/merged_netlist.md compares rows on the merged netlist with
 Magic's finger-by-finger netlist at tt and slow_hot_fast_rc.
 
 The lv_mos_voltage row bounds the gate-source, gate-drain, drain-source and gate-bulk voltages of
