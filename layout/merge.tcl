@@ -3,8 +3,8 @@
 
 # Magic writes every MOS finger as its own device. Fingers that share model, gate, bulk, the pair of
 # source and drain nets, length and width become one device with m fingers and the summed junction
-# areas, which simulates about three times faster. Every other line, wire capacitance included, is
-# copied as it is.
+# areas, which simulates about three times faster. Every other line is copied as it is, but for the
+# smallest wire capacitors.
 # Wire capacitors under 0.1 fF between two signal nets are split into one to gnd at each end, which
 # keeps every net's capacitance and took about 40% off a transient: the sparse solve fills in with
 # every coupling, and hundreds of tiny ones cost more than they move (0.007 dB of gain at tt).
@@ -79,7 +79,6 @@ set fingers 0
 set split 0
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
-    set model [lsearch -inline -exact -nocase $mos_models [lindex $words 5]]
 
     # Split a small coupling capacitor to gnd at both ends
     if {[string match -nocase c* [lindex $words 0]] && [llength $words] == 4} {
@@ -90,6 +89,7 @@ foreach line $lines {
             continue
         }
     }
+    set model [lsearch -inline -exact -nocase $mos_models [lindex $words 5]]
     if {![string match -nocase x* [lindex $words 0]] || $model eq ""} {
         lappend order [list line $line]
         continue
