@@ -94,9 +94,12 @@ Operating conditions
    * - Temperature
      - -20 to 85 C, typical 27 C
    * - LO
-     - +5 dBm available from 50 ohm, 27.5 to 32 GHz, tuned to hold the IF at 2 GHz (29 GHz for RF 60 GHz)
+     - +5 dBm available from 50 ohm, 27.5 to 32 GHz, tuned to hold the IF at 2 GHz (29 GHz for RF 60 GHz),
+       switched on with its envelope rising over 100 ps or longer
    * - Reference current
      - 100 uA into iref; below about half of it the core is powered down (Power-up)
+   * - Supply ramp
+     - vcc and the reference current ramp from 0 over 100 ns or longer (Power-up)
    * - IF load
      - 50 ohm a side through DC blocks
 
@@ -152,7 +155,7 @@ favourable value over the corners.
      - 0.27 dB
      - fast_hot
      - extracted
-   * - IF output reflection, 1 to 7 GHz
+   * - IF output reflection at each IF pin, against 50 ohm, 1 to 7 GHz
      - at most -10 dB
      - -11.5 dB
      - fast_hot
@@ -167,7 +170,7 @@ favourable value over the corners.
      - 54.3 mW
      - tt
      - extracted
-   * - HBT collector-emitter voltage, swing included
+   * - HBT collector-emitter voltage, swing included, LO envelope rising over 100 ps
      - at most 1.5 V
      - 1.25 V (fast_hot), 1.43 V (every corner, slow_cold)
      -
@@ -505,7 +508,7 @@ Power-up
 
 With vcc ramped from 0 in 100 ns and the reference ramped with it, every HBT stays under 1.5 V
 collector to emitter and every sg13_lv device under 1.32 V at every corner (own rows vce_ramp and
-lv_mos_voltage_ramp).
+lv_mos_voltage_ramp). Faster ramps take an RF-pair HBT above 1.5 V.
 
 You power the core down by removing its reference current. Below about half of the 100 uA, a
 detector beside the reference diode holds the IF sinks off and keeps the lo_bias stack running, so
@@ -519,8 +522,9 @@ worst corner is fast_hot, with 1.34 V and 1.27 V for the open pin and for 1 Mohm
 (the doubler while lo_bias settles) and 1.27 V for the late reference. These figures and the idle
 current come from the CI run of commit 06cca95.
 
-Switching the LO from off straight to +5 dBm is safe: the supply bench does this at every corner
-and the rows vce_max and vce_every_corner hold with it.
+The supply bench switches the LO on from off to +5 dBm with its envelope rising over 100 ps, at
+every corner, and the rows vce_max and vce_every_corner hold with it. An LO stepped on within one
+cycle takes an IF input follower above 1.5 V at tt and slow_cold.
 
 Limitations
 -----------

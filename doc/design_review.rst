@@ -96,7 +96,7 @@ quadrature pair or the low-power mode say so, since neither is built yet.
      - if_bandwidth and conversion_gain_if_band on the extracted core
    * - Stepping the LO from off straight to +5 dBm, the 2 pF doubler bypass drew about 0.5 pC through the RF-pair loads, c_p and c_n dipped by 0.8 V, and an IF follower reached 1.54 V at fast_hot and 1.72 V at slow_cold.
      - serious
-     - The supply bench steps the LO straight to +5 dBm. The bypass is now 0.2 pF (0.05 dB of gain) and the follower collector feed drops 0.5 V. The signoff run of commit 7c33cc5 gave 1.30 V at fast_hot and 1.35 V at slow_cold.
+     - The supply bench ramps the LO envelope from off to +5 dBm over 100 ps. The bypass is now 0.2 pF (0.05 dB of gain) and the follower collector feed drops 0.5 V. The signoff run of commit 7c33cc5 gave 1.30 V at fast_hot and 1.35 V at slow_cold.
      - vce_max, vce_every_corner
    * - The gain still rose 0.25 dB for each dB of LO power at +5 dBm, so the doubler is not saturated there.
      - minor

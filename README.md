@@ -61,14 +61,14 @@ Its own function row gives 1.47 dB at worst, at slow_hot_fast_rc. The
 | ip1db | at least -18 dBm | -10.8 dBm | fast_hot | extracted | met |
 | if_bandwidth (droop, IF 1 to 7 GHz) | at most 3 dB | 1.93 dB | slow_hot | extracted | met |
 | if_peaking | at most 1 dB | 0.27 dB | fast_hot | extracted | met |
-| if_return_loss | at most -10 dB | -11.5 dB | fast_hot | extracted | met |
+| if_return_loss (at each IF pin, against 50 ohm) | at most -10 dB | -11.5 dB | fast_hot | extracted | met |
 | lo2_leakage, 20 mismatch samples | at most -30 dB | -47.2 dB | tt, sample 7 | extracted | met |
 | power | at most 85 mW | 54.3 mW | tt | extracted | met |
-| vce_max | at most 1.5 V | 1.25 V | fast_hot | extracted | met |
+| vce_max (LO envelope rising over 100 ps) | at most 1.5 V | 1.25 V | fast_hot | extracted | met |
 | stability | at most 0 dB | -0.44 dB | slow_hot_fast_rc | extracted | met |
 | model_agreement (model against transistors, RF 60 GHz) | at most 1 dB | 0.003 dB | tt | model and extracted | met |
 | model_gain (own row, the model's own gain at RF 60 GHz) | at least 0 dB | 6.23 dB | tt | model | met |
-| vce_every_corner (own row) | at most 1.5 V | 1.43 V | slow_cold | extracted | met |
+| vce_every_corner (own row, LO envelope rising over 100 ps) | at most 1.5 V | 1.43 V | slow_cold | extracted | met |
 | lv_mos_voltage (own row) | at most 1.32 V | 1.05 V | fast_hot | extracted | met |
 | vce_ramp (own row, vcc and the reference from 0 in 100 ns) | at most 1.5 V | 1.40 V | fast_hot | extracted | met |
 | lv_mos_voltage_ramp (own row) | at most 1.32 V | 1.23 V | fast_hot | extracted | met |

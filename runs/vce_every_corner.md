@@ -2,7 +2,7 @@
 
 The largest HBT collector-emitter voltage over the supply bench, read from t = 0 while the LO steps
 up and the RF then starts at -8 dBm. Attempts 1 to 3 stepped the LO from off to 0 dBm to +5 dBm.
-From attempt 4 on, the bench switches the LO from off straight to +5 dBm, as a real LO is switched. The project's limit is 1.5 V at every
+From attempt 4 on, the bench ramps the LO envelope from off to +5 dBm over 100 ps. The project's limit is 1.5 V at every
 corner (the locked row holds it at fast_hot).
 
 | Attempt | Commit | Change | Worst, at slow_cold | Lowest corner |
