@@ -389,7 +389,8 @@ RF_STACK_UPPER = -2.54
 RF_STACK_REACH, RF_STACK_CORNER = 10.6 - 1.85 * (RF_PAIR_EMITTERS - 1) / 2 - 0.925 - 0.25, 0.3
 RF_TOP_METAL = (1.0, 5.64)
 COLLECTOR_TAP = 8.1
-DAMPING_Y = -9.65
+# The damping capacitors' Metal5 plates keep 0.24 um under the base stacks, as Mn.e asks beside a wide line
+DAMPING_Y = -9.68
 
 # Place the RF pair
 block = "RF pair and loads"
@@ -450,8 +451,8 @@ for side in (-1, 1):
     emitter_metal3(q)
     e_x0, e_x1 = abs(q["E"][0 if side > 0 else 2]), abs(q["E"][2 if side > 0 else 0])
     sbox("Metal3", side, e_x0, -2.0, e_x1, q["E"][1])
-    # Keep the corner inside the pair free for the base stack
-    sbox("Metal3", side, 0.8, below[1][0], 20.4, RF_STACK[1] - 0.22)
+    # Keep the corner inside the pair free for the base stack, 0.24 um under it (Mn.e: both are wide)
+    sbox("Metal3", side, 0.8, below[1][0], 20.4, RF_STACK[1] - 0.24)
     sbox("Metal3", side, RF_STACK_REACH + 0.25, RF_STACK[1] - 0.3, 20.4, -2.0)
     sbox("Metal3", side, max(e_x0, COLLECTOR_TAP + 0.6), q["E"][3], e_x1, 3.0)
     sbox("Metal3", side, 4.65, 3.0, 20.4, above[1][1])
@@ -1121,6 +1122,13 @@ vwire("TopMetal2", tap[0], VCC_STRAP[1] - 1.0, tap[1], width=2.0)
 hold = sink(-178.0, -11.5, 96, 12.5, 4)
 hwire("Metal2", hold["D"][2] - 0.1, -124.53, centre_of(hold["D"])[1], width=0.6)
 cut("Via1", -124.68, centre_of(hold["D"])[1])
+
+# Tie the substrate along its top and bottom edges too
+# Its middle lies 26 um from the side columns, and LU.b wants a tie within 20 um of every part of it.
+for row, link in (((-13.7, -12.7), (-12.9, -11.3)), ((hold["top"] + 0.4, hold["top"] + 1.4), (13.3, 14.1))):
+    ptap(-180.0, row[0], -124.18, row[1])
+    for column in (-179.92, -125.1):
+        box("Metal1", column, link[0], column + 0.84, link[1])
 
 # Sense the reference beside its diode
 sense = mos("nmos", -107.0, -37.0, 5, 1, 1)
