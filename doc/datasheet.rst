@@ -43,7 +43,7 @@ Ports
 -----
 
 The DC levels are printed by the ramp bench (benches/ramp.sp) at tt once the bias has settled, 1 us
-after vcc and the reference start to ramp, with the LO and RF off, in the CI run of commit 06cca95
+after vcc and the reference start to ramp, with the LO and RF off, in the CI run of commit 19c376c
 on the extracted core.
 
 .. list-table::
@@ -107,7 +107,7 @@ Results
 -------
 
 Every row is taken at the five corners below, on the extracted core with its route model, from
-``.ci/run`` on a clean clone of commit 06cca95 (``signoff run signoff/zinshm.toml``). The drawn core
+``.ci/run`` on a clean clone of commit 19c376c (``signoff run signoff/zinshm.toml``). The drawn core
 has zero DRC errors and LVS matches its 125 devices and 9 ports in the same run. Worst is the least
 favourable value over the corners.
 
@@ -127,17 +127,17 @@ favourable value over the corners.
      - extracted
    * - Conversion gain, RF 60 GHz, IF 2 GHz, every corner
      - at least 0 dB
-     - 1.47 dB
+     - 1.46 dB
      - slow_hot_fast_rc
      - extracted
    * - Conversion gain, RF 57 to 66 GHz, IF 2 GHz
      - at least 0 dB
-     - 1.04 dB (RF 57 GHz)
+     - 1.03 dB (RF 57 GHz)
      - slow_hot_fast_rc
      - extracted
    * - Conversion gain, IF 1 to 7 GHz, LO 29 GHz
      - at least 0 dB
-     - 0.80 dB (IF 7 GHz)
+     - 0.81 dB (IF 7 GHz)
      - slow_hot_fast_rc
      - extracted
    * - Input 1 dB compression, RF 60 GHz
@@ -147,7 +147,7 @@ favourable value over the corners.
      - extracted
    * - IF droop below the IF 2 GHz gain, IF 1 to 7 GHz
      - at most 3 dB
-     - 1.93 dB
+     - 1.92 dB
      - slow_hot
      - extracted
    * - IF peaking above the IF 2 GHz gain, IF 1 to 7 GHz
@@ -162,7 +162,7 @@ favourable value over the corners.
      - extracted
    * - 2LO at the RF port over the LO power, 20 mismatch samples
      - at most -30 dB
-     - -47.2 dB
+     - -47.1 dB
      - tt, sample 7
      - extracted
    * - DC power, LO at +5 dBm
@@ -207,7 +207,7 @@ favourable value over the corners.
      - extracted, estimate
    * - Conversion gain at tt, RF 57 to 66 GHz (stretch goal)
      - at least 3 dB
-     - 5.56 dB
+     - 5.55 dB
      - tt
      - extracted
 
@@ -227,22 +227,22 @@ attempts (runs/margin.md), and the specification's own rows above are met.
      - Status
    * - Conversion gain, RF 60 GHz, IF 2 GHz
      - at least 1.5 dB
-     - 1.47 dB
+     - 1.46 dB
      - slow_hot_fast_rc
      - missed
    * - Conversion gain, RF 57 to 66 GHz, IF 2 GHz
      - at least 1.5 dB
-     - 1.04 dB (RF 57 GHz)
+     - 1.03 dB (RF 57 GHz)
      - slow_hot_fast_rc
      - missed
    * - Conversion gain, IF 1 to 7 GHz
      - at least 1.5 dB
-     - 0.80 dB (IF 7 GHz)
+     - 0.81 dB (IF 7 GHz)
      - slow_hot_fast_rc
      - missed
    * - Conversion gain, RF 60 GHz, IF 2 GHz, LO +3 dBm
      - at least 0 dB
-     - 0.79 dB
+     - 0.78 dB
      - slow_hot_fast_rc
      - met
    * - Conversion gain, RF 57 to 66 GHz, LO +3 dBm
@@ -257,7 +257,7 @@ attempts (runs/margin.md), and the specification's own rows above are met.
      - met
    * - IF droop, IF 1 to 7 GHz
      - at most 2 dB
-     - 1.93 dB
+     - 1.92 dB
      - slow_hot
      - met
    * - Input 1 dB compression, RF 60 GHz
@@ -321,9 +321,8 @@ The curves below come from the recorded sweeps in results/, made by ``make rf-sw
 ``make if-sweep``, ``make compression-sweep`` and ``make lo-sweep`` on the extracted core with its
 route model at tt and at slow_hot_fast_rc, the corner where the gain rows are lowest. Each file has
 a run record beside it that names the command and the commit, and results/summary.md gives their
-main figures. Every record names commit 488aab7, whose circuit, benches and layout are those of
-commit d3907fc, which the results above come from (results/README.md). The
-plots are drawn by doc/plots.py from those files.
+main figures. Every record names commit 19c376c, which the results above come from
+(results/README.md). The plots are drawn by doc/plots.py from those files.
 
 .. list-table::
    :header-rows: 1
@@ -332,28 +331,28 @@ plots are drawn by doc/plots.py from those files.
      - tt
      - slow_hot_fast_rc
    * - Gain, RF 57 to 66 GHz at IF 2 GHz
-     - 5.56 to 6.62 dB
-     - 1.04 to 1.66 dB
+     - 5.55 to 6.62 dB
+     - 1.03 to 1.66 dB
    * - IF droop, 1 to 7 GHz, LO 29 GHz
-     - 0.73 dB
-     - 0.67 dB
+     - 0.72 dB
+     - 0.66 dB
    * - IF upper 3 dB point
      - above 10 GHz, the top of the sweep
      - above 10 GHz, the top of the sweep
    * - Input 1 dB compression, RF 60 GHz
-     - -9.6 dBm
+     - -9.5 dBm
      - -7.7 dBm
    * - Gain at LO -2, +5 and +10 dBm, RF 60 GHz, IF 2 GHz
-     - 3.76, 6.23, 6.71 dB
-     - -1.87, 1.47, 2.28 dB
+     - 3.76, 6.22, 6.70 dB
+     - -1.88, 1.47, 2.28 dB
    * - Gain at LO -2, +5 and +10 dBm, RF 57 GHz, IF 2 GHz
-     - 3.23, 5.56, 5.89 dB
-     - -2.11, 1.04, 1.68 dB
+     - 3.22, 5.55, 5.88 dB
+     - -2.12, 1.03, 1.67 dB
    * - Gain at LO -2, +5 and +10 dBm, RF 66 GHz, IF 2 GHz
-     - 3.73, 6.54, 7.29 dB
-     - -2.28, 1.54, 2.64 dB
+     - 3.73, 6.55, 7.30 dB
+     - -2.28, 1.55, 2.64 dB
    * - Gain at LO -2, +5 and +10 dBm, RF 65 GHz, IF 7 GHz
-     - 3.09, 5.49, 5.88 dB
+     - 3.09, 5.50, 5.88 dB
      - -2.50, 0.81, 1.56 dB
 
 The RF band is lowest at its lower end, RF 57 GHz, at both corners, and the IF band at IF 7 GHz.
@@ -370,7 +369,7 @@ specification's floor, and 1.5 dB, the floor of the project's margin rows. Each 
 frequency where it is lowest: RF 60 GHz at IF 2 GHz for the function row, the two ends of the RF
 band at IF 2 GHz for the RF-band row, and RF 65 GHz at IF 7 GHz (LO 29 GHz) for the IF-band row. A
 figure is the lowest point of the 1 dB grid from which every point up to +10 dBm holds the gain,
-from ``tclsh runs/sweeps.tcl lo -j 3`` on commit 488aab7 (results/lo_sweep.txt), in which none of
+from ``tclsh runs/sweeps.tcl lo -j 6`` on commit 19c376c (results/lo_sweep.txt), in which none of
 the 104 points failed.
 
 .. list-table::
@@ -411,7 +410,7 @@ At tt every gain row gives more than 1.5 dB over the whole sweep, from -2 dBm of
 slow_hot_fast_rc the function and RF-band rows hold their 0 dB from +2 dBm and the IF-band row from
 +3 dBm, 2 dB below the nominal +5 dBm. The 1.5 dB floor is held at the nominal +5 dBm only at RF
 66 GHz. The function row needs +6 dBm for it, the RF-band row +8 dBm at RF 57 GHz and the IF-band
-row +9 dBm, and at +5 dBm they give 1.47, 1.04 and 0.81 dB. The gain still rises up to +9 or
+row +9 dBm, and at +5 dBm they give 1.47, 1.03 and 0.81 dB. The gain still rises up to +9 or
 +10 dBm of LO.
 
 .. image:: gain_rf.png
@@ -460,40 +459,40 @@ while the model bench reads the drops at RF 62 GHz against -30 dBm.
      - Compression bench
      - 2LO level
    * - tt
-     - 6.226 dB
-     - 6.224 dB
+     - 6.219 dB
+     - 6.216 dB
      - 0.003 dB
      - 12.3 GHz
      - -10.5 dBm
-     - -9.6 dBm
+     - -9.5 dBm
      - -66.7 dB
    * - slow_cold
-     - 5.154 dB
-     - 5.152 dB
-     - 0.001 dB
+     - 5.150 dB
+     - 5.149 dB
+     - 0.002 dB
      - 9.7 GHz
      - -9.2 dBm
      - -8.6 dBm
      - -66.8 dB
    * - slow_hot
-     - 3.379 dB
-     - 3.382 dB
+     - 3.378 dB
+     - 3.380 dB
      - 0.002 dB
      - 9.6 GHz
      - -9.5 dBm
      - -8.8 dBm
      - -66.9 dB
    * - fast_hot
-     - 6.374 dB
-     - 6.374 dB
+     - 6.364 dB
+     - 6.364 dB
      - 0.000 dB
      - 15.3 GHz
-     - -11.5 dBm
+     - -11.4 dBm
      - -10.8 dBm
      - -66.6 dB
    * - slow_hot_fast_rc
-     - 1.472 dB
-     - 1.470 dB
+     - 1.467 dB
+     - 1.464 dB
      - 0.002 dB
      - 14.7 GHz
      - -8.0 dBm
@@ -501,7 +500,7 @@ while the model bench reads the drops at RF 62 GHz against -30 dBm.
      - -67.9 dB
 
 The 2LO level at a nominal corner comes from the drawn core's own asymmetry. Mismatch raises it,
-to -47.2 dB in the worst of 20 samples at tt.
+to -47.1 dB in the worst of 20 samples at tt.
 
 Power-up
 --------
@@ -520,7 +519,7 @@ on it, and the 100 uA stepped on at 400 ns, 300 ns after vcc reaches its value. 
 sg13_lv device 1.32 V at any corner (the six vce_powerdown and lv_mos_voltage_powerdown rows). The
 worst corner is fast_hot, with 1.34 V and 1.27 V for the open pin and for 1 Mohm alone, and 1.40 V
 (the doubler while lo_bias settles) and 1.27 V for the late reference. These figures and the idle
-current come from the CI run of commit 06cca95.
+current come from the CI run of commit 19c376c.
 
 The supply bench switches the LO on from off to +5 dBm with its envelope rising over 100 ps, at
 every corner, and the rows vce_max and vce_every_corner hold with it. An LO stepped on within one
@@ -537,7 +536,7 @@ Limitations
   path from each RF-pair emitter through its degeneration to node x (5.5 to 5.9 um) carries none.
   With 4.7 pH added in series with each emitter, the gain of an earlier drawing fell by at most
   0.13 dB before the routes were counted (runs/emitter_inductance.md). That run was not repeated on
-  this drawing, whose IF-band row has 0.80 dB left at slow_hot_fast_rc.
+  this drawing, whose IF-band row has 0.81 dB left at slow_hot_fast_rc.
 - Wire capacitors under 0.1 fF between two signal nets are split to gnd at both ends before the
   netlist is simulated (layout/merge.tcl), which keeps every net's capacitance and moved the gain at
   tt by 0.007 dB in a single run.

@@ -24,8 +24,8 @@ network fed by a 100 uA reference current biases the whole core. The core is dra
 
 ## Results
 
-Figures from `.ci/run` (which calls `make test`) on a clean clone of commit 06cca95, run on
-2026-12-23 with signoff 1.6c: `signoff run signoff/zinshm_core.toml` (the drawn core) and `signoff
+Figures from `.ci/run` (which calls `make test`) on a clean clone of commit 19c376c, run on
+2026-12-24 with signoff 1.6c: `signoff run signoff/zinshm_core.toml` (the drawn core) and `signoff
 run signoff/zinshm.toml` (every row), over the corners tt, slow_cold, slow_hot, fast_hot and
 slow_hot_fast_rc, with the 2LO leakage on 20 fixed-seed mismatch samples at tt. Every transistor
 figure is extracted: signoff simulated the netlist that Magic extracted from build/gds/zinshm.gds
@@ -47,7 +47,7 @@ pins.
 | lo_p, lo_n | 34.9 um | 4.0 um | 20.6 pH, 10.9 pH | 1.04 ohm at 29.75 GHz (0.70 ohm of it the base stack) |
 
 The drawn core (60,294 um2) has zero DRC errors, and LVS matches its 125 devices and 9 ports.
-Its own function row gives 1.47 dB at worst, at slow_hot_fast_rc. The
+Its own function row gives 1.46 dB at worst, at slow_hot_fast_rc. The
 [datasheet](doc/datasheet.rst) gives the ports, the operating conditions, the curves and the model.
 
 ![The drawn core, made by doc/plots.py](doc/layout.png)
@@ -55,41 +55,41 @@ Its own function row gives 1.47 dB at worst, at slow_hot_fast_rc. The
 | Row | Limit | Worst | At | From | Status |
 |---|---|---|---|---|---|
 | function_tt (conversion gain, RF 60 GHz) | at least 0 dB | 6.22 dB | tt | extracted | met |
-| function | at least 0 dB | 1.47 dB | slow_hot_fast_rc | extracted | met |
-| conversion_gain, RF 57 to 66 GHz | at least 0 dB | 1.04 dB | slow_hot_fast_rc (RF 57 GHz) | extracted | met |
-| conversion_gain_if_band, IF 1 to 7 GHz | at least 0 dB | 0.80 dB | slow_hot_fast_rc (IF 7 GHz) | extracted | met |
+| function | at least 0 dB | 1.46 dB | slow_hot_fast_rc | extracted | met |
+| conversion_gain, RF 57 to 66 GHz | at least 0 dB | 1.03 dB | slow_hot_fast_rc (RF 57 GHz) | extracted | met |
+| conversion_gain_if_band, IF 1 to 7 GHz | at least 0 dB | 0.81 dB | slow_hot_fast_rc (IF 7 GHz) | extracted | met |
 | ip1db | at least -18 dBm | -10.8 dBm | fast_hot | extracted | met |
-| if_bandwidth (droop, IF 1 to 7 GHz) | at most 3 dB | 1.93 dB | slow_hot | extracted | met |
+| if_bandwidth (droop, IF 1 to 7 GHz) | at most 3 dB | 1.92 dB | slow_hot | extracted | met |
 | if_peaking | at most 1 dB | 0.27 dB | fast_hot | extracted | met |
 | if_return_loss (at each IF pin, against 50 ohm) | at most -10 dB | -11.5 dB | fast_hot | extracted | met |
-| lo2_leakage, 20 mismatch samples | at most -30 dB | -47.2 dB | tt, sample 7 | extracted | met |
+| lo2_leakage, 20 mismatch samples | at most -30 dB | -47.1 dB | tt, sample 7 | extracted | met |
 | power | at most 85 mW | 54.3 mW | tt | extracted | met |
 | vce_max (LO envelope rising over 100 ps) | at most 1.5 V | 1.25 V | fast_hot | extracted | met |
 | stability | at most 0 dB | -0.44 dB | slow_hot_fast_rc | extracted | met |
 | model_agreement (model against transistors, RF 60 GHz) | at most 1 dB | 0.003 dB | tt | model and extracted | met |
-| model_gain (own row, the model's own gain at RF 60 GHz) | at least 0 dB | 6.23 dB | tt | model | met |
+| model_gain (own row, the model's own gain at RF 60 GHz) | at least 0 dB | 6.22 dB | tt | model | met |
 | vce_every_corner (own row, LO envelope rising over 100 ps) | at most 1.5 V | 1.43 V | slow_cold | extracted | met |
 | lv_mos_voltage (own row) | at most 1.32 V | 1.05 V | fast_hot | extracted | met |
 | vce_ramp (own row, vcc and the reference from 0 in 100 ns) | at most 1.5 V | 1.40 V | fast_hot | extracted | met |
 | lv_mos_voltage_ramp (own row) | at most 1.32 V | 1.23 V | fast_hot | extracted | met |
-| function_margin (own row) | at least 1.5 dB | 1.47 dB | slow_hot_fast_rc | extracted | missed, listed open |
-| conversion_gain_margin (own row) | at least 1.5 dB | 1.04 dB | slow_hot_fast_rc (RF 57 GHz) | extracted | missed, listed open |
-| if_band_margin (own row) | at least 1.5 dB | 0.80 dB | slow_hot_fast_rc (IF 7 GHz) | extracted | missed, listed open |
-| function_lo3 (own row, LO +3 dBm) | at least 0 dB | 0.79 dB | slow_hot_fast_rc | extracted | met |
+| function_margin (own row) | at least 1.5 dB | 1.46 dB | slow_hot_fast_rc | extracted | missed, listed open |
+| conversion_gain_margin (own row) | at least 1.5 dB | 1.03 dB | slow_hot_fast_rc (RF 57 GHz) | extracted | missed, listed open |
+| if_band_margin (own row) | at least 1.5 dB | 0.81 dB | slow_hot_fast_rc (IF 7 GHz) | extracted | missed, listed open |
+| function_lo3 (own row, LO +3 dBm) | at least 0 dB | 0.78 dB | slow_hot_fast_rc | extracted | met |
 | conversion_gain_lo3 (own row, LO +3 dBm) | at least 0 dB | 0.41 dB | slow_hot_fast_rc (RF 57 GHz) | extracted | met |
 | if_band_lo3 (own row, LO +3 dBm) | at least 0 dB | 0.15 dB | slow_hot_fast_rc (IF 7 GHz) | extracted | met |
-| if_droop_margin (own row) | at most 2 dB | 1.93 dB | slow_hot | extracted | met |
+| if_droop_margin (own row) | at most 2 dB | 1.92 dB | slow_hot | extracted | met |
 | ip1db_margin (own row) | at least -15 dBm | -10.8 dBm | fast_hot | extracted | met |
 | power_margin (own row) | at most 60 mW | 54.3 mW | tt | extracted | met |
 | vce_powerdown_open, _leak, _late (own rows) | at most 1.5 V | 1.34, 1.34, 1.40 V | fast_hot | extracted | met |
 | lv_mos_voltage_powerdown_open, _leak, _late (own rows) | at most 1.32 V | 1.27, 1.27, 1.27 V | fast_hot | extracted | met |
 | noise_figure (stretch, an estimate) | at most 16 dB | 21.6 dB | slow_hot_fast_rc | extracted | missed |
-| gain_typical (stretch) | at least 3 dB | 5.56 dB | tt | extracted | met |
+| gain_typical (stretch) | at least 3 dB | 5.55 dB | tt | extracted | met |
 
 The margin rows hold the gain rows 1.5 dB above the specification's 0 dB at LO +5 dBm and at 0 dB
 with the LO 2 dB below nominal, the IF droop 1 dB inside its limit, IP1dB 3 dB inside and power
-25 mW inside. The three gain margins are missed at slow_hot_fast_rc, by 0.03 dB at RF 60 GHz,
-0.46 dB over the RF band and 0.70 dB over the IF band, after the recorded attempts at the 1.5 dB aim
+25 mW inside. The three gain margins are missed at slow_hot_fast_rc, by 0.04 dB at RF 60 GHz,
+0.47 dB over the RF band and 0.69 dB over the IF band, after the recorded attempts at the 1.5 dB aim
 (runs/margin.md), and stay in
 [signoff/pending](signoff/pending) with their best figures. The lowest gain and the IF droop trade
 through the RF network: a network that tilts the RF response up hides the IF path's own droop, 2.2
@@ -109,12 +109,12 @@ reference biased have bleeds. benches/powerdown.sp judges the pin open, the benc
 and the reference stepped on after vcc, from t = 0, at every corner.
 
 The planted faults were run in the same CI run: load_length_slip fails function_tt (-7.52 dB),
-degeneration_ten_times drops the model's own gain to -3.39 dB and fails model_gain, and
+degeneration_ten_times drops the model's own gain to -3.40 dB and fails model_gain, and
 qr2_emitter_count fails LVS, as they must. The two circuit faults build with `make netlist`, so they reach the merged netlist that is
 simulated. load_on_wrong_collector stays a listed miss, because its record never settles and
 signoff counts that as a crash, not a catch.
 
-The CI run took 12.4 minutes on 8 cores with an empty HOME, 9.4 of them in the spec group of signoff/zinshm.toml and 2.6 in its faults group. Commits after 06cca95 change only documents. runs/merged_netlist.md compares rows on the merged netlist with
+The CI run took 13.7 minutes on 8 cores with an empty HOME, 10.1 of them in the spec group of signoff/zinshm.toml and 3.1 in its faults group. Commits after 19c376c change only documents and the recorded sweeps. runs/merged_netlist.md compares rows on the merged netlist with
 Magic's finger-by-finger netlist at tt and slow_hot_fast_rc.
 
 The lv_mos_voltage row bounds the gate-source, gate-drain, drain-source and gate-bulk voltages of

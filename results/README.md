@@ -87,7 +87,5 @@ build/sweeps/SWEEP/spec/BENCH/, and none of them is committed.
 After a change to the design, rerun the sweeps on a clean commit and commit the files here, so the
 run records name that commit.
 
-The sweeps of this version ran with three jobs, and every record names commit 488aab7, whose
-circuit, benches and layout are those of commit d3907fc. The commits between them change only
-documents, the sweep script runs/sweeps.tcl (the RF 57 and 66 GHz curves of the LO sweep, the job
-count and the progress count), the summary writer, doc/plots.py and the Makefile's sweep targets.
+The sweeps of this version ran with six jobs (`make sweeps SWEEP_JOBS=6`), and every record names
+commit 19c376c.
