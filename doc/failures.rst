@@ -383,9 +383,9 @@ Damping capacitor top plate
    each damping capacitor now starts at the MIM's own edge.
 
 Wide-metal spacing and a far substrate tie
-   The kit's rules found three faults that the DRC decks run by signoff did not report. The
-   degeneration's Metal3 and the damping capacitors' Metal5 plates sat 0.22 um and 0.21 um from the
-   base stacks, where Mn.e asks 0.24 um beside lines wider than 0.39 um. The degeneration's Metal3
-   now stops 0.24 um short of the stack and the damping capacitors sit 0.03 um lower. The middle of
-   the nbias hold device, 51.5 um wide, lay 26 um from the ptap columns on its sides, beyond the
-   20 um of LU.b. Ptap rows now run along its top and bottom edges as well.
+   A check of the kit's rules outside the project found three faults that the DRC decks run by
+   signoff did not report. The degeneration's Metal3 and the damping capacitors' Metal5 plates sat
+   0.22 um and 0.21 um from the base stacks, where Mn.e asks 0.24 um beside lines wider than 0.39
+   um. The degeneration's Metal3 now stops 0.24 um short of the stack and the damping capacitors sit
+   0.03 um lower. The middle of the nbias hold device, 51.5 um wide, lay 26 um from the ptap columns
+   on its sides, beyond the 20 um of LU.b. Ptap rows now run along its top and bottom edges as well.
