@@ -310,11 +310,12 @@ def ntap(x0, y0, x1, y1):
     box("Metal1", x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08)
 
 
-def sink(x, y, width, length, fingers, rows=1, left_top=None, links=(), ties=(True, True)):
+def sink(x, y, width, length, fingers, rows=1, left_top=None, links=(), ties=(True, True), edge_ties=False):
     """NMOS sink in rows stacked upwards, with a ptap column each side, sources tied to both.
 
     Every gate joins nbias through a Metal2 bus at x - 1.5, each column named in ties takes
     gnd on TopMetal2 at its top, and Metal3 links at x = links join the drains of all rows.
+    With edge_ties, ptap rows joined to the columns also run along the bottom and top edges.
     """
     finger = width / fingers
     pitch = length + 0.38
@@ -341,6 +342,15 @@ def sink(x, y, width, length, fingers, rows=1, left_top=None, links=(), ties=(Tr
         centre = (column[0] + column[2]) / 2
         stack("Metal1", "TopMetal2", centre, upper - 0.3)
         vwire("TopMetal2", centre, GND_STRAP[0], upper + 0.7, width=2.0)
+
+    # Tie the bottom and top edges too
+    # A device over about 40 um wide has its middle beyond LU.b's 20 um from the columns.
+    if edge_ties:
+        edges = (((y - 2.2, y - 1.2), (y - 1.4, y + 0.2)), ((upper + 0.4, upper + 1.4), (upper - 0.15, upper + 0.65)))
+        for row, link in edges:
+            ptap(columns[0][0], row[0], columns[1][2], row[1])
+            for column in columns:
+                box("Metal1", column[0] + 0.08, link[0], column[2] - 0.08, link[1])
 
     # Run the gate bus down to the nbias trunk
     vwire("Metal2", x - 1.5, NBIAS_Y, y + (rows - 1) * (finger + ROW_GAP) - 0.31)
@@ -1119,16 +1129,9 @@ vwire("TopMetal2", tap[0], VCC_STRAP[1] - 1.0, tap[1], width=2.0)
 # Hold nbias against the tail's kick with gate capacitance
 # The IF sink gates, which used to hold nbias, now hang behind XRSG. Their drain bar is tied to the
 # right column, so the device is a capacitor to gnd.
-hold = sink(-178.0, -11.5, 96, 12.5, 4)
+hold = sink(-178.0, -11.5, 96, 12.5, 4, edge_ties=True)
 hwire("Metal2", hold["D"][2] - 0.1, -124.53, centre_of(hold["D"])[1], width=0.6)
 cut("Via1", -124.68, centre_of(hold["D"])[1])
-
-# Tie the substrate along its top and bottom edges too
-# Its middle lies 26 um from the side columns, and LU.b wants a tie within 20 um of every part of it.
-for row, link in (((-13.7, -12.7), (-12.9, -11.3)), ((hold["top"] + 0.4, hold["top"] + 1.4), (13.3, 14.1))):
-    ptap(-180.0, row[0], -124.18, row[1])
-    for column in (-179.92, -125.1):
-        box("Metal1", column, link[0], column + 0.84, link[1])
 
 # Sense the reference beside its diode
 sense = mos("nmos", -107.0, -37.0, 5, 1, 1)
