@@ -114,7 +114,7 @@ qr2_emitter_count fails LVS, as they must. The two circuit faults build with `ma
 simulated. load_on_wrong_collector stays a listed miss, because its record never settles and
 signoff counts that as a crash, not a catch.
 
-The CI run took 13.7 minutes on 8 cores with an empty HOME, 10.1 of them in the spec group of signoff/zinshm.toml and 3.1 in its faults group. Commits after 19c376c change only documents and the recorded sweeps. runs/merged_netlist.md compares rows on the merged netlist with
+The CI run took 13.7 minutes on 8 cores with an empty HOME, 10.1 of them in the spec group of signoff/zinshm.toml and 3.1 in its faults group. Commits after 19c376c change only documents, the recorded sweeps and the way layout/zinshm.py draws the nbias hold device's edge ties, which gives the same shapes on every layer of build/gds/zinshm.gds. runs/merged_netlist.md compares rows on the merged netlist with
 Magic's finger-by-finger netlist at tt and slow_hot_fast_rc.
 
 The lv_mos_voltage row bounds the gate-source, gate-drain, drain-source and gate-bulk voltages of
